@@ -1,0 +1,90 @@
+* WIGSA closed-loop response
+
+.include spice/wigsa_opamp.sp
+.include spice/wigsa_lvlshift.sp
+.include spice/wigsa_stage1.sp
+.include spice/wigsa_diffamp.sp
+.include spice/wigsa_bias.sp
+.include spice/wigsa_amp.sp
+
+* supplies
+vdda vdda 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* sense inputs, 100 Ohm source each
+vcm cm 0 0.8 ac 0
+vd vd 0 0 ac 1
+einp inp_src cm vd 0 0.5
+einn inn_src cm vd 0 -0.5
+rinp inp_src inp 100
+rinn inn_src inn 100
+
+* REF through 1 kOhm
+vref ref_src 0 1.65
+rref ref_src ref 1k
+
+* reference current from its own supply
+vibias ibias_supply 0 {vdd}
+ibias ibias_supply ibias 10u
+ribias ibias_supply ibias 10Meg
+
+* sequencer levels held awake
+rbias_en dvdd bias_en 1k
+rclamp clamp 0 1k
+
+* load
+cout out 0 5p
+
+xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp wigsa_amp
+
+.control
+* differential response at Vcm 0.8 V
+ac dec 20 100 10Meg
+let ad = mag((v(out) - v(ref)) / (v(inp) - v(inn)))
+meas ac ad_dc find ad at=100
+let level = 0.7071 * ad_dc
+meas ac bw when ad=level fall=1
+meas ac ad_100k find ad at=100e3
+set bw_low = "$&bw"
+set ad_low = "$&ad_100k"
+
+* differential response at Vcm 1.4 V
+alter vcm dc = 1.4
+ac dec 20 100 10Meg
+let ad = mag((v(out) - v(ref)) / (v(inp) - v(inn)))
+meas ac ad_dc find ad at=100
+let level = 0.7071 * ad_dc
+meas ac bw when ad=level fall=1
+meas ac ad_100k find ad at=100e3
+set bw_high = "$&bw"
+set ad_high = "$&ad_100k"
+
+* common-mode response at Vcm 1.4 V
+alter vd ac = 0
+alter vcm ac = 1
+ac dec 20 100 10Meg
+let acm = mag((v(out) - v(ref)) / (0.5 * (v(inp) + v(inn))))
+meas ac acm_100k find acm at=100e3
+set cmrr_high = "$&acm_100k"
+
+* common-mode response at Vcm 0.8 V
+alter vcm dc = 0.8
+ac dec 20 100 10Meg
+let acm = mag((v(out) - v(ref)) / (0.5 * (v(inp) + v(inn))))
+meas ac acm_100k find acm at=100e3
+
+* report the worse end
+let bw_khz = $bw_low / 1e3
+if $bw_high < $bw_low
+  let bw_khz = $bw_high / 1e3
+end
+let cmrr = 20 * log10($ad_low / acm_100k)
+let cmrr_other = 20 * log10($ad_high / $cmrr_high)
+if cmrr_other < cmrr
+  let cmrr = cmrr_other
+end
+echo "bw_khz = $&bw_khz"
+echo "cmrr_100k_db = $&cmrr"
+.endc
+
+.end

@@ -1,0 +1,95 @@
+# DC figure script tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set script [file join $root tcl dc.tcl]
+
+# Write one difference sweep with a given gain and bow
+proc write_diff {path gain bow} {
+    set channel [open $path w]
+    puts $channel " v-sweep  vdin  vout  vstage1"
+    for {set i -12} {$i <= 12} {incr i} {
+        set vd [expr {0.005 * $i}]
+        set out [expr {$gain * $vd + $bow * $vd * $vd}]
+        puts $channel " $vd  $vd  $out  [expr {10.0 * $vd}]"
+    }
+    close $channel
+}
+
+# Write one common-mode sweep with a kink near its top
+proc write_cm {path} {
+    set channel [open $path w]
+    puts $channel " v-sweep  vcm  vout"
+    for {set i 0} {$i <= 60} {incr i} {
+        set vcm [expr {0.8 + 0.01 * $i}]
+        set out [expr {$vcm < 1.3 ? 1e-5 * ($vcm - 0.8) : 5e-6 + 2e-4 * ($vcm - 1.3)}]
+        puts $channel " $vcm  $vcm  $out"
+    }
+    close $channel
+}
+
+# Run the script on a folder and return its figures
+proc figures {dir} {
+    set result [dict create]
+    foreach line [split [exec tclsh $::script $dir 2>@1] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+test dc-known {gain, worst gain error, bow and worst step come out right} -setup {
+    set dir [makeDirectory case_known]
+    write_diff [file join $dir dc_diff_low.txt] 19.9 0.0
+    write_diff [file join $dir dc_diff_high.txt] 20.2 0.8
+    write_cm [file join $dir dc_cm.txt]
+} -body {
+    set f [figures $dir]
+    # a 2 mV bow sampled every 5 mV leaves 1.27 mV, the 0.1 V kink 20 uV
+    list [format %.2f [dict get $f gain_error_pct]] \
+        [format %.3f [dict get $f nonlinearity_pct]] \
+        [format %.1f [dict get $f cm_step_out_uv]] \
+        [format %.1f [dict get $f cmrr_db]] \
+        [format %.2f [dict get $f stage1_gain_low]]
+} -result {1.00 0.063 20.0 100.0 10.00}
+
+test dc-order {the worse gain error wins when it is at the low end} -setup {
+    set dir [makeDirectory case_order]
+    write_diff [file join $dir dc_diff_low.txt] 20.2 0.0
+    write_diff [file join $dir dc_diff_high.txt] 19.9 0.0
+    write_cm [file join $dir dc_cm.txt]
+} -body {
+    format %.2f [dict get [figures $dir] gain_error_pct]
+} -result {1.00}
+
+test dc-negative {a low gain reads as a negative error} -setup {
+    set dir [makeDirectory case_negative]
+    write_diff [file join $dir dc_diff_low.txt] 19.5 0.0
+    write_diff [file join $dir dc_diff_high.txt] 20.1 0.0
+    write_cm [file join $dir dc_cm.txt]
+} -body {
+    format %.2f [dict get [figures $dir] gain_error_pct]
+} -result {-2.50}
+
+test dc-missing {a missing sweep fails and prints no figure} -setup {
+    set dir [makeDirectory case_missing]
+    write_diff [file join $dir dc_diff_low.txt] 20.0 0.0
+    write_cm [file join $dir dc_cm.txt]
+} -body {
+    list [catch {exec tclsh $script $dir} output] [regexp { = } $output]
+} -result {1 0}
+
+test dc-garbled {a garbled sweep fails} -setup {
+    set dir [makeDirectory case_garbled]
+    write_diff [file join $dir dc_diff_low.txt] 20.0 0.0
+    file copy -force [file join $root tests cases garbled.txt] [file join $dir dc_diff_high.txt]
+    write_cm [file join $dir dc_cm.txt]
+} -body {
+    catch {exec tclsh $script $dir}
+} -result 1
+
+cleanupTests
