@@ -1,0 +1,125 @@
+WIGSA bias distributor bench
+.include spice/wigsa_lvlshift.sp
+.include spice/wigsa_bias.sp
+
+* supplies
+vdda vdda 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 {dvdd}
+
+* sequencer levels: OFF, WAKE at 6 us, SETTLE at 9 us, OFF again at 14 us
+vbiasen bias_en 0 pwl(0 0 6u 0 6.005u {dvdd} 14u {dvdd} 14.005u 0)
+vclamp clamp 0 pwl(0 {dvdd} 9u {dvdd} 9.005u 0 14u 0 14.005u {dvdd})
+
+* Return the reference current to ground, off in power-down, so VDDA carries only leakage.
+iref 0 ibias pwl(0 0 6u 0 6.05u 10u 14u 10u 14.05u 0)
+rref ibias 0 100meg
+
+* Hold each sink at an op-amp bias diode's level when awake and at VDDA in power-down.
+vib1 vdda ib1 pwl(0 0 6u 0 6.1u 1.2 14u 1.2 14.1u 0)
+vib2 vdda ib2 pwl(0 0 6u 0 6.1u 1.2 14u 1.2 14.1u 0)
+vib3 vdda ib3 pwl(0 0 6u 0 6.1u 1.2 14u 1.2 14.1u 0)
+vib4 vdda ib4 pwl(0 0 6u 0 6.1u 1.2 14u 1.2 14.1u 0)
+
+* REF, OUT pulled 1 V above it, REFB pulled 0.25 V above it
+vref ref 0 1.65
+vdrive drive 0 2.65
+rdrive drive out 100k
+vrefbdrive refbdrive 0 1.9
+rrefbdrive refbdrive refb 100k
+cout out 0 5p
+
+* power-down switch gates of A1, A2, A4 and of A3
+cpda pda 0 0.6p
+cpdba pdba 0 0.6p
+cpdc pdc 0 0.2p
+cpdbc pdbc 0 0.2p
+
+xbias vdda 0 dvdd ibias bias_en clamp ref refb out ib1 ib2 ib3 ib4 pda pdba pdc pdbc wigsa_bias
+
+.tran 2n 18u
+
+.control
+run
+
+* power-down current, the sinks included because their sources hang from VDDA
+meas tran ipd_vdda avg i(vdda) from=5u to=6u
+let pd_current_ua = -1e6 * ipd_vdda
+echo "pd_current_ua = $&pd_current_ua"
+
+* sink currents
+meas tran isink1 avg i(vib1) from=12u to=13.9u
+meas tran isink2 avg i(vib2) from=12u to=13.9u
+meas tran isink3 avg i(vib3) from=12u to=13.9u
+meas tran isink4 avg i(vib4) from=12u to=13.9u
+let ib1_ua = 1e6 * isink1
+let ib2_ua = 1e6 * isink2
+let ib3_ua = 1e6 * isink3
+let ib4_ua = 1e6 * isink4
+echo "ib1_ua = $&ib1_ua"
+echo "ib2_ua = $&ib2_ua"
+echo "ib3_ua = $&ib3_ua"
+echo "ib4_ua = $&ib4_ua"
+
+* clamp on-resistance in WAKE, REFB gate on-resistance in OFF
+meas tran vout_wake find v(out) at=8.9u
+let iclamp = (2.65 - vout_wake) / 100e3
+let clamp_offset_mv = 1e3 * (vout_wake - 1.65)
+let clamp_ron_ohm = (vout_wake - 1.65) / iclamp
+echo "clamp_offset_mv = $&clamp_offset_mv"
+echo "clamp_ron_ohm = $&clamp_ron_ohm"
+meas tran vrefb_off find v(refb) at=5.9u
+let irefgate = (1.9 - vrefb_off) / 100e3
+let refgate_ron_ohm = (vrefb_off - 1.65) / irefgate
+echo "refgate_ron_ohm = $&refgate_ron_ohm"
+
+* gate leakage into REF with both gates off
+meas tran ileak avg i(vref) from=13u to=13.9u
+let gate_leak_na = abs(1e9 * ileak)
+echo "gate_leak_na = $&gate_leak_na"
+
+* shifter delays
+meas tran delay_pdba_rise trig v(bias_en) val=0.5 rise=1 targ v(pdba) val=1.5 rise=1 td=2u
+meas tran delay_pda_fall trig v(bias_en) val=0.5 rise=1 targ v(pda) val=1.5 fall=1 td=2u
+meas tran delay_pdc_fall trig v(clamp) val=0.5 fall=1 targ v(pdc) val=1.5 fall=1 td=2u
+meas tran delay_pdbc_rise trig v(clamp) val=0.5 fall=1 targ v(pdbc) val=1.5 rise=1 td=2u
+meas tran delay_pdba_fall trig v(bias_en) val=0.5 fall=1 targ v(pdba) val=1.5 fall=1 td=2u
+meas tran delay_pda_rise trig v(bias_en) val=0.5 fall=1 targ v(pda) val=1.5 rise=1 td=10u
+meas tran delay_pdc_rise trig v(clamp) val=0.5 rise=1 targ v(pdc) val=1.5 rise=1 td=10u
+meas tran delay_pdbc_fall trig v(clamp) val=0.5 rise=1 targ v(pdbc) val=1.5 fall=1 td=10u
+let shift_delay_ns = 0
+foreach delay delay_pdba_rise delay_pda_fall delay_pdc_fall delay_pdbc_rise delay_pdba_fall delay_pda_rise delay_pdc_rise delay_pdbc_fall
+  let shift_delay_ns = (shift_delay_ns + 1e9 * $delay + abs(shift_delay_ns - 1e9 * $delay)) / 2
+end
+echo "shift_delay_ns = $&shift_delay_ns"
+
+* outputs and latches at their rails in OFF, WAKE, ON and OFF again
+meas tran vsupply find v(vdda) at=17.9u
+let rail_error_v = 0
+foreach time 5.9u 8.9u 13.9u 17.9u
+  meas tran enable_now find v(bias_en) at=$time
+  meas tran clamp_now find v(clamp) at=$time
+  meas tran pdba_now find v(pdba) at=$time
+  meas tran pda_now find v(pda) at=$time
+  meas tran pdc_now find v(pdc) at=$time
+  meas tran pdbc_now find v(pdbc) at=$time
+  meas tran bias_lat_now find v(xbias.xshiftbias.lat) at=$time
+  meas tran bias_latb_now find v(xbias.xshiftbias.latb) at=$time
+  meas tran clamp_lat_now find v(xbias.xshiftclamp.lat) at=$time
+  meas tran clamp_latb_now find v(xbias.xshiftclamp.latb) at=$time
+  let high_bias = vsupply * (enable_now gt 0.5)
+  let high_clamp = vsupply * (clamp_now gt 0.5)
+  let errors = vector(8)
+  let errors[0] = abs(pdba_now - high_bias)
+  let errors[1] = abs(pda_now - vsupply + high_bias)
+  let errors[2] = abs(bias_lat_now - high_bias)
+  let errors[3] = abs(bias_latb_now - vsupply + high_bias)
+  let errors[4] = abs(pdc_now - high_clamp)
+  let errors[5] = abs(pdbc_now - vsupply + high_clamp)
+  let errors[6] = abs(clamp_lat_now - high_clamp)
+  let errors[7] = abs(clamp_latb_now - vsupply + high_clamp)
+  let worst = vecmax(errors)
+  let rail_error_v = (rail_error_v + worst + abs(rail_error_v - worst)) / 2
+end
+echo "rail_error_v = $&rail_error_v"
+.endc
+.end
