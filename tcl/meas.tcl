@@ -240,10 +240,15 @@ proc meas::settle_time {ts ys start final band} {
     return [expr {max(0.0, $entry - $start)}]
 }
 
-# Print one figure for the sign-off table
-proc meas::figure {name value} {
+# Fail on a value that is not a finite number
+proc meas::check_finite {name value} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "figure $name is not a finite number: $value"
     }
+}
+
+# Print one figure for the sign-off table
+proc meas::figure {name value} {
+    meas::check_finite $name $value
     puts [format "%s = %.6g" $name $value]
 }

@@ -1,0 +1,84 @@
+* WIGSA wake-up with the sequencer
+
+.include spice/wigsa_opamp.sp
+.include spice/wigsa_lvlshift.sp
+.include spice/wigsa_stage1.sp
+.include spice/wigsa_diffamp.sp
+.include spice/wigsa_bias.sp
+.include spice/wigsa_amp.sp
+
+* timing
+.param t_release=4u
+.param t_move=14u
+.param t_stop=20u
+.param t_edge=20n
+
+* plateaus
+.param vcm1=1.4 vd1=50m
+.param vcm2=0.8 vd2=-50m
+
+* supplies
+vvdda vdda 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* sequencer inputs at DVDD
+vclk clk_src 0 pulse(0 {dvdd} 50n 1.5n 1.5n 48.5n 100n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 0.2u 0 0.202u {dvdd})
+rrst rst_src rst_n 50
+vpd pd_src 0 pwl(0 {dvdd} {t_release} {dvdd} {t_release + 2n} 0)
+rpd pd_src pd 50
+
+* Step the reference current and its own supply together at PD release, so that
+* nothing flows into IBIAS while the power-down current is read.
+vibias ibias_supply 0 pwl(0 0 {t_release} 0 {t_release + 10n} {vdd})
+iibias ibias_supply ibias pwl(0 0 {t_release} 0 {t_release + 10n} 10u)
+ribias ibias_supply ibias 10Meg
+
+* sense inputs, 100 Ohm source each
+vinp inp_src 0 pwl(0 {vcm1 + vd1 / 2} {t_move} {vcm1 + vd1 / 2} {t_move + t_edge} {vcm2 + vd2 / 2})
+vinn inn_src 0 pwl(0 {vcm1 - vd1 / 2} {t_move} {vcm1 - vd1 / 2} {t_move + t_edge} {vcm2 - vd2 / 2})
+rinp inp_src inp 100
+rinn inn_src inn 100
+
+* REF through 1 kOhm
+vref ref_src 0 1.65
+rref ref_src ref 1k
+
+* load
+cout out 0 5p
+
+xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp wigsa_amp
+
+* sequencer RTL in Icarus
+.model seq_in adc_bridge in_low={dvdd / 2} in_high={dvdd / 2}
+.model seq_out dac_bridge out_low=0 out_high={dvdd} t_rise=2n t_fall=2n
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/wigsa_seq.vvp"]
+aseq_in [clk rst_n pd] [clk_d rst_n_d pd_d] seq_in
+aseq [clk_d rst_n_d pd_d] [bias_en_d clamp_d ready_d] seq_logic
+aseq_out [bias_en_d clamp_d ready_d] [bias_en_drv clamp_drv ready_drv] seq_out
+rbias_en bias_en_drv bias_en 100
+rclamp clamp_drv clamp 100
+rready ready_drv ready 100
+cready ready 0 50f
+
+.control
+save v(out) v(ref) v(inp) v(inn) v(ready) v(clamp) v(vdda) v(dvdd) i(vvdda) i(vdvdd)
+tran 2n 20u
+
+* write waveforms for tcl/wake.tcl
+let vout = v(out)
+let vref = v(ref)
+let vdiff = v(inp) - v(inn)
+let ready = v(ready)
+let clamp = v(clamp)
+let vdda = v(vdda)
+let dvdd = v(dvdd)
+let ivdda = -i(vvdda)
+let idvdd = -i(vdvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt vout vref vdiff ready clamp vdda dvdd ivdda idvdd
+.endc
+
+.end

@@ -1,0 +1,96 @@
+// WIGSA wake-up sequencer
+
+`timescale 1ns/1ps
+
+module wigsa_seq #(
+  parameter int WAKE_CYCLES = 30,
+  parameter int SETTLE_CYCLES = 50
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic pd,
+  output logic bias_en,
+  output logic clamp,
+  output logic ready
+);
+
+  localparam int LONGEST = (WAKE_CYCLES > SETTLE_CYCLES) ? WAKE_CYCLES : SETTLE_CYCLES;
+  localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
+
+  typedef enum logic [1:0] {
+    OFF    = 2'd0,
+    WAKE   = 2'd1,
+    SETTLE = 2'd2,
+    ON     = 2'd3
+  } state_t;
+
+  state_t state, state_next;
+  logic [COUNT_WIDTH-1:0] count, count_next;
+  logic pd_meta, pd_sync;
+
+  // Synchronise PD
+  // Both flops reset to PD asserted so that a reset never wakes the macro.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pd_meta <= 1'b1;
+      pd_sync <= 1'b1;
+    end else begin
+      pd_meta <= pd;
+      pd_sync <= pd_meta;
+    end
+  end
+
+  // Choose next state
+  always_comb begin
+    state_next = state;
+    count_next = count + 1'b1;
+
+    if (pd_sync) begin
+      state_next = OFF;
+      count_next = '0;
+    end else begin
+      case (state)
+        OFF: begin
+          state_next = WAKE;
+          count_next = '0;
+        end
+
+        WAKE: begin
+          if (count == COUNT_WIDTH'(WAKE_CYCLES - 1)) begin
+            state_next = SETTLE;
+            count_next = '0;
+          end
+        end
+
+        SETTLE: begin
+          if (count == COUNT_WIDTH'(SETTLE_CYCLES - 1)) begin
+            state_next = ON;
+            count_next = '0;
+          end
+        end
+
+        default: count_next = '0;
+      endcase
+    end
+  end
+
+  // Register state and outputs
+  // Outputs are decoded from the next state into their own flops, so they
+  // change with the state and never glitch.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state   <= OFF;
+      count   <= '0;
+      bias_en <= 1'b0;
+      clamp   <= 1'b1;
+      ready   <= 1'b0;
+    end else begin
+      state   <= state_next;
+      count   <= count_next;
+      bias_en <= (state_next != OFF);
+      clamp   <= (state_next == OFF) || (state_next == WAKE);
+      ready   <= (state_next == ON);
+    end
+  end
+
+endmodule

@@ -1,0 +1,93 @@
+# Wake-up figures of the whole amplifier
+
+source [file join [file dirname [info script]] meas.tcl]
+
+namespace eval wake {
+    variable nominal_gain 20.0
+    variable settle_share 0.005
+}
+
+# Multiply two columns sample by sample
+proc wake::product {as bs} {
+    set result {}
+    foreach a $as b $bs {
+        lappend result [expr {$a * $b}]
+    }
+    return $result
+}
+
+# Find the largest |a - b| over a time window
+proc wake::max_gap {ts as bs start stop} {
+    set worst {}
+    foreach t $ts a $as b $bs {
+        if {$t < $start} {
+            continue
+        }
+        if {$t > $stop} {
+            break
+        }
+        set gap [expr {abs($a - $b)}]
+        if {$worst eq "" || $gap > $worst} {
+            set worst $gap
+        }
+    }
+    if {$worst eq ""} {
+        error "no samples between $start and $stop"
+    }
+    return $worst
+}
+
+# Compute every wake figure from a table and the bench timing
+proc wake::figures {table timing} {
+    variable nominal_gain
+    variable settle_share
+    dict with timing {}
+
+    set ts [meas::column $table time]
+    set out [meas::column $table vout]
+    set ref [meas::column $table vref]
+    set vdiff [meas::column $table vdiff]
+    if {[lindex $ts end] < $t_stop * (1 - 1e-6)} {
+        error "run ends at [lindex $ts end] s, before $t_stop s"
+    }
+
+    # Find the sequencer edges at half DVDD
+    set half [expr {0.5 * [meas::value_at $ts [meas::column $table dvdd] $t_release]}]
+    set t_ready [meas::crossing $ts [meas::column $table ready] $half rise $t_release]
+    set t_clamp [meas::crossing $ts [meas::column $table clamp] $half fall $t_release]
+    if {$t_ready > $t_move} {
+        error "READY rises at $t_ready s, after the first plateau ends at $t_move s"
+    }
+
+    # Settle to 0.5% of the step from REF within the first plateau
+    set final [meas::value_at $ts $out $t_move]
+    set band [expr {$settle_share * abs($final - [meas::value_at $ts $ref $t_move])}]
+    lassign [meas::window $ts $out 0 $t_move] plateau_ts plateau_out
+    set settle [meas::settle_time $plateau_ts $plateau_out $t_release $final $band]
+
+    # Take the gain between READY and the end of the second plateau
+    set out_high [meas::value_at $ts $out $t_ready]
+    set vd_high [meas::value_at $ts $vdiff $t_ready]
+    set out_low [lindex $out end]
+    set vd_low [lindex $vdiff end]
+    if {$vd_high == $vd_low} {
+        error "the two plateaus have the same input difference"
+    }
+    set gain [expr {($out_high - $out_low) / ($vd_high - $vd_low)}]
+
+    # Average supply power awake and VDDA current in power-down
+    set power [lmap p [wake::product [meas::column $table vdda] [meas::column $table ivdda]] \
+                    q [wake::product [meas::column $table dvdd] [meas::column $table idvdd]] \
+                    {expr {$p + $q}}]
+    set awake [meas::mean_over $ts $power [expr {$t_move - $t_average}] $t_move]
+    set asleep [meas::mean_over $ts [meas::column $table ivdda] [expr {$t_release - $t_average}] $t_release]
+
+    return [dict create \
+        settle_us [expr {1e6 * $settle}] \
+        gain_error_pct [expr {100.0 * ($gain / $nominal_gain - 1.0)}] \
+        power_mw [expr {1e3 * $awake}] \
+        pd_current_ua [expr {1e6 * abs($asleep)}] \
+        clamp_dev_mv [expr {1e3 * [wake::max_gap $ts $out $ref $t_clamp_from $t_clamp]}] \
+        ready_us [expr {1e6 * ($t_ready - $t_release)}] \
+        clamp_release_us [expr {1e6 * ($t_clamp - $t_release)}]]
+}

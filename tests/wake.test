@@ -1,0 +1,166 @@
+# Wake-up figure tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl wake_figures.tcl]
+
+set timing [dict create t_release 4e-6 t_move 14e-6 t_stop 20e-6 t_average 1e-6 t_clamp_from 0.5e-6]
+set columns {time vout vref vdiff ready clamp vdda dvdd ivdda idvdd}
+
+# Build one sample of a wake run with a gain of 20.2, a 0.4 us settling
+# constant after the clamp release at 7.25 us and READY at 12.25 us
+proc wake_sample {t pd_current} {
+    set t_clamp 7.25e-6
+    set high [expr {1.65 + 20.2 * 0.05}]
+    set low [expr {1.65 - 20.2 * 0.05}]
+
+    # Offset OUT by 50 mV before 0.4 us, outside the clamp window
+    set ref [expr {$t < $t_clamp ? 1.647 : 1.65}]
+    if {$t < 0.4e-6} {
+        set out [expr {$ref + 0.05}]
+    } elseif {$t < $t_clamp} {
+        set out [expr {$ref + 0.002}]
+    } elseif {$t < 14e-6} {
+        set out [expr {$high - ($high - 1.65) * exp(-($t - $t_clamp) / 0.4e-6)}]
+    } else {
+        set out [expr {$low + ($high - $low) * exp(-($t - 14e-6) / 0.2e-6)}]
+    }
+    set vdiff [expr {$t < 14e-6 ? 0.05 : -0.05}]
+    set ready [expr {$t < 12.25e-6 ? 0.0 : 1.2}]
+    set clamp [expr {$t < $t_clamp ? 1.2 : 0.0}]
+
+    # Draw other currents outside the two windows so that a wrong window shows
+    if {$t < 2.9e-6} {
+        set ivdda 100e-6
+    } elseif {$t < 4.1e-6} {
+        set ivdda $pd_current
+    } elseif {$t < 12.9e-6} {
+        set ivdda 800e-6
+    } else {
+        set ivdda 600e-6
+    }
+    set idvdd [expr {$t < 4.1e-6 ? 0.0 : 5e-6}]
+    return [list $t $out $ref $vdiff $ready $clamp 3.3 1.2 $ivdda $idvdd]
+}
+
+# Build a whole table as meas::read_table returns it
+proc wake_table {pd_current {stop 20e-6}} {
+    global columns
+    set table [dict create]
+    for {set i 0} {$i * 5e-9 <= $stop + 1e-15} {incr i} {
+        foreach name $columns value [wake_sample [expr {$i * 5e-9}] $pd_current] {
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+# Write a table as wrdata does
+proc write_wake {dir table} {
+    global columns
+    file mkdir $dir
+    set channel [open [file join $dir wake.txt] w]
+    puts $channel " [join $columns {  }]"
+    set count [llength [dict get $table time]]
+    for {set i 0} {$i < $count} {incr i} {
+        set row {}
+        foreach name $columns {
+            lappend row [lindex [dict get $table $name] $i]
+        }
+        puts $channel " [join $row {  }]"
+    }
+    close $channel
+}
+
+# Run the bench script on a folder, returns exit code and output
+proc run_script {dir} {
+    global root
+    set code [catch {exec tclsh [file join $root tcl wake.tcl] $dir 2>@1} output]
+    return [list $code $output]
+}
+
+puts "wake: building the known-answer run"
+set known [wake::figures [wake_table 1.5e-6] $timing]
+
+test settle-known {OUT enters the 0.5% band 0.4 us * ln(200) after clamp release} -body {
+    format "%.3f" [dict get $known settle_us]
+} -result [format "%.3f" [expr {3.25 + 0.4 * log(200.0)}]]
+
+test gain-known {a gain of 20.2 reads +1.0%} -body {
+    format "%.3f" [dict get $known gain_error_pct]
+} -result {1.000}
+
+test power-known {the last microsecond of plateau 1 gives 3.3 V * 600 uA + 1.2 V * 5 uA} -body {
+    format "%.4f" [dict get $known power_mw]
+} -result {1.9860}
+
+test pd-known {the last microsecond of power-down reads 1.5 uA} -body {
+    format "%.3f" [dict get $known pd_current_ua]
+} -result {1.500}
+
+test clamp-known {the clamp window starts at 0.5 us and reads 2 mV} -body {
+    format "%.3f" [dict get $known clamp_dev_mv]
+} -result {2.000}
+
+test ready-known {READY is taken on its rising edge} -body {
+    format "%.2f" [dict get $known ready_us]
+} -result {8.25}
+
+test pd-reference-from-vdda {10 uA of reference current drawn from VDDA on top of 1.5 uA reads at least 10 uA} -body {
+    expr {[dict get [wake::figures [wake_table 11.5e-6] $timing] pd_current_ua] >= 10.0}
+} -result 1
+
+test pd-sign {a current flowing back into VDDA reads as a magnitude} -body {
+    format "%.3f" [dict get [wake::figures [wake_table -1.5e-6] $timing] pd_current_ua]
+} -result {1.500}
+
+test short-run {a run that stops inside the second plateau fails} -body {
+    wake::figures [wake_table 1.5e-6 16e-6] $timing
+} -returnCodes error -match glob -result {run ends at *}
+
+test late-ready {READY after the first plateau fails} -body {
+    set table [wake_table 1.5e-6]
+    dict set table ready [lmap t [dict get $table time] {expr {$t < 15e-6 ? 0.0 : 1.2}}]
+    wake::figures $table $timing
+} -returnCodes error -match glob -result {READY rises at *}
+
+test script-good {the script prints every figure from a good folder} -setup {
+    set dir [file join [temporaryDirectory] wake_good]
+    write_wake $dir [wake_table 1.5e-6]
+} -body {
+    lassign [run_script $dir] code output
+    list $code [regexp -all -line {^\w+ = \S+$} $output] [regexp -line {^pd_current_ua = 1\.5$} $output]
+} -cleanup {
+    file delete -force $dir
+} -result {0 7 1}
+
+test script-missing {a folder with no data exits non-zero and prints no figure} -setup {
+    set dir [file join [temporaryDirectory] wake_missing]
+    file mkdir $dir
+} -body {
+    lassign [run_script $dir] code output
+    list $code [regexp -line {^\w+ = } $output]
+} -cleanup {
+    file delete -force $dir
+} -result {1 0}
+
+test script-garbled {a table without its READY column exits non-zero and prints no figure} -setup {
+    set dir [file join [temporaryDirectory] wake_garbled]
+    write_wake $dir [wake_table 1.5e-6]
+    set channel [open [file join $dir wake.txt] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $dir wake.txt] w]
+    puts -nonewline $channel [regsub { ready } $text { readyx }]
+    close $channel
+} -body {
+    lassign [run_script $dir] code output
+    list $code [regexp -line {^\w+ = } $output] [string match "*no column ready*" $output]
+} -cleanup {
+    file delete -force $dir
+} -result {1 0 1}
+
+cleanupTests
