@@ -13,7 +13,7 @@ vdvdd dvdd 0 {dvdd}
 
 * sense inputs, 100 Ohm source each
 vcm cm 0 0.8
-vd vd 0 0
+vd vd 0 0 ac 1
 einp inp_src cm vd 0 0.5
 einn inn_src cm vd 0 -0.5
 rinp inp_src inp 100
@@ -39,26 +39,30 @@ xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp wigsa_amp
 
 .control
 * integrate output noise 10 Hz to 100 kHz at Vcm 0.8 V
+* point 40 of 20 a decade from 10 Hz is 1 kHz
 noise v(out) vd dec 20 10 100k
 setplot noise2
 set vn_low = "$&onoise_total"
 setplot noise1
-meas noise en_low find inoise_spectrum at=1e3
+let en_low = inoise_spectrum[40]
 set en_low = "$&en_low"
 
 * repeat at Vcm 1.4 V
 alter vcm dc = 1.4
 noise v(out) vd dec 20 10 100k
 setplot noise2
-let vn = onoise_total
+set vn_high = "$&onoise_total"
 setplot noise1
-meas noise en find inoise_spectrum at=1e3
+let en_high = inoise_spectrum[40]
+set en_high = "$&en_high"
 
 * keep the worse end, full scale is 1 V peak at OUT
-if $vn_low > vn
+let vn = $vn_high
+if $vn_low > $vn_high
   let vn = $vn_low
 end
-if $en_low > en
+let en = $en_high
+if $en_low > $en_high
   let en = $en_low
 end
 let dr = 20 * log10(0.7071 / vn)
