@@ -7,6 +7,10 @@
 .include spice/wigsa_bias.sp
 .include spice/wigsa_amp.sp
 
+* Shunt every node with 1 TOhm, because the rppd model leaves its internal nodes
+* singular at -40 C in some mismatch samples and the operating point fails.
+.option rshunt=1e12
+
 * supplies
 vdda vdda 0 {vdd}
 vdvdd dvdd 0 {dvdd}

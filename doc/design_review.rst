@@ -1,0 +1,126 @@
+WIGSA design review
+===================
+
+The plan was reviewed before design work by reading it against the specification and working concrete
+cases through it. No simulation was run for the review itself. The table below keeps each fault that
+was shown, the fix taken into the design and the check that covers it. The last column tells you
+whether that check runs today in ``signoff run signoff/wigsa.toml`` or comes with later work.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 16 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs now
+   * - 1
+     - With no current in Ra each buffer sits at unity feedback. Rb (23.4 kOhm) and about 0.3 pF at the
+       inverting input add a pole near 20 MHz, which takes 17 to 32 degrees from the common-mode loop.
+       A gain-of-10 probe alone would not see it.
+     - serious
+     - Lead capacitors across Rb1 and Rb2. The stability bench probes a copy of stage 1 in both
+       differential and common mode and reports the worse.
+     - row pm_buffer, every corner; common-mode step of the drawn stage 1
+     - pm_buffer yes; drawn stage 1 later
+   * - 2
+     - The buffers' closed-loop output impedance (31 Ohm typical, 95 Ohm fast and hot) against the
+       difference-stage load and the 26 kOhm feedback string cost about 1.6% of gain at ff_hot.
+     - serious
+     - R1 to R4 tripled to 12 and 24 units. The dc bench prints the loaded stage-1 gain.
+     - row gain_error, 30 samples at three corners
+     - yes
+   * - 3
+     - A cascoded tail leaves A3 and A4 only 0.35 to 0.40 V at a 1.65 V input on 3.0 V slow and cold.
+     - serious
+     - One op-amp cell with a plain long-channel tail.
+     - rows cmrr_dc and nonlinearity at ss_cold
+     - yes
+   * - 4
+     - Read with the bench reference current still flowing, the power-down current would show at least
+       10 uA, or nothing at all if the source returned elsewhere.
+     - serious
+     - The reference current is 0 in the power-down window and its source has its own bench node. The
+       VDDA current is averaged over the last 1 us of the window.
+     - row pd_current; a test that feeds 10 uA from VDDA in the window and must read at least 10 uA
+     - yes
+   * - 5
+     - The level shifters' worst point (slow, cold, VDDA 3.6 V, DVDD 1.08 V) is on no corner. A shifter
+       that does not flip leaves OUT clamped while READY still rises.
+     - serious
+     - Shifters sized at that point with 3 sigma mismatch. The function row runs at 3.0 and 3.6 V at
+       every corner.
+     - row function at vdd 3.0 and 3.6
+     - yes
+   * - 6
+     - Clamping OUT to the REF pin through the whole wake-up let REF source about 35 uA for 3 us at Vcm
+       0.8 V, enough to pull a high-impedance reference off and break settling.
+     - serious
+     - Superseded by case A1 below, which clamps OUT to the REF pin again but only through the
+       difference-stage string (at most about 12 uA) while REFB is free.
+     - row settling with REF driven through 1 kOhm; row clamp_hold
+     - yes
+   * - 7
+     - READY was a fixed count that nothing checked against OUT, and the handover from the clamp to A3
+       was undefined.
+     - minor
+     - The function rows read the first plateau at the READY edge. The SETTLE count is the worst
+       settling time plus 1 us.
+     - rows function_tt, function and settling
+     - yes
+   * - 8
+     - A synchroniser that resets to 0 wakes the macro for two or three cycles when reset is released
+       with PD high.
+     - minor
+     - The synchroniser resets to PD asserted.
+     - a reset-with-PD-high case of the sequencer bench
+     - later (sequencer bench)
+   * - 9
+     - Untrimmed offset moves OUT up to 2.74 V, leaving A3's PMOS load 0.26 V at 3.0 V.
+     - minor
+     - A3's load is sized for a saturation voltage of 0.15 V or less.
+     - rows nonlinearity and gain_error under mismatch at ss_cold
+     - yes
+   * - 10
+     - The CMRR budget reached 75 dB only as a root sum of squares and left out A3, while the bench
+       takes the worst 100 mV step.
+     - minor
+     - The budget is summed linearly per 100 mV step with A3 included (17.3 uV against 31.6 uV).
+     - row cmrr_dc
+     - yes
+   * - 11
+     - A Miller capacitor planted at a tenth of its value would not fail pm_buffer, whose loop crosses
+       far below the moved pole.
+     - minor
+     - That fault is aimed at pm_diff. The fault that moves the model is Rb1 built from 8 units.
+     - faults of signoff run
+     - later (planted faults)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 16 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs now
+   * - A1
+     - In OFF, OUT and REFB sit on REF and A4's output gate is at VSS. Entering WAKE starts A4 with OUT
+       clamped to REFB. A4's PMOS load turns on before its NMOS conducts, so REFB, and OUT with it,
+       rises about 0.6 V above REF while the clamp is meant to hold it.
+     - serious
+     - While CLAMP is high, OUT is clamped to the REF pin. REFB is tied to REF only while BIAS_EN is low,
+       so A4 wakes on its own node. The REF pin then carries only the difference-stage string current
+       (at most about 12 uA).
+     - project row clamp_hold (wake.clamp_dev_mv)
+     - yes
