@@ -76,6 +76,10 @@ Benches
    * - The dc and ac benches lost 3 of 30 mismatch samples at ss_cold to a failed operating point.
      - The rppd model leaves internal nodes singular at -40 C in some samples.
      - A 1 TOhm shunt on every node (``.option rshunt=1e12``) in the dc, ac and noise benches.
+   * - The nominal DC CMRR read 93 dB at tt in one run and 105 dB in the next.
+     - The default reltol let the operating point at the first point of the common-mode sweep sit
+       about 30 uV off, which is the size of the whole 100 mV step.
+     - ``.option reltol=1e-6 vntol=1e-9`` in the awake fixture shared by the dc, ac and noise benches.
    * - The noise bench gave no figure.
      - The input source of ``.noise`` had no AC value, and figures were read from another plot.
      - The source carries ``ac 1``, and figures pass between plots as control variables.

@@ -1,0 +1,39 @@
+* WIGSA awake test fixture
+
+* Shunt every node with 1 TOhm, because the rppd model leaves its internal nodes
+* singular at -40 C in some mismatch samples and the operating point fails.
+.option rshunt=1e12
+
+* Tighten the tolerances, because a 100 mV common-mode step moves OUT by microvolts
+* while the default reltol lets the first point of a sweep sit off by tens of them.
+.option reltol=1e-6 vntol=1e-9
+
+* supplies
+vdda vdda 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* sense inputs, 100 Ohm source each
+vcm cm 0 0.8 ac 0
+vd vd 0 0 ac 1
+einp inp_src cm vd 0 0.5
+einn inn_src cm vd 0 -0.5
+rinp inp_src inp 100
+rinn inn_src inn 100
+
+* REF through 1 kOhm
+vref ref_src 0 1.65
+rref ref_src ref 1k
+
+* reference current from its own supply
+vibias ibias_supply 0 {vdd}
+ibias ibias_supply ibias 10u
+ribias ibias_supply ibias 10Meg
+
+* sequencer levels held awake
+rbias_en dvdd bias_en 1k
+rclamp clamp 0 1k
+
+* load
+cout out 0 5p
+
+xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp wigsa_amp
