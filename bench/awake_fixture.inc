@@ -1,9 +1,5 @@
 * WIGSA awake test fixture
 
-* Shunt every node with 1 TOhm, because the rppd model leaves its internal nodes
-* singular at -40 C in some mismatch samples and the operating point fails.
-.option rshunt=1e12
-
 * Tighten the tolerances, because a 100 mV common-mode step moves OUT by microvolts
 * while the default reltol lets the first point of a sweep sit off by tens of them.
 .option reltol=1e-6 vntol=1e-9

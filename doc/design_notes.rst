@@ -73,9 +73,11 @@ Benches
    * - Failure
      - Cause
      - Fix
-   * - The dc and ac benches lost 3 of 30 mismatch samples at ss_cold to a failed operating point.
-     - The rppd model leaves internal nodes singular at -40 C in some samples.
-     - A 1 TOhm shunt on every node (``.option rshunt=1e12``) in the dc, ac and noise benches.
+   * - The dc and ac benches lost 3 of 30 mismatch samples at ss_cold to a failed operating point, and
+       the wake bench's operating point at ss_cold fell back to a transient.
+     - The rppd model leaves internal nodes singular at -40 C.
+     - A 1 TOhm shunt on every node (``rshunt=1e12``) in the simulator options of the sign-off
+       configuration, so every bench gets it.
    * - The nominal DC CMRR read 93 dB at tt in one run and 105 dB in the next.
      - The default reltol let the operating point at the first point of the common-mode sweep sit
        about 30 uV off, which is the size of the whole 100 mV step.
