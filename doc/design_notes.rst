@@ -63,6 +63,14 @@ Bias, level shifters and clamp
      - The clamp ties OUT to the REF pin while CLAMP is high, and REFB to REF only while BIAS_EN is low.
        OUT now stays within 1.8 mV of REF at tt (row clamp_hold).
 
+Open observations
+-----------------
+
+At the clamp release OUT first dips below REF (29 mV at tt, 33 mV at ss_cold, 18 mV at ff_hot in the
+wake bench) before A3 slews it to the plateau, so the handover is not yet the single slew that the
+architecture asks for. A3 starts from full power-down at that moment, and which of its devices leads is
+not yet isolated. The dip costs no settling margin (3.66 us worst against 10 us) and no row reads it.
+
 Benches
 -------
 

@@ -1,0 +1,103 @@
+# WIGSA
+
+WIGSA is a current-sense instrumentation amplifier hard macro on IHP SG13G2 for a power-management chip.
+It reads the drop across a rail sense resistor (+-50 mV at a common mode of 0.8 to 1.4 V) and gives the
+monitor ADC a single-ended output of gain 20 V/V about the 1.65 V REF pin. It runs from 3.0 to 3.6 V on
+sg13_hv devices over -40 to 125 C, and a sequencer in the 1.2 V logic domain wakes it up.
+
+The amplifier is the three-op-amp instrumentation amplifier. The gain resistor Ra floats between the two
+input buffers, so the first stage passes common mode at unity gain whatever Ra is. The first stage gives
+10 V/V and the difference stage 2 V/V, so the difference stage's resistor mismatch is divided by 10 when
+it is referred to the input.
+
+```
+            wigsa_stage1                               wigsa_diffamp
+      +-------------------------------+         +------------------------------+
+INP --|+ A1 ------------------+-- V1 -|-- R3 ---|-- P --+-- R4 -- REFB         |
+      |- N1 -- Rb1 || Cl1 ----+       |         |      + A3 ---+--------------|-- OUT (5 pF)
+      |   |                           |         |      - M ----+-- R2 --+     |
+      |   Ra                          |         |        |              |     |
+      |   |                           |         |        +--------------+     |
+      |- N2 -- Rb2 || Cl2 ----+       |         |        R1                   |
+INN --|+ A2 ------------------+-- V2 -|---------|--------+                    |
+      +-------------------------------+         +------------------------------+
+REF ---+ A4 (unity) --- REFB
+IBIAS --- wigsa_bias: mirrors IB1..IB4, power-down, clamp gates, level shifters
+CLK, RST_N, PD --- wigsa_seq (1.2 V) --- BIAS_EN, CLAMP, READY
+```
+
+OUT = REF + 2 (V1 - V2) = REF + 20 (INP - INN). While CLAMP is high, OUT is held at the REF pin and A3 is
+off. REFB is tied to REF only while the bias is off.
+
+## Results
+
+Every analog block is simulated as transistors from its SPICE schematic, with junction areas and
+estimated wire loads, and the wake bench runs the sequencer RTL inside ngspice. No layout is drawn yet,
+so no figure comes from an extracted netlist, and the real-number model does not exist yet.
+
+All figures are from the CI run of commit e0179d8 (`signoff run signoff/wigsa.toml` in a fresh clone),
+on the schematic. "Worst" is the worst value over the corners (and the 30 mismatch samples where the row
+has them), "Typical" is the tt figure without mismatch where the row runs there.
+
+| Row | Limit | Worst | Where | Typical | Source | Status |
+|---|---|---|---|---|---|---|
+| gain_error | +-1.5 % | -0.386 % | ff_hot, sample 4 | -0.149 % (tt, 30 samples -0.309 to +0.095 %) | schematic | met |
+| cmrr_dc | >= 70 dB | 88.3 dB | ff_hot, sample 8 | 105.4 dB (tt, 30 samples from 89.0 dB) | schematic | met |
+| nonlinearity | <= 0.1 % of 2 V | 0.0024 % | ff_hot | 0.0013 % | schematic | met |
+| dynamic_range | >= 66 dB | 67.1 dB | ff_hot | 68.9 dB | schematic | met |
+| settling | <= 10 us | 3.66 us | ff_hot | 3.47 us | schematic | met |
+| active_power | <= 3.5 mW (tt) | 2.05 mW | tt | 2.05 mW | schematic | met |
+| pd_current | <= 2 uA | 0.032 uA | ff_hot | 0.0005 uA | schematic | met |
+| function_tt | +-1.5 % (tt) | -0.142 % | tt | -0.142 % | schematic | met |
+| function | +-1.5 % at 3.0 and 3.6 V | -0.218 % | ff_hot, 3.0 V | -0.142 % (3.0 V) | schematic | met |
+| pm_buffer | >= 55 deg | 59.7 deg | ff_hot | 64.8 deg | schematic | met |
+| pm_diff | >= 55 deg | 69.7 deg | ff_hot | 72.8 deg | schematic | met |
+| pm_ref | >= 55 deg | 67.8 deg | ff_hot | 70.9 deg | schematic | met |
+| model_gain | +-0.3 % | none | | | model | pending, no model yet |
+| seq_bench, seq_reset | 0 | none | | | RTL | pending, no sequencer bench yet |
+| seq_setup, seq_hold, seq_route | >= 0 ns, 0 | none | | | flow | pending, no flow script yet |
+| bandwidth (stretch) | >= 500 kHz at ss_cold | 963 kHz | ss_cold | 952 kHz (signoff sim ac, tt) | schematic | met |
+| cmrr_100k (stretch) | >= 60 dB | 71.9 dB | ff_hot, sample 24 | 72.4 dB (tt, worst of 30) | schematic | met |
+| clamp_hold (project) | <= 10 mV | 4.25 mV | ss_cold | 2.39 mV | schematic | met |
+| shifter_rails (project) | <= 0.05 V | 30 uV | ff_hot, 3.6 V | 6 uV | schematic | met |
+
+The project adds two rows of its own. clamp_hold is the largest distance of OUT from the REF pin while
+CLAMP is high, read by the wake bench. shifter_rails is the largest distance of a level-shifter latch
+or output from its rail in every sequencer state, read by the bias bench at 3.0 and 3.6 V.
+
+## Using it on a fresh machine
+
+You need the machine's own tools on PATH: ngspice 45 with its Icarus co-simulation library (ivlng),
+Icarus Verilog, Tcl 8.6 with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. `signoff` is a tool the project needs and does not carry. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list.
+
+Build everything from source, then run the tests and the whole sign-off:
+
+```
+make
+make test
+```
+
+`make test` runs the project's own measurement tests (`tclsh tests/all.tcl`), then `signoff run` on each
+configuration in `signoff/`, and prints `signoff/pending`. `make sim` runs the wake-up bench at typical
+and prints its figures. `make sim BENCH=dc CORNER=ss_cold` runs another bench at another corner.
+
+## Open items
+
+`signoff/pending` lists what is not met or not built, and CI prints it. Today that is the real-number
+model and its agreement row, the sequencer's self-checking bench and its OpenROAD flow, the drawn first
+stage, the datasheet, and three of the four planted faults (they wait for the parts they test). The
+fault that cuts the Miller capacitor to a tenth is in place and fails pm_diff.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| spice/ | one cell a file, hand-written SPICE |
+| rtl/ | the sequencer in SystemVerilog |
+| bench/ | ngspice testbenches, one deck each |
+| tcl/ | measurement procedures and post-processing scripts |
+| tests/ | tcltest cases for the measurement code, inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
