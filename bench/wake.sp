@@ -8,6 +8,7 @@
 .include spice/wigsa_amp.sp
 
 * timing
+* tcl/wake.tcl holds the same times, so change both together.
 .param t_release=4u
 .param t_move=14u
 .param t_stop=20u

@@ -2,8 +2,10 @@ WIGSA design notes
 ==================
 
 These notes keep each design failure met while the transistor-level circuit was built, with its
-cause and the fix that went in. All runs named here are ngspice runs of the schematic at the corner
-given.
+cause and the fix that went in. Every figure is from the schematic. Figures before a fix come from
+plain ngspice design runs of scratch decks at the corner given, which are not kept. Figures after a
+fix that name a row come from the CI run of commit e0179d8 (``signoff run signoff/wigsa.toml``), and
+the others from the same scratch design runs.
 
 Op-amp and first stage
 ----------------------
@@ -33,12 +35,13 @@ Op-amp and first stage
    * - Common-mode loop of the first stage at 54.9 degrees at tt with 0.5 pF lead capacitors.
      - Rb against the input capacitance at N1 and N2, as the design review expected, was not fully
        cancelled by 0.5 pF.
-     - Cl1 and Cl2 raised to about 1 pF. The loop reads 64.8 degrees at tt and 59.7 at ff_hot.
+     - Cl1 and Cl2 raised to about 1 pF. The loop reads 64.8 degrees at tt and 59.7 at ff_hot (row
+       pm_buffer, CI run).
    * - Input noise density above its budget (17 nV/rtHz white, flicker corner near 15 kHz, against 14
        nV/rtHz and 2 kHz).
      - About three quarters of the 1 kHz flicker noise comes from the NMOS mirror, not the input pair.
      - Not fixed. The dynamic range still meets 66 dB at every corner (67.1 dB at ff_hot is the
-       lowest). Source degeneration of the mirror is the next step if margin is needed.
+       lowest, row dynamic_range, CI run). Source degeneration of the mirror is the next step if margin is needed.
 
 Bias, level shifters and clamp
 ------------------------------
@@ -61,13 +64,13 @@ Bias, level shifters and clamp
      - A4 wakes in WAKE and its PMOS load conducts before its NMOS driver, so REFB, and OUT through
        the clamp, was thrown up.
      - The clamp ties OUT to the REF pin while CLAMP is high, and REFB to REF only while BIAS_EN is low.
-       OUT now stays within 1.8 mV of REF at tt (row clamp_hold).
+       OUT now stays within 2.4 mV of REF at tt and 4.3 mV at ss_cold (row clamp_hold, CI run).
 
 Open observations
 -----------------
 
-At the clamp release OUT first dips below REF (29 mV at tt, 33 mV at ss_cold, 18 mV at ff_hot in the
-wake bench) before A3 slews it to the plateau, so the handover is not yet the single slew that the
+At the clamp release OUT first dips below REF (29 mV at tt, 33 mV at ss_cold, 18 mV at ff_hot, read
+from the wake waveforms of the CI run) before A3 slews it to the plateau, so the handover is not yet the single slew that the
 architecture asks for. A3 starts from full power-down at that moment, and which of its devices leads is
 not yet isolated. The dip costs no settling margin (3.66 us worst against 10 us) and no row reads it.
 
