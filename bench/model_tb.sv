@@ -1,0 +1,124 @@
+// WIGSA model wake-up testbench
+
+`timescale 1ns/1ps
+
+module model_tb;
+
+  // Model parameters and wake timing, generated at the corner
+  `include "model_params.svh"
+
+  localparam real NS = 1.0e9;
+
+  logic clk;
+  logic model_clk;
+  logic rst_n;
+  logic pd;
+  logic bias_en;
+  logic clamp;
+  logic ready;
+  real  inp;
+  real  inn;
+  real  ref_level = REF;
+  real  out;
+
+  wigsa_seq sequencer (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .pd      (pd),
+    .vdda_ok (1'b1),
+    .bias_en (bias_en),
+    .clamp   (clamp),
+    .ready   (ready)
+  );
+
+  wigsa_model #(
+    .STAGE1_GAIN  (STAGE1_GAIN),
+    .DIFF_GAIN    (DIFF_GAIN),
+    .OFFSET_V     (OFFSET_V),
+    .POLE_HZ      (POLE_HZ),
+    .NOISE_V_RTHZ (NOISE_V_RTHZ),
+    .WAKE_S       (WAKE_S),
+    .STEP_S       (STEP_S),
+    .SEED         (SEED)
+  ) model (
+    .CLK     (model_clk),
+    .INP     (inp),
+    .INN     (inn),
+    .REF     (ref_level),
+    .BIAS_EN (bias_en),
+    .CLAMP   (clamp),
+    .OUT     (out)
+  );
+
+  // Clocks
+  // The sequencer clock first rises half a period in, as in the wake deck. The model
+  // clock rises at odd multiples of half its step, so it never meets a sequencer edge.
+  initial begin
+    clk = 1'b0;
+    #(T_CLOCK * NS / 2.0);
+    forever begin
+      clk = 1'b1;
+      #(T_CLOCK * NS / 2.0);
+      clk = 1'b0;
+      #(T_CLOCK * NS / 2.0);
+    end
+  end
+
+  initial begin
+    model_clk = 1'b0;
+    forever #(STEP_S * NS / 2.0) model_clk = ~model_clk;
+  end
+
+  // Reset and power-down release
+  initial begin
+    rst_n = 1'b0;
+    pd = 1'b1;
+    #(T_CLOCK * NS);
+    rst_n = 1'b1;
+    #((T_RELEASE - T_CLOCK) * NS);
+    pd = 1'b0;
+  end
+
+  // Input plateaus, moved by a ramp of T_EDGE
+  function automatic real ramp(input real from, input real to, input real now);
+    if (now <= T_MOVE) return from;
+    if (now >= T_MOVE + T_EDGE) return to;
+    return from + (to - from) * (now - T_MOVE) / T_EDGE;
+  endfunction
+
+  initial begin
+    real now;
+    #0.5;
+    forever begin
+      now = $realtime / NS;
+      inp = ramp(VCM1 + VD1 / 2.0, VCM2 + VD2 / 2.0, now);
+      inn = ramp(VCM1 - VD1 / 2.0, VCM2 - VD2 / 2.0, now);
+      #1.0;
+    end
+  end
+
+  // Read OUT at READY
+  initial begin
+    @(posedge ready);
+    $display("ready_s = %.9e", $realtime / NS);
+    $display("out_ready = %.9e", out);
+    $display("vd_ready = %.9e", inp - inn);
+    if ($realtime / NS > T_MOVE) begin
+      $display("model_tb: READY rises after the first plateau ends");
+      $fatal(1);
+    end
+  end
+
+  // Read OUT at the end of the run
+  initial begin
+    #(T_STOP * NS);
+    if (ready !== 1'b1) begin
+      $display("model_tb: READY is not high at the end of the run");
+      $fatal(1);
+    end
+    $display("out_end = %.9e", out);
+    $display("vd_end = %.9e", inp - inn);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,98 @@
+// WIGSA real-number model
+
+// Defaults are the model bench's figures at tt.
+module wigsa_model #(
+  parameter real STAGE1_GAIN  = 9.9957,
+  parameter real DIFF_GAIN    = 2.0000,
+  parameter real OFFSET_V     = -58.5e-6,
+  parameter real POLE_HZ      = 940.1e3,
+  parameter real NOISE_V_RTHZ = 29.27e-9,
+  parameter real WAKE_S       = 0.230e-6,
+  parameter real STEP_S       = 10.0e-9,
+  parameter int  SEED         = 1
+) (
+  input  logic CLK,
+  input  real  INP,
+  input  real  INN,
+  input  real  REF,
+  input  logic BIAS_EN,
+  input  logic CLAMP,
+  output real  OUT
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real GAIN = STAGE1_GAIN * DIFF_GAIN;
+
+  // Per-step coefficients
+  // The noise is white up to half the step rate, so its sigma per step is the
+  // density times sqrt(1 / (2 STEP_S)). The wake error shrinks to 0.5% (1/200)
+  // of its start in WAKE_S.
+  real pole_share;
+  real wake_decay;
+  real noise_sigma;
+
+  initial begin
+    pole_share  = 1.0 - $exp(-2.0 * PI * POLE_HZ * STEP_S);
+    wake_decay  = $exp(-$ln(200.0) * STEP_S / WAKE_S);
+    noise_sigma = NOISE_V_RTHZ * $sqrt(0.5 / STEP_S);
+  end
+
+  // Noise generator
+  // xorshift64 gives the uniform draws, Box-Muller turns two of them into one
+  // unit normal. A zero state would stick, so the seed is mixed into a constant.
+  // The draws lie in (0, 1], so the logarithm never sees zero.
+  logic [63:0] random_state;
+
+  initial random_state = 64'h9e37_79b9_7f4a_7c15 ^ 64'(unsigned'(SEED));
+
+  function automatic logic [63:0] xorshift(input logic [63:0] value);
+    logic [63:0] next = value;
+    next = next ^ (next << 13);
+    next = next ^ (next >> 7);
+    next = next ^ (next << 17);
+    return next;
+  endfunction
+
+  function automatic real uniform(input logic [52:0] value);
+    return (real'(value) + 1.0) / 9007199254740992.0;
+  endfunction
+
+  logic [63:0] draw_first;
+  logic [63:0] draw_second;
+  real         unit_normal;
+
+  assign draw_first  = xorshift(random_state);
+  assign draw_second = xorshift(draw_first);
+  assign unit_normal = $sqrt(-2.0 * $ln(uniform(draw_first[63:11]))) * $cos(2.0 * PI * uniform(draw_second[63:11]));
+
+  // Amplifier with its pole
+  // amplified is the settled path, running from BIAS_EN even while OUT is clamped.
+  real target;
+  real amplified;
+  real wake_error;
+
+  assign target = REF + GAIN * (INP - INN + OFFSET_V + noise_sigma * unit_normal);
+
+  always @(posedge CLK) begin
+    random_state <= draw_second;
+    if (!BIAS_EN) begin
+      amplified <= REF;
+    end else begin
+      amplified <= amplified + pole_share * (target - amplified);
+    end
+  end
+
+  // Wake-up from the clamp
+  // The gap between REF and the settled path is caught at each clamped edge and
+  // decays once CLAMP falls, so OUT starts at REF without a step.
+  always @(posedge CLK) begin
+    if (!BIAS_EN || CLAMP) begin
+      wake_error <= REF - amplified;
+    end else begin
+      wake_error <= wake_error * wake_decay;
+    end
+  end
+
+  assign OUT = (!BIAS_EN || CLAMP) ? REF : amplified + wake_error;
+
+endmodule

@@ -1,0 +1,651 @@
+# WIGSA model bench
+
+source [file join [file dirname [info script]] wake_figures.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable wake_deck bench/wake.sp
+    variable testbench bench/model_tb.sv
+    variable higher_cells {wigsa_diffamp wigsa_bias wigsa_amp}
+    variable needed_cells {wigsa_opamp wigsa_stage1}
+    variable wake_names {t_clock t_release t_move t_stop t_edge vcm1 vd1 vcm2 vd2}
+    variable bias_current 10e-6
+    variable step_s 10e-9
+    variable seed 1
+    variable noise_band {10.0 100e3}
+    variable settle_share 0.005
+    variable unit_string {w=4u l=40u}
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+}
+
+# Read a SPICE number with its scale suffix (100n, 4u, 1.65, 2MEG)
+proc model::spice_number {text} {
+    variable suffixes
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix in {"" v a s hz ohm}} {
+        return [expr {double($mantissa)}]
+    }
+    foreach {name scale} $suffixes {
+        if {[string match $name* $suffix]} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    error "'$text' has an unknown scale suffix"
+}
+
+# Collect the .param assignments of a deck, as text
+proc model::read_params {text} {
+    set params [dict create]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
+            continue
+        }
+        foreach {pair name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $body] {
+            dict set params [string tolower $name] $value
+        }
+    }
+    return $params
+}
+
+# Pick the named parameters of a deck as numbers
+proc model::wake_numbers {text} {
+    variable wake_names
+    set params [read_params $text]
+    set numbers [dict create]
+    foreach name $wake_names {
+        if {![dict exists $params $name]} {
+            error "the wake deck has no .param $name"
+        }
+        if {[catch {spice_number [dict get $params $name]} value]} {
+            error "the wake deck's .param $name: $value"
+        }
+        dict set numbers $name $value
+    }
+
+    # Take the REF level from its source line
+    if {![regexp -line -nocase {^\s*vref\s+\S+\s+0\s+(?:dc\s+)?(\S+)\s*$} $text -> level]} {
+        error "the wake deck has no plain vref source"
+    }
+    dict set numbers ref [spice_number $level]
+    return $numbers
+}
+
+# List the subcircuits that a netlist defines
+proc model::defined_cells {text} {
+    set names {}
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# Build the wake deck from its bench
+# The listed cells come from the sign-off netlist, so their own includes go. The
+# other includes get absolute paths, and d_cosim gets its own compiled sequencer.
+proc model::wake_deck {text listed header netlist vvp} {
+    variable root
+    set lines {}
+    set dropped {}
+    set placed 0
+    set cosim 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
+            if {!$placed} {
+                lappend lines ".include $header" ".include $netlist"
+                set placed 1
+            }
+            set cell [string tolower [file rootname [file tail $path]]]
+            if {$cell in $listed} {
+                lappend dropped $cell
+                continue
+            }
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join $root $path]
+            }
+            if {![file readable $path]} {
+                error "the wake deck includes $path, which cannot be read"
+            }
+            lappend lines ".include $path"
+            continue
+        }
+        if {[string match -nocase *sim_args=* $line]} {
+            set count [regsub {sim_args=\[[^\]]*\]} $line "sim_args=\[\"$vvp\"\]" line]
+            incr cosim $count
+        }
+        lappend lines $line
+    }
+    if {!$placed} {
+        error "the wake deck has no .include lines"
+    }
+    foreach cell $listed {
+        if {$cell ni $dropped} {
+            error "the wake deck does not include the listed cell $cell"
+        }
+    }
+    if {$cosim != 1} {
+        error "the wake deck has $cosim d_cosim sim_args, not one"
+    }
+    return [join $lines \n]
+}
+
+# Type out an rppd unit string
+proc model::unit_string {name from to count} {
+    variable unit_string
+    set lines {}
+    for {set i 1} {$i <= $count} {incr i} {
+        set left [expr {$i == 1 ? $from : "${name}_[expr {$i - 1}]"}]
+        set right [expr {$i == $count ? $to : "${name}_$i"}]
+        lappend lines "x${name}_$i $left $right 0 rppd $unit_string"
+    }
+    return [join $lines \n]
+}
+
+# Fit slope and input-referred offset over a window of a sweep
+proc model::gain_offset {xs ys range} {
+    lassign [meas::window $xs $ys -$range $range] xw yw
+    if {[llength $xw] < 5} {
+        error "fewer than five sweep points within +-$range"
+    }
+    lassign [meas::fit $xw $yw] slope intercept
+    if {$slope == 0} {
+        error "the sweep has no slope"
+    }
+    return [list $slope [expr {$intercept / $slope}]]
+}
+
+# Find the -3 dB frequency below the first point's gain
+# Gain is interpolated against log frequency between the two points around the level.
+proc model::corner_frequency {freqs gains} {
+    if {[llength $freqs] < 2 || [llength $freqs] != [llength $gains]} {
+        error "a response needs two or more frequency, gain pairs"
+    }
+    set reference [lindex $gains 0]
+    if {$reference <= 0} {
+        error "the response starts at a gain of $reference"
+    }
+    set level [expr {$reference / sqrt(2.0)}]
+    set previous_f {}
+    foreach f $freqs g $gains {
+        if {$f <= 0} {
+            error "frequency $f is not positive"
+        }
+        if {$previous_f ne "" && $previous_g > $level && $g <= $level} {
+            set share [expr {($previous_g - $level) / ($previous_g - $g)}]
+            return [expr {exp(log($previous_f) + $share * (log($f) - log($previous_f)))}]
+        }
+        set previous_f $f
+        set previous_g $g
+    }
+    error "the gain never falls 3 dB below $reference"
+}
+
+# Find the white density with the same power over a band
+# Each interval of the spectrum is integrated as a power law, which is exact for
+# white and 1/f noise alike.
+proc model::band_density {freqs densities low high} {
+    if {[llength $freqs] < 2 || [llength $freqs] != [llength $densities]} {
+        error "a spectrum needs two or more frequency, density pairs"
+    }
+    if {$high <= $low} {
+        error "empty band $low .. $high"
+    }
+    if {[lindex $freqs 0] > $low * (1 + 1e-6) || [lindex $freqs end] < $high * (1 - 1e-6)} {
+        error "the spectrum [lindex $freqs 0] .. [lindex $freqs end] Hz does not cover $low .. $high Hz"
+    }
+    set power 0.0
+    set previous_f {}
+    foreach f $freqs density $densities {
+        if {$f <= 0 || $density <= 0} {
+            error "spectrum point $f Hz, $density is not positive"
+        }
+        set psd [expr {$density * $density}]
+        if {$previous_f ne ""} {
+            if {$f <= $previous_f} {
+                error "frequencies do not rise at $f Hz"
+            }
+            set from [expr {max($previous_f, $low)}]
+            set to [expr {min($f, $high)}]
+            if {$to > $from} {
+                set exponent [expr {log($psd / $previous_psd) / log($f / $previous_f)}]
+                set scale [expr {$previous_psd / $previous_f ** $exponent}]
+                if {abs($exponent + 1.0) < 1e-9} {
+                    set power [expr {$power + $scale * log($to / $from)}]
+                } else {
+                    set power [expr {$power + $scale * ($to ** ($exponent + 1) - $from ** ($exponent + 1)) / ($exponent + 1)}]
+                }
+            }
+        }
+        set previous_f $f
+        set previous_psd $psd
+    }
+    return [expr {sqrt($power / ($high - $low))}]
+}
+
+# Gain between two plateau reads
+proc model::plateau_gain {out_high vd_high out_low vd_low} {
+    if {$vd_high == $vd_low} {
+        error "the two plateaus have the same input difference"
+    }
+    return [expr {($out_high - $out_low) / ($vd_high - $vd_low)}]
+}
+
+# Model gain against transistor gain, in percent
+proc model::gain_diff {model_gain transistor_gain} {
+    meas::check_finite model_gain $model_gain
+    meas::check_finite transistor_gain $transistor_gain
+    if {$transistor_gain == 0} {
+        error "the transistor gain is zero"
+    }
+    return [expr {100.0 * ($model_gain / $transistor_gain - 1.0)}]
+}
+
+# Read the transistor wake run: gain from the plateaus and wake time after the clamp
+proc model::transistor_reads {table timing} {
+    variable settle_share
+    dict with timing {}
+    set ts [meas::column $table time]
+    set out [meas::column $table vout]
+    set ref [meas::column $table vref]
+    set vdiff [meas::column $table vdiff]
+    if {[lindex $ts end] < $t_stop * (1 - 1e-6)} {
+        error "run ends at [lindex $ts end] s, before $t_stop s"
+    }
+
+    # Find the sequencer edges at half DVDD
+    set half [expr {0.5 * [meas::value_at $ts [meas::column $table dvdd] $t_release]}]
+    set t_ready [meas::crossing $ts [meas::column $table ready] $half rise $t_release]
+    set t_clamp [meas::crossing $ts [meas::column $table clamp] $half fall $t_release]
+    if {$t_ready > $t_move} {
+        error "READY rises at $t_ready s, after the first plateau ends at $t_move s"
+    }
+
+    # Settle to 0.5% of the step from REF, counted from the clamp release
+    set final [meas::value_at $ts $out $t_move]
+    set band [expr {$settle_share * abs($final - [meas::value_at $ts $ref $t_move])}]
+    lassign [meas::window $ts $out 0 $t_move] plateau_ts plateau_out
+    set wake [meas::settle_time $plateau_ts $plateau_out $t_clamp $final $band]
+
+    set gain [plateau_gain [meas::value_at $ts $out $t_ready] [meas::value_at $ts $vdiff $t_ready] \
+                  [lindex $out end] [lindex $vdiff end]]
+    return [dict create gain $gain wake_s $wake t_ready $t_ready t_clamp $t_clamp]
+}
+
+# Read "name = value" lines of a run's output
+proc model::read_figures {text names} {
+    set figures [dict create]
+    foreach {line name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)\s*$} $text] {
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "the run printed no $name"
+        }
+        meas::check_finite $name [dict get $figures $name]
+    }
+    return $figures
+}
+
+# Write the model parameters and the wake timing as SystemVerilog
+proc model::write_params {path params wake corner} {
+    set channel [open $path w]
+    puts $channel "// Generated by tcl/model_bench.tcl at corner $corner, do not edit"
+    foreach name {STAGE1_GAIN DIFF_GAIN OFFSET_V POLE_HZ NOISE_V_RTHZ WAKE_S STEP_S} {
+        puts $channel [format "localparam real %s = %.9e;" $name [dict get $params $name]]
+    }
+    puts $channel [format "localparam int SEED = %d;" [dict get $params SEED]]
+    foreach name {t_clock t_release t_move t_stop t_edge vcm1 vd1 vcm2 vd2 ref} {
+        puts $channel [format "localparam real %s = %.9e;" [string toupper $name] [dict get $wake $name]]
+    }
+    close $channel
+}
+
+# Run one ngspice deck in the run folder
+# ngspice exits with 0 after most errors, so its log is searched as well.
+proc model::ngspice {dir deck outputs} {
+    foreach output $outputs {
+        file delete -force [file join $dir $output]
+    }
+    set log [file rootname $deck].log
+    puts "model: ngspice $deck"
+    set start [clock seconds]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    if {$failed} {
+        error "ngspice $deck failed: $message (see $log)"
+    }
+    set channel [open [file join $dir $log] r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)no such vector} {(?i)cannot open}} {
+        if {[regexp -line -- "$pattern.*\$" $text found]} {
+            error "ngspice $deck: [string trim $found] (see $log)"
+        }
+    }
+    foreach output $outputs {
+        if {![file exists [file join $dir $output]]} {
+            error "ngspice $deck wrote no $output (see $log)"
+        }
+    }
+    puts "model: $deck took [expr {[clock seconds] - $start}] s"
+    return $text
+}
+
+# Start a deck with the corner header, the sign-off netlist and the higher cells
+proc model::deck_head {title header netlist cells} {
+    variable root
+    set lines [list "* $title" ".include $header" ".include $netlist"]
+    foreach cell $cells {
+        lappend lines ".include [file join $root spice $cell.sp]"
+    }
+    return [join $lines \n]
+}
+
+# Deck of the first stage alone
+# The sinks deliver what the bias cell's unit mirrors of the 10 uA reference do.
+# V1 drives R3 and R4 to REFB and V2 drives R1 into M, which A3 holds at P.
+proc model::stage1_deck {header netlist wake span} {
+    variable bias_current
+    set ref [dict get $wake ref]
+    set low [dict get $wake vcm1]
+    set high [dict get $wake vcm2]
+    set step [expr {$span / 10.0}]
+    return [string map [list @HEAD@ [deck_head "WIGSA stage 1 alone at the difference-stage load" $header $netlist {}] \
+        @BIAS@ $bias_current @REF@ $ref @LOW@ $low @HIGH@ $high @SPAN@ $span @STEP@ $step \
+        @R3@ [unit_string r3 v1 p 12] @R4@ [unit_string r4 p refb 24] @R1@ [unit_string r1 v2 m 12]] {@HEAD@
+.option reltol=1e-6 vntol=1e-9
+
+* supplies, bias and power-down released
+vdda vdda 0 {vdd}
+vpd pd 0 0
+vpd_n pd_n 0 {vdd}
+iib1 ib1 0 @BIAS@
+iib2 ib2 0 @BIAS@
+
+* inputs
+vcm cm 0 @LOW@
+vd vd 0 0
+einp inp cm vd 0 0.5
+einn inn cm vd 0 -0.5
+
+xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 pd pd_n wigsa_stage1
+
+* difference-stage load
+vrefb refb 0 @REF@
+@R3@
+@R4@
+@R1@
+em m 0 p 0 1
+cwire_v1 v1 0 60f
+cwire_v2 v2 0 60f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vd -@SPAN@ @SPAN@ @STEP@
+let vdin = v(inp) - v(inn)
+let vstage = v(v1) - v(v2)
+wrdata stage1_low.txt vdin vstage
+alter vcm dc = @HIGH@
+dc vd -@SPAN@ @SPAN@ @STEP@
+let vdin = v(inp) - v(inn)
+let vstage = v(v1) - v(v2)
+wrdata stage1_high.txt vdin vstage
+.endc
+
+.end
+}]
+}
+
+# Deck of the difference stage alone, driven over the first stage's output span
+proc model::diffamp_deck {header netlist wake span} {
+    variable bias_current
+    set step [expr {$span / 10.0}]
+    return [string map [list @HEAD@ [deck_head "WIGSA difference stage alone" $header $netlist wigsa_diffamp] \
+        @BIAS@ $bias_current @REF@ [dict get $wake ref] @LOW@ [dict get $wake vcm1] @HIGH@ [dict get $wake vcm2] \
+        @SPAN@ $span @STEP@ $step] {@HEAD@
+.option reltol=1e-6 vntol=1e-9
+
+* supplies, bias and power-down released
+vdda vdda 0 {vdd}
+vpd pd 0 0
+vpd_n pd_n 0 {vdd}
+iib ib 0 @BIAS@
+vrefb refb 0 @REF@
+
+* first-stage outputs
+vcm cm 0 @LOW@
+vs vs 0 0
+ev1 v1 cm vs 0 0.5
+ev2 v2 cm vs 0 -0.5
+
+xdiff vdda 0 v1 v2 refb out out ib pd pd_n wigsa_diffamp
+cout out 0 5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vs -@SPAN@ @SPAN@ @STEP@
+let vstage = v(v1) - v(v2)
+let vout = v(out) - v(refb)
+wrdata diffamp_low.txt vstage vout
+alter vcm dc = @HIGH@
+dc vs -@SPAN@ @SPAN@ @STEP@
+let vstage = v(v1) - v(v2)
+let vout = v(out) - v(refb)
+wrdata diffamp_high.txt vstage vout
+.endc
+
+.end
+}]
+}
+
+# Deck of the whole amplifier awake: AC and noise at both common modes
+# Each noise run adds two plots, so the second run's spectrum is noise3.
+proc model::awake_deck {header netlist wake} {
+    variable higher_cells
+    variable root
+    variable noise_band
+    lassign $noise_band low high
+    return [string map [list @HEAD@ [deck_head "WIGSA whole amplifier, AC and noise" $header $netlist $higher_cells] \
+        @FIXTURE@ [file join $root bench awake_fixture.inc] @LOW@ [dict get $wake vcm1] @HIGH@ [dict get $wake vcm2] \
+        @FLOW@ $low @FHIGH@ $high] {@HEAD@
+.include @FIXTURE@
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alter vcm dc = @LOW@
+ac dec 20 100 10Meg
+let ad = mag((v(out) - v(ref)) / (v(inp) - v(inn)))
+wrdata ac_low.txt ad
+noise v(out) vd dec 20 @FLOW@ @FHIGH@
+setplot noise1
+wrdata noise_low.txt inoise_spectrum
+
+alter vcm dc = @HIGH@
+ac dec 20 100 10Meg
+let ad = mag((v(out) - v(ref)) / (v(inp) - v(inn)))
+wrdata ac_high.txt ad
+noise v(out) vd dec 20 @FLOW@ @FHIGH@
+setplot noise3
+wrdata noise_high.txt inoise_spectrum
+.endc
+
+.end
+}]
+}
+
+# Fit gain and offset at both common modes of one block
+proc model::block_fit {dir name xcol ycol range} {
+    set gains {}
+    set offsets {}
+    foreach end {low high} {
+        set table [meas::read_table [file join $dir ${name}_$end.txt]]
+        lassign [gain_offset [meas::column $table $xcol] [meas::column $table $ycol] $range] gain offset
+        lappend gains $gain
+        lappend offsets $offset
+    }
+    return [list [expr {0.5 * ([lindex $gains 0] + [lindex $gains 1])}] \
+                 [expr {0.5 * ([lindex $offsets 0] + [lindex $offsets 1])}]]
+}
+
+# Environment value that the command needs
+proc model::need_env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set; run this through signoff"
+    }
+    return $env($name)
+}
+
+proc model::main {} {
+    variable root
+    variable wake_deck
+    variable testbench
+    variable needed_cells
+    variable higher_cells
+    variable noise_band
+    variable step_s
+    variable seed
+    global env
+
+    set dir [need_env SIGNOFF_DIR]
+    set header [need_env SIGNOFF_HEADER]
+    set netlist [need_env SIGNOFF_NETLIST]
+    set corner [need_env SIGNOFF_CORNER]
+    set pdk_root [need_env PDK_ROOT]
+    cd $root
+
+    # Read the stimulus and the sign-off cells
+    set channel [open $wake_deck r]
+    set wake_text [read $channel]
+    close $channel
+    set wake [wake_numbers $wake_text]
+    set channel [open $netlist r]
+    set listed [defined_cells [read $channel]]
+    close $channel
+    foreach cell $needed_cells {
+        if {$cell ni $listed} {
+            error "the sign-off netlist defines no $cell"
+        }
+    }
+    foreach cell $higher_cells {
+        set channel [open [file join $root spice $cell.sp] r]
+        set inner [defined_cells [read $channel]]
+        close $channel
+        foreach name $inner {
+            if {$name in $listed} {
+                error "spice/$cell.sp defines the sign-off cell $name"
+            }
+        }
+    }
+    puts "model: corner $corner, sign-off cells $listed"
+
+    # Prepare the run folder
+    # The kit's start-up file loads the OSDI device models, and the header does not.
+    set env(PDK) ihp-sg13g2
+    file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set vvp [file join $dir wigsa_seq.vvp]
+    file delete -force $vvp
+    exec iverilog -g2012 -o $vvp [file join $root rtl wigsa_seq.sv] 2>@1
+
+    # Run stage 1 over the plateaus' difference range
+    set range [expr {max(abs([dict get $wake vd1]), abs([dict get $wake vd2]))}]
+    write_file [file join $dir stage1.sp] [stage1_deck $header $netlist $wake $range]
+    ngspice $dir stage1.sp {stage1_low.txt stage1_high.txt}
+    lassign [block_fit $dir stage1 vdin vstage $range] stage1_gain stage1_offset
+
+    # Run the difference stage over the first stage's output span
+    set span [expr {$stage1_gain * $range}]
+    write_file [file join $dir diffamp.sp] [diffamp_deck $header $netlist $wake $span]
+    ngspice $dir diffamp.sp {diffamp_low.txt diffamp_high.txt}
+    lassign [block_fit $dir diffamp vstage vout $span] diff_gain diff_offset
+
+    # Take the pole and the noise of the whole amplifier, the worse common mode of each
+    # The model's white density is the one that gives the same input noise from 10 Hz
+    # to 100 kHz as .noise does, flicker included.
+    write_file [file join $dir awake.sp] [awake_deck $header $netlist $wake]
+    ngspice $dir awake.sp {ac_low.txt ac_high.txt noise_low.txt noise_high.txt}
+    set poles {}
+    set noises {}
+    foreach end {low high} {
+        set table [meas::read_table [file join $dir ac_$end.txt]]
+        lappend poles [corner_frequency [meas::column $table frequency] [meas::column $table ad]]
+        set table [meas::read_table [file join $dir noise_$end.txt]]
+        lappend noises [band_density [meas::column $table frequency] [meas::column $table inoise_spectrum] {*}$noise_band]
+    }
+    set pole [tcl::mathfunc::min {*}$poles]
+    set noise [tcl::mathfunc::max {*}$noises]
+
+    # Run the whole amplifier through its wake-up
+    write_file [file join $dir wake.sp] [wake_deck $wake_text $listed $header $netlist $vvp]
+    ngspice $dir wake.sp wake.txt
+    set timing [wake::read_timing [file join $dir wake.log]]
+    set reads [transistor_reads [meas::read_table [file join $dir wake.txt]] $timing]
+
+    # Write the model parameters
+    set params [dict create \
+        STAGE1_GAIN $stage1_gain \
+        DIFF_GAIN $diff_gain \
+        OFFSET_V [expr {$stage1_offset + $diff_offset / $stage1_gain}] \
+        POLE_HZ $pole \
+        NOISE_V_RTHZ $noise \
+        WAKE_S [dict get $reads wake_s] \
+        STEP_S $step_s \
+        SEED $seed]
+    write_params [file join $dir model_params.svh] $params $wake $corner
+
+    # Build and run the model testbench
+    set objects [file join $dir model_obj]
+    file delete -force $objects
+    puts "model: verilator"
+    if {[catch {exec verilator --binary --timing -Wall --build-jobs 1 -Mdir $objects -I$dir \
+            --top-module model_tb -o model_tb \
+            [file join $root $testbench] [file join $root rtl wigsa_seq.sv] [file join $root model wigsa_model.sv] \
+            >& [file join $dir verilator.log]} message]} {
+        error "verilator failed: $message (see verilator.log)"
+    }
+    if {[catch {exec [file join $objects model_tb] 2>@1} output]} {
+        error "the model testbench failed: $output"
+    }
+    set figures [read_figures $output {ready_s out_ready vd_ready out_end vd_end}]
+    dict for {name value} $figures {
+        puts "model: testbench $name $value"
+    }
+    dict with figures {}
+    set model_gain [plateau_gain $out_ready $vd_ready $out_end $vd_end]
+
+    # Print the figures
+    meas::figure gain_diff_pct [gain_diff $model_gain [dict get $reads gain]]
+    meas::figure model_gain $model_gain
+    meas::figure transistor_gain [dict get $reads gain]
+    meas::figure block_gain [expr {$stage1_gain * $diff_gain}]
+    meas::figure stage1_gain $stage1_gain
+    meas::figure diff_gain $diff_gain
+    meas::figure offset_uv [expr {1e6 * [dict get $params OFFSET_V]}]
+    meas::figure pole_khz [expr {1e-3 * $pole}]
+    meas::figure noise_nv_rthz [expr {1e9 * $noise}]
+    meas::figure wake_us [expr {1e6 * [dict get $reads wake_s]}]
+}
+
+# Write a text file
+proc model::write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

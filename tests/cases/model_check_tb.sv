@@ -1,0 +1,143 @@
+// WIGSA model known-answer testbench
+
+`timescale 1ns/1ps
+
+module model_check_tb;
+
+  localparam real STEP_S = 10.0e-9;
+  localparam real REF_V = 1.65;
+  localparam real NOISE_SAMPLES = 200000.0;
+
+  logic clk;
+  logic bias_en;
+  logic clamp;
+  real  inp;
+  real  inn;
+  real  ref_level;
+  real  out;
+  real  quiet_inp;
+  real  noisy_out;
+  real  twin_out;
+  real  other_out;
+
+  // Gain 20, offset +1 mV, pole 1 MHz, wake 1 us, no noise
+  wigsa_model #(
+    .STAGE1_GAIN (10.0), .DIFF_GAIN (2.0), .OFFSET_V (1.0e-3), .POLE_HZ (1.0e6),
+    .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (1)
+  ) quiet (
+    .CLK (clk), .INP (inp), .INN (inn), .REF (ref_level),
+    .BIAS_EN (bias_en), .CLAMP (clamp), .OUT (out)
+  );
+
+  // Same amplifier with 20 nV/rtHz, twice with one seed and once with another
+  wigsa_model #(
+    .STAGE1_GAIN (10.0), .DIFF_GAIN (2.0), .OFFSET_V (0.0), .POLE_HZ (1.0e6),
+    .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
+  ) noisy (
+    .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .OUT (noisy_out)
+  );
+
+  wigsa_model #(
+    .STAGE1_GAIN (10.0), .DIFF_GAIN (2.0), .OFFSET_V (0.0), .POLE_HZ (1.0e6),
+    .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
+  ) twin (
+    .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .OUT (twin_out)
+  );
+
+  wigsa_model #(
+    .STAGE1_GAIN (10.0), .DIFF_GAIN (2.0), .OFFSET_V (0.0), .POLE_HZ (1.0e6),
+    .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (8)
+  ) other (
+    .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .OUT (other_out)
+  );
+
+  // Model clock, rising at 5 ns and every 10 ns after
+  initial begin
+    clk = 1'b0;
+    forever #5 clk = ~clk;
+  end
+
+  // Step through off, clamp, release, input swap and power-down
+  real start;
+  real final_out;
+
+  initial begin
+    bias_en = 1'b0;
+    clamp = 1'b1;
+    inp = 1.025;
+    inn = 0.975;
+    ref_level = REF_V;
+    quiet_inp = 1.0;
+
+    #1000;
+    $display("off_dev = %.9e", out - REF_V);
+    bias_en = 1'b1;
+
+    #2900;
+    $display("clamped_dev = %.9e", out - REF_V);
+
+    // Release between edges: 50 edges come in 0.5 us, 100 in 1 us
+    #100;
+    clamp = 1'b0;
+    final_out = REF_V + 20.0 * (0.05 + 1.0e-3);
+    #500;
+    $display("wake_half_share = %.9e", (out - final_out) / (REF_V - final_out));
+    #500;
+    $display("wake_full_share = %.9e", (out - final_out) / (REF_V - final_out));
+
+    #3000;
+    $display("settled_dev = %.9e", out - REF_V);
+
+    // Swap the inputs, 16 edges come in 160 ns
+    start = out;
+    inp = 0.975;
+    inn = 1.025;
+    #160;
+    $display("pole_share = %.9e", (out - start) / (REF_V + 20.0 * (-0.05 + 1.0e-3) - start));
+    #3840;
+    $display("swapped_dev = %.9e", out - REF_V);
+
+    clamp = 1'b1;
+    #1;
+    $display("reclamped_dev = %.9e", out - REF_V);
+    #999;
+    clamp = 1'b0;
+    bias_en = 1'b0;
+    #1000;
+    $display("off_unclamped_dev = %.9e", out - REF_V);
+  end
+
+  // Collect the noise statistics after a 2 us start
+  real sum;
+  real sum_squares;
+  real twin_gap;
+  real other_product;
+  real count;
+
+  initial begin
+    sum = 0.0;
+    sum_squares = 0.0;
+    twin_gap = 0.0;
+    other_product = 0.0;
+    count = 0.0;
+    #2003;
+    while (count < NOISE_SAMPLES) begin
+      @(posedge clk);
+      #1;
+      sum = sum + (noisy_out - REF_V);
+      sum_squares = sum_squares + (noisy_out - REF_V) ** 2;
+      other_product = other_product + (noisy_out - REF_V) * (other_out - REF_V);
+      if ((noisy_out - twin_out) ** 2 > twin_gap) twin_gap = (noisy_out - twin_out) ** 2;
+      count = count + 1.0;
+    end
+    $display("noise_mean = %.9e", sum / count);
+    $display("noise_sigma = %.9e", $sqrt(sum_squares / count - (sum / count) ** 2));
+    $display("twin_gap = %.9e", $sqrt(twin_gap));
+    $display("other_correlation = %.9e", other_product / sum_squares);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,370 @@
+# Model bench tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl model_bench.tcl]
+set cases [file join $root tests cases]
+set scratch [file join $root build tests model]
+file mkdir $scratch
+
+# Read a case file
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Sample a function of x on a grid
+proc sampled {from to step body} {
+    set xs {}
+    set ys {}
+    for {set i 0} {$from + $i * $step <= $to + 1e-12} {incr i} {
+        set x [expr {$from + $i * $step}]
+        lappend xs $x
+        lappend ys [expr $body]
+    }
+    return [list $xs $ys]
+}
+
+# Sample a function of f at 20 points a decade
+proc spectrum {low high body} {
+    set fs {}
+    set ys {}
+    set points [expr {round(20 * log10($high / $low))}]
+    for {set i 0} {$i <= $points} {incr i} {
+        set f [expr {$low * 10 ** ($i / 20.0)}]
+        lappend fs $f
+        lappend ys [expr $body]
+    }
+    return [list $fs $ys]
+}
+
+# Build a wake run: gain 20.2, clamp released at 7.25 us, 0.4 us settling, READY at 12.25 us
+proc wake_table {{ready_at 12.25e-6}} {
+    set high [expr {1.65 + 20.2 * 0.05}]
+    set low [expr {1.65 - 20.2 * 0.05}]
+    set table [dict create]
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 5e-9}]
+        if {$t < 7.25e-6} {
+            set out 1.65
+        } elseif {$t < 14e-6} {
+            set out [expr {$high - ($high - 1.65) * exp(-($t - 7.25e-6) / 0.4e-6)}]
+        } else {
+            set out [expr {$low + ($high - $low) * exp(-($t - 14e-6) / 0.2e-6)}]
+        }
+        foreach name {time vout vref vdiff ready clamp dvdd} \
+                value [list $t $out 1.65 [expr {$t < 14e-6 ? 0.05 : -0.05}] \
+                    [expr {$t < $ready_at ? 0.0 : 1.2}] [expr {max(0.0, min(1.2, 0.6 - 1.2 * ($t - 7.25e-6) / 10e-9))}] 1.2] {
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+set timing [dict create t_clock 100e-9 t_release 4e-6 t_move 14e-6 t_stop 20e-6]
+
+puts "model: SPICE numbers and deck parameters"
+
+test number-suffixes {scale suffixes read as SPICE does, meg before m} -body {
+    lmap text {100n 4u 50m -50m 1.65 2MEG 10k 1e-6 3.3V} {format %.4g [model::spice_number $text]}
+} -result {1e-07 4e-06 0.05 -0.05 1.65 2e+06 1e+04 1e-06 3.3}
+
+test number-garbled {a second decimal point fails} -body {
+    model::spice_number 0..05
+} -returnCodes error -match glob -result {*is not a SPICE number}
+
+test number-unknown-suffix {a letter O for a zero fails} -body {
+    model::spice_number 5O
+} -returnCodes error -match glob -result {*unknown scale suffix}
+
+test wake-numbers {plateaus, timing and REF come from the deck} -body {
+    set numbers [model::wake_numbers [slurp [file join $cases model_wake.sp]]]
+    lmap name {t_clock t_release t_move t_stop t_edge vcm1 vd1 vcm2 vd2 ref} {format %.4g [dict get $numbers $name]}
+} -result {1e-07 4e-06 1.4e-05 2e-05 2e-08 0.8 0.05 1.4 -0.05 1.65}
+
+test wake-numbers-bench {the wake bench itself gives every number} -body {
+    dict size [model::wake_numbers [slurp [file join $root bench wake.sp]]]
+} -result 10
+
+test wake-numbers-garbled {a garbled plateau fails} -body {
+    model::wake_numbers [slurp [file join $cases model_wake_garbled.sp]]
+} -returnCodes error -match glob -result {*vd1*not a SPICE number}
+
+test wake-numbers-missing {a missing plateau fails} -body {
+    model::wake_numbers [slurp [file join $cases model_wake_short.sp]]
+} -returnCodes error -match glob -result {*no .param vcm2}
+
+puts "model: wake deck from the bench"
+
+set derived [model::wake_deck [slurp [file join $cases model_wake.sp]] \
+    {wigsa_stage1 wigsa_opamp wigsa_lvlshift} /run/header.spice /run/cells.spice /run/wigsa_seq.vvp]
+
+test derive-includes {listed cells go, the header and netlist come first, the rest is absolute} -body {
+    regexp -all -inline -line {^\.include .*$} $derived
+} -result [list ".include /run/header.spice" ".include /run/cells.spice" \
+    ".include [file join $root spice wigsa_diffamp.sp]" ".include [file join $root spice wigsa_bias.sp]" \
+    ".include [file join $root spice wigsa_amp.sp]"]
+
+test derive-cosim {d_cosim runs the compiled copy} -body {
+    regexp -inline {sim_args=\S+} $derived
+} -result {{sim_args=["/run/wigsa_seq.vvp"]}}
+
+test derive-stimulus {the stimulus lines are kept} -body {
+    expr {[string first {.param vcm2=1.4 vd2=-50m} $derived] >= 0 && [string first {vref ref_src 0 1.65} $derived] >= 0}
+} -result 1
+
+test derive-unlisted {a listed cell that the deck does not include fails} -body {
+    model::wake_deck [slurp [file join $cases model_wake.sp]] {wigsa_stage1 wigsa_other} /h /n /v
+} -returnCodes error -match glob -result {*does not include the listed cell wigsa_other}
+
+test derive-no-cosim {a deck without d_cosim fails} -body {
+    model::wake_deck ".include spice/wigsa_stage1.sp\n.end" {wigsa_stage1} /h /n /v
+} -returnCodes error -match glob -result {*0 d_cosim sim_args*}
+
+test derive-missing-include {an include that cannot be read fails} -body {
+    model::wake_deck ".include spice/no_such_cell.sp\n.end" {} /h /n /v
+} -returnCodes error -match glob -result {*cannot be read}
+
+test defined-cells {subcircuit names are listed in lower case} -body {
+    model::defined_cells ".SUBCKT wigsa_Stage1 a b\n.ends\n  .subckt wigsa_opamp x\n* .subckt not_this"
+} -result {wigsa_stage1 wigsa_opamp}
+
+puts "model: block fits"
+
+test fit-gain-offset {slope 9.9 and offset +0.2 mV come back} -body {
+    lassign [sampled -0.05 0.05 0.005 {9.9 * ($x + 2e-4)}] xs ys
+    lmap value [model::gain_offset $xs $ys 0.05] {format %.4g $value}
+} -result {9.9 0.0002}
+
+test fit-offset-sign {a negative offset reads negative} -body {
+    lassign [sampled -0.05 0.05 0.005 {9.9 * ($x - 2e-4)}] xs ys
+    format %.4g [lindex [model::gain_offset $xs $ys 0.05] 1]
+} -result {-0.0002}
+
+test fit-window {points outside the range are left out} -body {
+    lassign [sampled -0.1 0.1 0.005 {abs($x) > 0.0501 ? 0.0 : 2.0 * $x}] xs ys
+    format %.4g [lindex [model::gain_offset $xs $ys 0.05] 0]
+} -result {2}
+
+test fit-few-points {a sweep with four points in range fails} -body {
+    model::gain_offset {-0.02 -0.01 0.01 0.02} {0 1 2 3} 0.05
+} -returnCodes error -match glob -result {fewer than five*}
+
+test fit-flat {a sweep with no slope fails} -body {
+    lassign [sampled -0.05 0.05 0.005 {1.0}] xs ys
+    model::gain_offset $xs $ys 0.05
+} -returnCodes error -match glob -result {*no slope}
+
+puts "model: -3 dB frequency"
+
+test pole-940k {a 940 kHz pole reads within 0.5%} -body {
+    lassign [spectrum 100 10e6 {20.0 / sqrt(1 + ($f / 940e3) ** 2)}] fs gains
+    expr {abs([model::corner_frequency $fs $gains] / 940e3 - 1) < 0.005}
+} -result 1
+
+test pole-470k {a pole half as high reads half} -body {
+    lassign [spectrum 100 10e6 {20.0 / sqrt(1 + ($f / 470e3) ** 2)}] fs gains
+    format %.0f [expr {[model::corner_frequency $fs $gains] / 1e3}]
+} -result {470}
+
+test pole-peaking {the first fall through -3 dB counts, after a peak} -body {
+    lassign [spectrum 100 10e6 {20.0 * (1 + 0.3 * exp(-(log10($f / 300e3) ** 2) / 0.02)) / sqrt(1 + ($f / 900e3) ** 4)}] fs gains
+    expr {abs([model::corner_frequency $fs $gains] / 900e3 - 1) < 0.02}
+} -result 1
+
+test pole-none {a response that never falls fails} -body {
+    lassign [spectrum 100 10e6 {20.0}] fs gains
+    model::corner_frequency $fs $gains
+} -returnCodes error -match glob -result {*never falls*}
+
+test pole-zero-start {a response that starts at zero fails} -body {
+    model::corner_frequency {100 1000} {0 0}
+} -returnCodes error -match glob -result {*starts at a gain of 0}
+
+test pole-lengths {unequal lists fail} -body {
+    model::corner_frequency {100 1000 10000} {1 0.1}
+} -returnCodes error -match glob -result {*two or more*}
+
+puts "model: noise sizing"
+
+test noise-white {a white 20 nV/rtHz spectrum gives 20 nV/rtHz} -body {
+    lassign [spectrum 10 100e3 {20e-9}] fs ens
+    format %.4f [expr {1e9 * [model::band_density $fs $ens 10 100e3]}]
+} -result {20.0000}
+
+test noise-flicker {white 17 nV/rtHz with a 15 kHz flicker corner gives the band's power} -body {
+    lassign [spectrum 10 100e3 {17e-9 * sqrt(1 + 15e3 / $f)}] fs ens
+    set expected [expr {17e-9 * sqrt(1 + 15e3 * log(100e3 / 10) / (100e3 - 10))}]
+    expr {abs([model::band_density $fs $ens 10 100e3] / $expected - 1) < 0.002}
+} -result 1
+
+test noise-narrower-band {only the band counts, not the whole spectrum} -body {
+    lassign [spectrum 1 1e6 {$f < 1e3 ? 100e-9 : 10e-9}] fs ens
+    format %.2f [expr {1e9 * [model::band_density $fs $ens 2e3 100e3]}]
+} -result {10.00}
+
+test noise-short {a spectrum that stops below the band fails} -body {
+    lassign [spectrum 10 50e3 {20e-9}] fs ens
+    model::band_density $fs $ens 10 100e3
+} -returnCodes error -match glob -result {*does not cover*}
+
+test noise-zero {a zero density fails} -body {
+    model::band_density {10 100 1000} {1e-8 0 1e-8} 10 1000
+} -returnCodes error -match glob -result {*not positive}
+
+puts "model: gains"
+
+test plateau-gain {2 V across 100 mV is 20} -body {
+    format %.4f [model::plateau_gain 2.65 0.05 0.65 -0.05]
+} -result {20.0000}
+
+test plateau-gain-equal {two plateaus at one difference fail} -body {
+    model::plateau_gain 2.65 0.05 2.65 0.05
+} -returnCodes error -match glob -result {*same input difference}
+
+test gain-diff-order {a model 0.1% high reads +0.1, swapped reads about -0.1} -body {
+    list [format %.4f [model::gain_diff 20.02 20.0]] [format %.4f [model::gain_diff 20.0 20.02]]
+} -result {0.1000 -0.0999}
+
+test gain-diff-zero {a zero transistor gain fails} -body {
+    model::gain_diff 20.0 0.0
+} -returnCodes error -match glob -result {*zero}
+
+test gain-diff-garbled {a gain that is no number fails} -body {
+    model::gain_diff 20.0 abc
+} -returnCodes error -match glob -result {*not a finite number*}
+
+puts "model: transistor wake run"
+
+set reads [model::transistor_reads [wake_table] $timing]
+
+test reads-gain {the plateau reads give 20.2} -body {
+    format %.4f [dict get $reads gain]
+} -result {20.2000}
+
+test reads-wake {the wake time is 0.4 us * ln(200), counted from the clamp release} -body {
+    format %.4f [expr {1e6 * [dict get $reads wake_s]}]
+} -result [format %.4f [expr {0.4 * log(200.0)}]]
+
+test reads-late-ready {READY after the first plateau fails} -body {
+    model::transistor_reads [wake_table 15e-6] $timing
+} -returnCodes error -match glob -result {*after the first plateau*}
+
+test reads-short-run {a run that ends early fails} -body {
+    model::transistor_reads [wake_table] [dict replace $timing t_stop 30e-6]
+} -returnCodes error -match glob -result {*before*}
+
+puts "model: testbench output and parameters"
+
+test figures-read {name = value lines are read} -body {
+    set figures [model::read_figures "model: start\nout_ready = 2.65\n vd_end = -5e-02 \n" {out_ready vd_end}]
+    list [dict get $figures out_ready] [dict get $figures vd_end]
+} -result {2.65 -5e-02}
+
+test figures-missing {a missing read fails} -body {
+    model::read_figures "out_ready = 2.65\n" {out_ready vd_end}
+} -returnCodes error -match glob -result {*printed no vd_end}
+
+test figures-garbled {a nan read fails} -body {
+    model::read_figures [slurp [file join $cases model_tb_garbled.txt]] {ready_s out_ready vd_ready out_end vd_end}
+} -returnCodes error -match glob -result {*out_end is not a finite number*}
+
+test params-file {the parameter file holds every name once} -body {
+    set path [file join $scratch params.svh]
+    model::write_params $path \
+        [dict create STAGE1_GAIN 10 DIFF_GAIN 2 OFFSET_V -5e-5 POLE_HZ 9e5 NOISE_V_RTHZ 3e-8 WAKE_S 2e-7 STEP_S 1e-8 SEED 1] \
+        [dict create t_clock 1e-7 t_release 4e-6 t_move 1.4e-5 t_stop 2e-5 t_edge 2e-8 vcm1 0.8 vd1 0.05 vcm2 1.4 vd2 -0.05 ref 1.65] tt
+    set text [slurp $path]
+    list [llength [regexp -all -inline -line {^localparam} $text]] \
+        [regexp -inline -line {^localparam real OFFSET_V .*$} $text] [regexp -inline -line {^localparam int SEED .*$} $text]
+} -result {18 {{localparam real OFFSET_V = -5.000000000e-05;}} {{localparam int SEED = 1;}}}
+
+test params-missing {a missing parameter fails} -body {
+    model::write_params [file join $scratch params.svh] [dict create STAGE1_GAIN 10] {} tt
+} -returnCodes error -match glob -result {*DIFF_GAIN*}
+
+puts "model: the command outside signoff"
+
+test command-no-env {the command fails without the signoff environment} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    set code [catch {exec tclsh [file join $root tcl model_bench.tcl] 2>@1} output]
+    array set env $saved
+    list $code [string match "*SIGNOFF_DIR is not set*" $output]
+} -result {1 1}
+
+test command-no-stage1 {a sign-off netlist without the first stage fails} -body {
+    set dir [file join $scratch command]
+    file mkdir $dir
+    set channel [open [file join $dir cells.spice] w]
+    puts $channel ".subckt wigsa_opamp a b\n.ends wigsa_opamp"
+    close $channel
+    set code [catch {exec env SIGNOFF_DIR=$dir SIGNOFF_HEADER=[file join $dir header.spice] \
+        SIGNOFF_NETLIST=[file join $dir cells.spice] SIGNOFF_CORNER=tt \
+        tclsh [file join $root tcl model_bench.tcl] 2>@1} output]
+    list $code [string match "*defines no wigsa_stage1*" $output]
+} -result {1 1}
+
+puts "model: Verilator run of the model"
+
+# Build the known-answer testbench; a missing verilator fails here
+set objects [file join $scratch check_obj]
+file delete -force $objects
+set build_code [catch {exec verilator --binary --timing -Wall --build-jobs 1 -Mdir $objects \
+    --top-module model_check_tb -o model_check_tb \
+    [file join $cases model_check_tb.sv] [file join $root model wigsa_model.sv] 2>@1} build_output]
+set run_code 1
+set check [dict create]
+if {!$build_code} {
+    set run_code [catch {exec [file join $objects model_check_tb] 2>@1} run_output]
+    if {!$run_code} {
+        set check [model::read_figures $run_output {off_dev clamped_dev wake_half_share wake_full_share
+            settled_dev pole_share swapped_dev reclamped_dev off_unclamped_dev noise_mean noise_sigma twin_gap
+            other_correlation}]
+    }
+}
+
+test verilator-build {verilator builds and runs the model} -body {
+    list $build_code $run_code
+} -result {0 0}
+
+test model-off {OUT is REF with the bias off, clamped or not} -body {
+    list [dict get $check off_dev] [dict get $check off_unclamped_dev]
+} -result {0.000000000e+00 0.000000000e+00}
+
+test model-clamp {OUT is REF while CLAMP is high, also when clamped again} -body {
+    list [dict get $check clamped_dev] [dict get $check reclamped_dev]
+} -result {0.000000000e+00 0.000000000e+00}
+
+test model-gain {OUT - REF is 20 (+50 mV + 1 mV), then 20 (-50 mV + 1 mV)} -body {
+    list [format %.6f [dict get $check settled_dev]] [format %.6f [dict get $check swapped_dev]]
+} -result {1.020000 -0.980000}
+
+test model-wake {the clamp error falls to 1/sqrt(200) at WAKE_S / 2 and to 0.5% at WAKE_S} -body {
+    list [format %.4f [dict get $check wake_half_share]] [format %.5f [dict get $check wake_full_share]]
+} -result [list [format %.4f [expr {1.0 / sqrt(200.0)}]] 0.00500]
+
+test model-pole {16 steps of 10 ns at 1 MHz move 1 - exp(-0.32 pi) of the step} -body {
+    format %.4f [dict get $check pole_share]
+} -result [format %.4f [expr {1.0 - exp(-0.32 * acos(-1.0))}]]
+
+# The filtered noise of the discrete pole is 20 * 20 nV * sqrt(0.5 / 10 ns) * sqrt(a / (2 - a)).
+test model-noise {20 nV/rtHz at gain 20 behind a 1 MHz pole gives 0.50 mV rms within 5%} -body {
+    set share [expr {1.0 - exp(-2.0 * acos(-1.0) * 1e6 * 10e-9)}]
+    set expected [expr {20.0 * 20e-9 * sqrt(0.5 / 10e-9) * sqrt($share / (2.0 - $share))}]
+    list [expr {abs([dict get $check noise_sigma] / $expected - 1) < 0.05}] \
+        [expr {abs([dict get $check noise_mean]) < 20e-6}]
+} -result {1 1}
+
+test model-seed {one seed repeats exactly and another does not} -body {
+    list [dict get $check twin_gap] [expr {abs([dict get $check other_correlation]) < 0.1}]
+} -result {0.000000000e+00 1}
+
+cleanupTests
