@@ -8,8 +8,11 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= wake
 CORNER ?= tt
+GNUPLOT ?= gnuplot
+RUN_DIR ?= build/signoff/wigsa
+STAGE1_RUN_DIR ?= build/signoff/wigsa_stage1
 
-.PHONY: all layout layout-png sim unit wide-spacing signoff test crossings clean
+.PHONY: all layout layout-png sim unit lint wide-spacing signoff test crossings clean
 
 all: build/wigsa_seq.vvp layout
 
@@ -41,6 +44,11 @@ sim: all
 unit:
 	tclsh tests/all.tcl
 
+# Lint the model and the sequencer
+lint:
+	verilator --lint-only -Wall model/wigsa_model.sv
+	verilator --lint-only -Wall rtl/wigsa_seq.sv
+
 # Check the spacing between wide lines of the drawn first stage
 wide-spacing: layout
 	$(KLAYOUT) -b -r layout/wide_spacing.drc -rd input=build/layout/wigsa_stage1.gds \
@@ -55,11 +63,48 @@ signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit wide-spacing signoff
+test: unit lint wide-spacing signoff
 
 # Run every bench once at each crossing and write doc/crossings.rst
 crossings: all
 	tclsh tcl/crossings.tcl
+
+# Curves of the sign-off run for the datasheet
+# The AC curves come from ss_cold, the corner of the bandwidth row, because the
+# sign-off run has no unsampled AC run at tt.
+SPEC_DIR = $(RUN_DIR)/spec
+DC_DATA = $(SPEC_DIR)/dc/tt/dc_diff_low.txt $(SPEC_DIR)/dc/tt/dc_diff_high.txt
+AC_DATA = $(addprefix $(SPEC_DIR)/ac/ss_cold/,ac_diff_low.txt ac_diff_high.txt ac_cm_low.txt ac_cm_high.txt)
+NOISE_DATA = $(SPEC_DIR)/noise/tt/noise_low.txt $(SPEC_DIR)/noise/tt/noise_high.txt
+WAKE_DATA = $(SPEC_DIR)/wake/tt/wake.txt $(SPEC_DIR)/wake/tt/run.log
+
+.PHONY: plot-tool plots table-tool tables
+
+# Install gnuplot when it is missing
+plot-tool:
+	@command -v $(GNUPLOT) >/dev/null || { \
+		if [ "$$(id -u)" -eq 0 ]; then sudo=""; else sudo="sudo"; fi; \
+		$$sudo apt-get update -q && \
+		$$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+
+# Plot the dc, ac, noise and wake curves into doc/
+plots: plot-tool $(DC_DATA) $(AC_DATA) $(NOISE_DATA) $(WAKE_DATA)
+	$(GNUPLOT) -e "dir='$(SPEC_DIR)/dc/tt'; output='doc/wigsa_dc.png'" doc/plots/dc.gp
+	$(GNUPLOT) -e "dir='$(SPEC_DIR)/ac/ss_cold'; output='doc/wigsa_ac.png'" doc/plots/ac.gp
+	$(GNUPLOT) -e "dir='$(SPEC_DIR)/noise/tt'; output='doc/wigsa_noise.png'" doc/plots/noise.gp
+	$(GNUPLOT) -e "dir='$(SPEC_DIR)/wake/tt'; output='doc/wigsa_wake.png'" doc/plots/wake.gp
+
+# Install tcllib when its json package is missing
+table-tool:
+	@echo 'package require json' | tclsh >/dev/null 2>&1 || { \
+		if [ "$$(id -u)" -eq 0 ]; then sudo=""; else sudo="sudo"; fi; \
+		$$sudo apt-get update -q && \
+		$$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcllib; }
+
+# Write the electrical table and the README results from the sign-off run
+tables: table-tool
+	tclsh tcl/tables.tcl -run $(RUN_DIR) -run $(STAGE1_RUN_DIR) \
+		-electrical doc/electrical.rst -readme README.md
 
 clean:
 	rm -rf build

@@ -11,6 +11,9 @@
 .include bench/awake_fixture.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * differential response at Vcm 0.8 V
 ac dec 20 100 10Meg
 let ad = mag((v(out) - v(ref)) / (v(inp) - v(inn)))
@@ -20,6 +23,7 @@ meas ac bw when ad=level fall=1
 meas ac ad_100k find ad at=100e3
 set bw_low = "$&bw"
 set ad_low = "$&ad_100k"
+wrdata ac_diff_low.txt ad
 
 * differential response at Vcm 1.4 V
 alter vcm dc = 1.4
@@ -31,6 +35,7 @@ meas ac bw when ad=level fall=1
 meas ac ad_100k find ad at=100e3
 set bw_high = "$&bw"
 set ad_high = "$&ad_100k"
+wrdata ac_diff_high.txt ad
 
 * common-mode response at Vcm 1.4 V
 alter vd ac = 0
@@ -39,12 +44,14 @@ ac dec 20 100 10Meg
 let acm = mag((v(out) - v(ref)) / (0.5 * (v(inp) + v(inn))))
 meas ac acm_100k find acm at=100e3
 set cmrr_high = "$&acm_100k"
+wrdata ac_cm_high.txt acm
 
 * common-mode response at Vcm 0.8 V
 alter vcm dc = 0.8
 ac dec 20 100 10Meg
 let acm = mag((v(out) - v(ref)) / (0.5 * (v(inp) + v(inn))))
 meas ac acm_100k find acm at=100e3
+wrdata ac_cm_low.txt acm
 
 * report the worse end
 let bw_khz = $bw_low / 1e3

@@ -11,6 +11,9 @@
 .include bench/awake_fixture.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * integrate output noise 10 Hz to 100 kHz at Vcm 0.8 V
 * point 40 of 20 a decade from 10 Hz is 1 kHz
 noise v(out) vd dec 20 10 100k
@@ -19,15 +22,18 @@ set vn_low = "$&onoise_total"
 setplot noise1
 let en_low = inoise_spectrum[40]
 set en_low = "$&en_low"
+wrdata noise_low.txt onoise_spectrum inoise_spectrum
 
 * repeat at Vcm 1.4 V
 alter vcm dc = 1.4
+* each noise run adds two plots, so this run's are noise3 and noise4
 noise v(out) vd dec 20 10 100k
-setplot noise2
+setplot noise4
 set vn_high = "$&onoise_total"
-setplot noise1
+setplot noise3
 let en_high = inoise_spectrum[40]
 set en_high = "$&en_high"
+wrdata noise_high.txt onoise_spectrum inoise_spectrum
 
 * keep the worse end, full scale is 1 V peak at OUT
 let vn = $vn_high

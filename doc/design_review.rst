@@ -81,8 +81,8 @@ Plan review
        with PD high.
      - minor
      - The synchroniser resets to PD asserted.
-     - a reset-with-PD-high case of the sequencer bench
-     - later (sequencer bench)
+     - a reset-with-PD-high case of the sequencer bench (row seq_bench)
+     - yes
    * - 9
      - Untrimmed offset moves OUT up to 2.74 V, leaving A3's PMOS load 0.26 V at 3.0 V.
      - minor
@@ -101,8 +101,8 @@ Plan review
        far below the moved pole.
      - minor
      - That fault is aimed at pm_diff. The fault that moves the model is Rb1 built from 8 units.
-     - faults of signoff run
-     - later (planted faults)
+     - faults miller_tenth (caught by pm_diff) and rb1_units (caught by gain_error) of signoff run
+     - yes
 
 Second review
 -------------
@@ -145,8 +145,9 @@ Second review
      - A VDDA detector on DVDD gives VDDA_OK, whose absence acts as PD ahead of the synchroniser of
        wigsa_seq.
      - project rows vdda_late_ready and vdda_late_wake (bench vdda_late), every corner at 3.0 and
-       3.6 V; a sequencer bench case with VDDA_OK low
-     - rows yes; sequencer bench later
+       3.6 V; sequencer bench cases with VDDA_OK low from the start and falling in every state
+       (row seq_bench)
+     - yes
    * - 14
      - The project's own wide-line spacing script would report no violation on an empty or layer-less
        layout and pass.
