@@ -13,7 +13,6 @@ namespace eval model {
     variable step_s 10e-9
     variable seed 1
     variable noise_band {10.0 100e3}
-    variable settle_share 0.005
     variable unit_string {w=4u l=40u}
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
@@ -224,14 +223,6 @@ proc model::band_density {freqs densities low high} {
     return [expr {sqrt($power / ($high - $low))}]
 }
 
-# Gain between two plateau reads
-proc model::plateau_gain {out_high vd_high out_low vd_low} {
-    if {$vd_high == $vd_low} {
-        error "the two plateaus have the same input difference"
-    }
-    return [expr {($out_high - $out_low) / ($vd_high - $vd_low)}]
-}
-
 # Model gain against transistor gain, in percent
 proc model::gain_diff {model_gain transistor_gain} {
     meas::check_finite model_gain $model_gain
@@ -244,33 +235,9 @@ proc model::gain_diff {model_gain transistor_gain} {
 
 # Read the transistor wake run: gain from the plateaus and wake time after the clamp
 proc model::transistor_reads {table timing} {
-    variable settle_share
-    dict with timing {}
-    set ts [meas::column $table time]
-    set out [meas::column $table vout]
-    set ref [meas::column $table vref]
-    set vdiff [meas::column $table vdiff]
-    if {[lindex $ts end] < $t_stop * (1 - 1e-6)} {
-        error "run ends at [lindex $ts end] s, before $t_stop s"
-    }
-
-    # Find the sequencer edges at half DVDD
-    set half [expr {0.5 * [meas::value_at $ts [meas::column $table dvdd] $t_release]}]
-    set t_ready [meas::crossing $ts [meas::column $table ready] $half rise $t_release]
-    set t_clamp [meas::crossing $ts [meas::column $table clamp] $half fall $t_release]
-    if {$t_ready > $t_move} {
-        error "READY rises at $t_ready s, after the first plateau ends at $t_move s"
-    }
-
-    # Settle to 0.5% of the step from REF, counted from the clamp release
-    set final [meas::value_at $ts $out $t_move]
-    set band [expr {$settle_share * abs($final - [meas::value_at $ts $ref $t_move])}]
-    lassign [meas::window $ts $out 0 $t_move] plateau_ts plateau_out
-    set wake [meas::settle_time $plateau_ts $plateau_out $t_clamp $final $band]
-
-    set gain [plateau_gain [meas::value_at $ts $out $t_ready] [meas::value_at $ts $vdiff $t_ready] \
-                  [lindex $out end] [lindex $vdiff end]]
-    return [dict create gain $gain wake_s $wake t_ready $t_ready t_clamp $t_clamp]
+    set reads [wake::reads $table $timing]
+    dict set reads wake_s [wake::settle $table $timing [dict get $reads t_clamp]]
+    return $reads
 }
 
 # Read "name = value" lines of a run's output
@@ -345,6 +312,24 @@ proc model::deck_head {title header netlist cells} {
     return [join $lines \n]
 }
 
+# Type out a control block that sweeps a source at both common modes
+# Each sweep writes its two named expressions to NAME_low.txt and NAME_high.txt.
+proc model::sweep_control {name source span step high x y} {
+    set lines {.control {set num_threads=1} {set wr_singlescale} {set wr_vecnames}}
+    foreach end {low high} {
+        if {$end eq "high"} {
+            lappend lines "alter vcm dc = $high"
+        }
+        lappend lines "dc $source -$span $span $step"
+        foreach pair [list $x $y] {
+            lappend lines "let [lindex $pair 0] = [lindex $pair 1]"
+        }
+        lappend lines "wrdata ${name}_$end.txt [lindex $x 0] [lindex $y 0]"
+    }
+    lappend lines .endc
+    return [join $lines \n]
+}
+
 # Deck of the first stage alone
 # The sinks deliver what the bias cell's unit mirrors of the 10 uA reference do.
 # V1 drives R3 and R4 to REFB and V2 drives R1 into M, which A3 holds at P.
@@ -355,8 +340,9 @@ proc model::stage1_deck {header netlist wake span} {
     set high [dict get $wake vcm2]
     set step [expr {$span / 10.0}]
     return [string map [list @HEAD@ [deck_head "WIGSA stage 1 alone at the difference-stage load" $header $netlist {}] \
-        @BIAS@ $bias_current @REF@ $ref @LOW@ $low @HIGH@ $high @SPAN@ $span @STEP@ $step \
-        @R3@ [unit_string r3 v1 p 12] @R4@ [unit_string r4 p refb 24] @R1@ [unit_string r1 v2 m 12]] {@HEAD@
+        @BIAS@ $bias_current @REF@ $ref @LOW@ $low \
+        @R3@ [unit_string r3 v1 p 12] @R4@ [unit_string r4 p refb 24] @R1@ [unit_string r1 v2 m 12] \
+        @CONTROL@ [sweep_control stage1 vd $span $step $high {vdin {v(inp) - v(inn)}} {vstage {v(v1) - v(v2)}}]] {@HEAD@
 .option reltol=1e-6 vntol=1e-9
 
 * supplies, bias and power-down released
@@ -383,20 +369,7 @@ em m 0 p 0 1
 cwire_v1 v1 0 60f
 cwire_v2 v2 0 60f
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vd -@SPAN@ @SPAN@ @STEP@
-let vdin = v(inp) - v(inn)
-let vstage = v(v1) - v(v2)
-wrdata stage1_low.txt vdin vstage
-alter vcm dc = @HIGH@
-dc vd -@SPAN@ @SPAN@ @STEP@
-let vdin = v(inp) - v(inn)
-let vstage = v(v1) - v(v2)
-wrdata stage1_high.txt vdin vstage
-.endc
+@CONTROL@
 
 .end
 }]
@@ -407,8 +380,8 @@ proc model::diffamp_deck {header netlist wake span} {
     variable bias_current
     set step [expr {$span / 10.0}]
     return [string map [list @HEAD@ [deck_head "WIGSA difference stage alone" $header $netlist wigsa_diffamp] \
-        @BIAS@ $bias_current @REF@ [dict get $wake ref] @LOW@ [dict get $wake vcm1] @HIGH@ [dict get $wake vcm2] \
-        @SPAN@ $span @STEP@ $step] {@HEAD@
+        @BIAS@ $bias_current @REF@ [dict get $wake ref] @LOW@ [dict get $wake vcm1] \
+        @CONTROL@ [sweep_control diffamp vs $span $step [dict get $wake vcm2] {vstage {v(v1) - v(v2)}} {vout {v(out) - v(refb)}}]] {@HEAD@
 .option reltol=1e-6 vntol=1e-9
 
 * supplies, bias and power-down released
@@ -427,20 +400,7 @@ ev2 v2 cm vs 0 -0.5
 xdiff vdda 0 v1 v2 refb out out ib pd pd_n wigsa_diffamp
 cout out 0 5p
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vs -@SPAN@ @SPAN@ @STEP@
-let vstage = v(v1) - v(v2)
-let vout = v(out) - v(refb)
-wrdata diffamp_low.txt vstage vout
-alter vcm dc = @HIGH@
-dc vs -@SPAN@ @SPAN@ @STEP@
-let vstage = v(v1) - v(v2)
-let vout = v(out) - v(refb)
-wrdata diffamp_high.txt vstage vout
-.endc
+@CONTROL@
 
 .end
 }]
@@ -621,7 +581,7 @@ proc model::main {} {
         puts "model: testbench $name $value"
     }
     dict with figures {}
-    set model_gain [plateau_gain $out_ready $vd_ready $out_end $vd_end]
+    set model_gain [wake::plateau_gain $out_ready $vd_ready $out_end $vd_end]
 
     # Print the figures
     meas::figure gain_diff_pct [gain_diff $model_gain [dict get $reads gain]]

@@ -65,17 +65,21 @@ proc wake::max_gap {ts as bs start stop} {
     return $worst
 }
 
-# Compute every wake figure from a table and the bench timing
-proc wake::figures {table timing} {
-    variable nominal_gain
-    variable settle_share
-    variable t_average
-    variable t_clamp_from
+# Gain between two plateau reads
+proc wake::plateau_gain {out_high vd_high out_low vd_low} {
+    if {$vd_high == $vd_low} {
+        error "the two plateaus have the same input difference"
+    }
+    return [expr {($out_high - $out_low) / ($vd_high - $vd_low)}]
+}
+
+# Read the sequencer edges and the plateau gain of a wake run
+# The first plateau is read at the READY edge and the second at the end of the run.
+proc wake::reads {table timing} {
     dict with timing {}
 
     set ts [meas::column $table time]
     set out [meas::column $table vout]
-    set ref [meas::column $table vref]
     set vdiff [meas::column $table vdiff]
     if {[lindex $ts end] < $t_stop * (1 - 1e-6)} {
         error "run ends at [lindex $ts end] s, before $t_stop s"
@@ -89,21 +93,36 @@ proc wake::figures {table timing} {
         error "READY rises at $t_ready s, after the first plateau ends at $t_move s"
     }
 
-    # Settle to 0.5% of the step from REF within the first plateau
-    set final [meas::value_at $ts $out $t_move]
-    set band [expr {$settle_share * abs($final - [meas::value_at $ts $ref $t_move])}]
-    lassign [meas::window $ts $out 0 $t_move] plateau_ts plateau_out
-    set settle [meas::settle_time $plateau_ts $plateau_out $t_release $final $band]
+    set gain [wake::plateau_gain [meas::value_at $ts $out $t_ready] [meas::value_at $ts $vdiff $t_ready] \
+                  [lindex $out end] [lindex $vdiff end]]
+    return [dict create t_ready $t_ready t_clamp $t_clamp gain $gain]
+}
 
-    # Take the gain between READY and the end of the second plateau
-    set out_high [meas::value_at $ts $out $t_ready]
-    set vd_high [meas::value_at $ts $vdiff $t_ready]
-    set out_low [lindex $out end]
-    set vd_low [lindex $vdiff end]
-    if {$vd_high == $vd_low} {
-        error "the two plateaus have the same input difference"
-    }
-    set gain [expr {($out_high - $out_low) / ($vd_high - $vd_low)}]
+# Measure how long after t_from OUT takes to settle within 0.5% of its step
+proc wake::settle {table timing t_from} {
+    variable settle_share
+    set t_move [dict get $timing t_move]
+    set ts [meas::column $table time]
+    set out [meas::column $table vout]
+    set final [meas::value_at $ts $out $t_move]
+    set band [expr {$settle_share * abs($final - [meas::value_at $ts [meas::column $table vref] $t_move])}]
+    lassign [meas::window $ts $out 0 $t_move] plateau_ts plateau_out
+    return [meas::settle_time $plateau_ts $plateau_out $t_from $final $band]
+}
+
+# Compute every wake figure from a table and the bench timing
+proc wake::figures {table timing} {
+    variable nominal_gain
+    variable t_average
+    variable t_clamp_from
+    dict with timing {}
+
+    set reads [wake::reads $table $timing]
+    dict with reads {}
+    set settle [wake::settle $table $timing $t_release]
+    set ts [meas::column $table time]
+    set out [meas::column $table vout]
+    set ref [meas::column $table vref]
 
     # Average supply power awake and VDDA current in power-down
     set power [lmap p [wake::product [meas::column $table vdda] [meas::column $table ivdda]] \

@@ -220,11 +220,11 @@ test noise-zero {a zero density fails} -body {
 puts "model: gains"
 
 test plateau-gain {2 V across 100 mV is 20} -body {
-    format %.4f [model::plateau_gain 2.65 0.05 0.65 -0.05]
+    format %.4f [wake::plateau_gain 2.65 0.05 0.65 -0.05]
 } -result {20.0000}
 
 test plateau-gain-equal {two plateaus at one difference fail} -body {
-    model::plateau_gain 2.65 0.05 2.65 0.05
+    wake::plateau_gain 2.65 0.05 2.65 0.05
 } -returnCodes error -match glob -result {*same input difference}
 
 test gain-diff-order {a model 0.1% high reads +0.1, swapped reads about -0.1} -body {
