@@ -1,5 +1,7 @@
 # Sequencer flow on ihp-sg13g2
 
+source [file join [file dirname [info script]] .. tcl meas.tcl]
+
 namespace eval seq_flow {
     variable corners {slow fast}
     variable stages {synth floorplan place cts route finish}
@@ -9,12 +11,7 @@ namespace eval seq_flow {
 # Slack beyond 1e6 ns means that no path was timed, so it fails like a garbled line.
 proc seq_flow::corner_slack {path} {
     variable corners
-    if {![file exists $path]} {
-        error "no corner slack report $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [meas::read_file $path "corner slack report"]] \n]
 
     if {[lindex $lines 0] ne "corner setup_ns hold_ns"} {
         error "$path: unexpected header '[lindex $lines 0]'"
@@ -59,12 +56,7 @@ proc seq_flow::worst {slack check} {
 # A repair of antennas routes again and appends its own metrics, so the last
 # count is the final route's.
 proc seq_flow::route_violations {path} {
-    if {![file exists $path]} {
-        error "no detailed-route metrics $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [meas::read_file $path "detailed-route metrics"]
 
     set key detailedroute__route__drc_errors
     set found [regexp -all -inline "\"$key\"\\s*:\\s*(\[^,\}\\s\]*)" $text]

@@ -2,14 +2,20 @@
 
 namespace eval meas {}
 
-# Read a table written by wrdata with wr_singlescale and wr_vecnames
-proc meas::read_table {path} {
+# Read a whole file, naming what it should hold when it is missing
+proc meas::read_file {path {what file}} {
     if {![file readable $path]} {
-        error "no data file $path"
+        error "no $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read a table written by wrdata with wr_singlescale and wr_vecnames
+proc meas::read_table {path} {
+    set text [meas::read_file $path "data file"]
 
     set lines {}
     foreach line [split $text \n] {

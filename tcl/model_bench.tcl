@@ -285,9 +285,7 @@ proc model::ngspice {dir deck outputs} {
     if {$failed} {
         error "ngspice $deck failed: $message (see $log)"
     }
-    set channel [open [file join $dir $log] r]
-    set text [read $channel]
-    close $channel
+    set text [meas::read_file [file join $dir $log] "ngspice log"]
     foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)no such vector} {(?i)cannot open}} {
         if {[regexp -line -- "$pattern.*\$" $text found]} {
             error "ngspice $deck: [string trim $found] (see $log)"
@@ -485,22 +483,16 @@ proc model::main {} {
     cd $root
 
     # Read the stimulus and the sign-off cells
-    set channel [open $wake_deck r]
-    set wake_text [read $channel]
-    close $channel
+    set wake_text [meas::read_file $wake_deck "wake deck"]
     set wake [wake_numbers $wake_text]
-    set channel [open $netlist r]
-    set listed [defined_cells [read $channel]]
-    close $channel
+    set listed [defined_cells [meas::read_file $netlist "sign-off netlist"]]
     foreach cell $needed_cells {
         if {$cell ni $listed} {
             error "the sign-off netlist defines no $cell"
         }
     }
     foreach cell $higher_cells {
-        set channel [open [file join $root spice $cell.sp] r]
-        set inner [defined_cells [read $channel]]
-        close $channel
+        set inner [defined_cells [meas::read_file [file join $root spice $cell.sp] schematic]]
         foreach name $inner {
             if {$name in $listed} {
                 error "spice/$cell.sp defines the sign-off cell $name"

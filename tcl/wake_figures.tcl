@@ -13,12 +13,7 @@ namespace eval wake {
 # Read the bench timing that the deck echoes into its log
 proc wake::read_timing {path} {
     variable timing_names
-    if {![file readable $path]} {
-        error "no run log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [meas::read_file $path "run log"]
 
     set timing [dict create]
     foreach {line name value} [regexp -all -inline -line {^timing (\w+) (\S+)\s*$} $text] {

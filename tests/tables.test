@@ -161,7 +161,7 @@ test tables-inputs {an input whose hash differs from the report is named} -setup
 test tables-figure-differs {a row whose text disagrees with its figure fails} -setup {
     set folder [scratch_run differs]
     set path [file join $folder report.json]
-    set text [tables::slurp $path]
+    set text [meas::read_file $path]
     tables::write $path [string map {{"spec.settling": 3.66566} {"spec.settling": 7.33}} $text]
 } -body {
     rows_of $folder
@@ -175,8 +175,8 @@ test tables-script {the script writes both tables from the known run} -setup {
 } -body {
     lassign [run_script -run [file join $cases tables_run] -commit abc1234 \
         -electrical [file join $folder electrical.rst] -readme [file join $folder README.md]] code output
-    set rst [tables::slurp [file join $folder electrical.rst]]
-    set readme [tables::slurp [file join $folder README.md]]
+    set rst [meas::read_file [file join $folder electrical.rst]]
+    set readme [meas::read_file [file join $folder README.md]]
     list $code \
         [string match "*|run| replace:: commit abc1234, verdict FAIL\n*" $rst] \
         [string match "*   \* - settling\n     - <= 10 us\n     - 3.6657 us\n     - ff_hot\n     - 6.3343 us\n*" $rst] \
@@ -205,7 +205,7 @@ test tables-script-markers {a README without its markers fails and is kept} -set
     close $channel
 } -body {
     lassign [run_script -run [file join $cases tables_run] -commit abc1234 -readme $readme] code output
-    list $code [string match "*result markers*" $output] [tables::slurp $readme]
+    list $code [string match "*result markers*" $output] [meas::read_file $readme]
 } -result [list 1 1 "# Title\n"]
 
 test tables-script-usage {an unknown option fails} -body {
