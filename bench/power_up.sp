@@ -93,7 +93,9 @@ save v(vdda) v(dvdd) v(out) v(ref) v(xamp.refb) v(ready) i(vvdda)
 save v(xamp.bias_down) v(xamp.bias_down_n) v(xamp.clamp_on) v(xamp.clamp_on_n)
 save v(xamp.xbias.xshiftbias.lat) v(xamp.xbias.xshiftbias.lat_n)
 save v(xamp.xbias.xshiftclamp.lat) v(xamp.xbias.xshiftclamp.lat_n)
-save v(xamp.xbias.dvdd_down)
+save v(xamp.xbias.xshiftgain1.lat) v(xamp.xbias.xshiftgain1.lat_n)
+save v(xamp.xbias.xshiftgain0.lat) v(xamp.xbias.xshiftgain0.lat_n)
+save v(xamp.xbias.dvdd_down) v(xamp.tap_equal)
 tran 2n $&t_stop
 
 * average VDDA's current over the last microsecond without DVDD
@@ -103,7 +105,8 @@ let dvdd_absent_ua = 1e6 * abs(ivdda_absent)
 echo "dvdd_absent_ua = $&dvdd_absent_ua"
 
 * measure the shifters against their OFF rails once VDDA has settled
-* The bias shifter holds lat low, the clamp shifter holds lat_n low.
+* The bias and gain shifters hold lat low, the clamp shifter holds lat_n low, and the
+* decoder selects code 00.
 let up_from = t_vdda + t_ramp + 0.5u
 let bias_lat = v(xamp.xbias.xshiftbias.lat)
 let bias_lat_n = v(vdda) - v(xamp.xbias.xshiftbias.lat_n)
@@ -113,8 +116,13 @@ let bias_down = v(vdda) - v(xamp.bias_down)
 let bias_down_n = v(xamp.bias_down_n)
 let clamp_on = v(vdda) - v(xamp.clamp_on)
 let clamp_on_n = v(xamp.clamp_on_n)
+let gain1_lat = v(xamp.xbias.xshiftgain1.lat)
+let gain1_lat_n = v(vdda) - v(xamp.xbias.xshiftgain1.lat_n)
+let gain0_lat = v(xamp.xbias.xshiftgain0.lat)
+let gain0_lat_n = v(vdda) - v(xamp.xbias.xshiftgain0.lat_n)
+let tap_equal = v(vdda) - v(xamp.tap_equal)
 let rail_absent_v = 0
-foreach node bias_lat bias_lat_n clamp_lat clamp_lat_n bias_down bias_down_n clamp_on clamp_on_n
+foreach node bias_lat bias_lat_n clamp_lat clamp_lat_n bias_down bias_down_n clamp_on clamp_on_n gain1_lat gain1_lat_n gain0_lat gain0_lat_n tap_equal
   let gap = abs($node)
   meas tran gap_max max gap from=$&up_from to=$&t_dvdd
   let rail_absent_v = (rail_absent_v + gap_max + abs(rail_absent_v - gap_max)) / 2

@@ -25,8 +25,8 @@ xdrv OUT x VSS VSS sg13_hv_nmos w=360u l=1u ng=36 $ gm/Id near 15 at 160 uA, no 
 xload OUT IB VDDA VDDA sg13_hv_pmos w=320u l=1u ng=32 $ sixteen bias units for 160 uA, gm6 against the string load
 
 * Miller compensation
-xcc OUT comp cap_cmim w=45u l=45u $ about 3 pF against the doubled gm1
-xrz comp x VSS rppd w=2u l=30u $ about 4 kOhm, zero beyond the crossing
+xcc OUT comp cap_cmim w=55u l=55u $ about 4.5 pF, holds the common-mode step under 8% fast and hot
+xrz comp x VSS rppd w=2u l=30u $ about 4 kOhm, the plateau gm1 Rz beyond the zero stays 6 dB under unity slow and cold
 
 * second-stage power-down pull-down
 xpd x PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ small switch, L 1 um against leakage

@@ -73,7 +73,7 @@ xsw25 N2 TAP25 tap_25 VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ same as xsw22
 * lead capacitors
 * They sit on the op-amp side of the switches, so every code's share of Rb and its
 * switch lie inside the lead of the common-mode loop.
-xcl1 V1 N1 cap_cmim w=40u l=40u $ about 2.4 pF near C_N, closed-loop pole 2.9 MHz with 22 units
-xcl2 V2 N2 cap_cmim w=40u l=40u $ matches xcl1
+xcl1 V1 N1 cap_cmim w=42u l=42u $ about 2.6 pF near C_N, closed-loop pole 2.6 MHz with 22 units
+xcl2 V2 N2 cap_cmim w=42u l=42u $ matches xcl1
 
 .ends wigsa_stage1
