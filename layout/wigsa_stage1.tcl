@@ -1,26 +1,38 @@
 # WIGSA first stage layout
 
 # Device sizes: generator, finger width or width (um), length (um), fingers
-# Each input device is drawn as two halves of 8 fingers.
+# Each input device is drawn as two halves, ABBA between two dummies.
 set sizes {
     load    {sg13_hv_pmos 10 1 24}
-    tail    {sg13_hv_pmos 10 1 4}
+    tail    {sg13_hv_pmos 10 1 8}
     bias    {sg13_hv_pmos 10 1 2}
     pullup  {sg13_hv_pmos 1 1 1}
-    half    {sg13_hv_pmos 10 2 8}
-    dummy   {sg13_hv_pmos 10 2 1}
-    mirror  {sg13_hv_nmos 10 4 2}
-    driver  {sg13_hv_nmos 10 1 12}
+    half    {sg13_hv_pmos 10 2.5 24}
+    dummy   {sg13_hv_pmos 10 2.5 1}
+    mirror  {sg13_hv_nmos 10 8 4}
+    driver  {sg13_hv_nmos 10 1 36}
     switch  {sg13_hv_nmos 1 1 1}
-    degen   {rppd 1 50}
+    degen   {rppd 2 50}
     zero    {rppd 2 30}
-    miller  {cap_cmim 37 37}
-    string  {rppd 4 40}
-    lead    {cap_cmim 26 26}
+    miller  {cap_cmim 52 52}
+    string  {rppd 4 16}
+    tap     {sg13_hv_nmos 4 0.45 2}
+    lead    {cap_cmim 40 40}
 }
 
-# Resistor row, left to right
-set row {dummy rb1 rb2 rb1 rb2 rb1 rb2 rb1 rb2 rb1 ra ra rb2 rb1 rb2 rb1 rb2 rb1 rb2 rb1 rb2 dummy}
+# Gain string, units from V1, and the last unit of Rb1 and of Ra in each code
+set count 50
+set codes {{00 22 27} {01 24 26} {10 24 25}}
+set pitch 5.6
+
+# Tap switches: gate port, inverting input, tap, gate column in pitches from the centre line
+set switches {
+    TAP24 N1 24 -1
+    TAP22 N1 22 -3
+    TAP25 N2 25 1
+    TAP26 N2 26 3
+    TAP27 N2 27 5
+}
 
 # Fix generated cell names
 random seed 1
@@ -118,17 +130,28 @@ proc place {name kind x yc} {
         }
         cap_cmim {
             # The generator caps a side at 30 um unless wmax and lmax are raised
-            magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 40 lmax 40
+            magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 60 lmax 60
         }
     }
+    set dev($name) [dict create kind $kind w $w l $l nf $nf]
+    return [move_to $name $x $yc]
+}
+
+# Move a placed device to left edge $x, centred on y = $yc, returns its right edge
+proc move_to {name x yc} {
+    global dev
     select cell $name
     lassign [box values] x0 y0 x1 y1
     set y0 [expr {$yc - ($y1 - $y0) / 2.0}]
     move to [fmt $x] [fmt $y0]
     lassign [box values] x0 y0 x1 y1
     select clear
-    set dev($name) [dict create kind $kind w $w l $l nf $nf x0 $x0 y0 $y0 x1 $x1 y1 $y1 \
-        xc [expr {($x0 + $x1) / 2.0}] yc [expr {($y0 + $y1) / 2.0}]]
+    dict set dev($name) x0 $x0
+    dict set dev($name) y0 $y0
+    dict set dev($name) x1 $x1
+    dict set dev($name) y1 $y1
+    dict set dev($name) xc [expr {($x0 + $x1) / 2.0}]
+    dict set dev($name) yc [expr {($y0 + $y1) / 2.0}]
     return $x1
 }
 
@@ -235,14 +258,21 @@ proc draw_opamp {} {
     set bus 0.6
     set strap 0.6
 
+    # Place nmos row, raised above the band below once that is drawn
+    set x [expr {[place md mirror $margin 0] + 2.0}]
+    set x [expr {[place mo mirror $x 0] + 2.0}]
+    set x [expr {[place pd switch $x 0] + 2.0}]
+    place drv driver $x 0
+
     # Place resistors and Miller capacitor
+    # The zero resistor sits under node x and the capacitor under the driver.
     set x $margin
     set band 0
     foreach name {rsd_1 rso_1 rso_2 rsd_2} {
         set x [expr {[place $name degen $x 0] + 1.6}]
     }
-    set x [expr {[place rz zero [expr {$x + 0.4}] 0] + 3.0}]
-    place cc miller $x 0
+    set x [place rz zero [expr {max($x + 0.4, [get mo x0] + 1.0)}] 0]
+    place cc miller [expr {max($x + 3.0, [get drv x0])}] 0
     foreach name {rsd_1 rz cc} {
         set band [expr {max($band, [get $name y1] - [get $name y0])}]
     }
@@ -258,10 +288,9 @@ proc draw_opamp {} {
     # Place nmos row
     set rail [expr {$band + 3.3}]
     set y_nmos [expr {$rail + 0.25 + 2.0 + [get_size mirror w] / 2.0 + 0.37}]
-    set x [expr {[place md mirror $margin $y_nmos] + 2.0}]
-    set x [expr {[place mo mirror $x $y_nmos] + 2.0}]
-    set x [expr {[place pd switch $x $y_nmos] + 2.0}]
-    place drv driver $x $y_nmos
+    foreach name {md mo pd drv} {
+        move_to $name [get $name x0] $y_nmos
+    }
     set nmos_upper [expr {$y_nmos + 2.5}]
     set nmos_lower [expr {$y_nmos - 2.5}]
     set nmos_gates [expr {$y_nmos + [get md w] / 2.0 + 1.2}]
@@ -280,12 +309,13 @@ proc draw_opamp {} {
     set pair_tap [expr {$y_pair + [get a1 w] / 2.0 + 3.0}]
     set width [expr {$x + 2.0}]
 
-    # Place pmos row
+    # Place pmos row, the load over the driver
     set y_pmos [expr {$y_pair + 18.2}]
     set x $margin
-    foreach {name kind} {load load tail tail pb bias pu pullup} {
+    foreach {name kind} {tail tail pb bias pu pullup} {
         set x [place $name $kind $x $y_pmos]
     }
+    place load load [expr {max($x + 2.0, [get drv x0])}] $y_pmos
     set pmos_upper [expr {$y_pmos + 2.5}]
     set pmos_lower [expr {$y_pmos - 2.5}]
     set pmos_gates [expr {$y_pmos + [get load w] / 2.0 + 1.4}]
@@ -295,11 +325,11 @@ proc draw_opamp {} {
     # Draw wells and taps
     rect nwell [get dl x0] [get dl y0] [get dr x1] [expr {$pair_tap + 1.0}]
     htap n [expr {[get dl x0] + 1.0}] [expr {[get dr x1] - 1.0}] $pair_tap
-    rect nwell [get load x0] [get load y0] [get pu x1] [expr {$pmos_tap + 1.0}]
-    htap n [expr {[get load x0] + 1.0}] [expr {[get pu x1] - 1.0}] $pmos_tap
+    rect nwell [get tail x0] [get load y0] [get load x1] [expr {$pmos_tap + 1.0}]
+    htap n [expr {[get tail x0] + 1.0}] [expr {[get load x1] - 1.0}] $pmos_tap
 
     # Draw substrate rail and tie
-    set x_vss [expr {max([get drv x1], [get pu x1]) + 2.5}]
+    set x_vss [expr {max([get drv x1], [get load x1]) + 2.5}]
     set x_tie [expr {[get drv x1] + 1.0}]
     hwire m1 [get md x0] $x_tie $rail 0.5
     htap p [expr {[get md x0] + 0.3}] [expr {[get drv x1] + 1.3}] $rail
@@ -325,14 +355,14 @@ proc draw_opamp {} {
         }
     }
 
-    # Join gates, A to INP, B to INN
+    # Join gates, A to INP, B to INN, both run out on the inner side
     set inp_xs [gate_drops {a1 a2} 1 $pair_inp]
-    hwire m2 0 [tcl::mathfunc::max {*}$inp_xs] $pair_inp $bus
+    hwire m2 [tcl::mathfunc::min {*}$inp_xs] $width $pair_inp $bus
     set inn_xs [gate_drops {b1 b2} -1 $pair_inn]
     hwire m2 [tcl::mathfunc::min {*}$inn_xs] $width $pair_inn $bus
 
     # Join pmos columns on Metal3
-    hwire m3 [get load x0] [get pu x1] $pmos_lower $track
+    hwire m3 [get tail x0] [get load x1] $pmos_lower $track
     hwire m3 [expr {[get load x0] + 0.7}] [expr {[get load x1] - 0.8}] $pmos_upper $track
     hwire m3 [expr {[get tail x0] + 0.8}] [expr {[get tail x1] - 0.8}] $pmos_upper $track
     hwire m3 [expr {[get pb x0] + 0.8}] [expr {[get pu x1] - 0.7}] $pmos_upper $track
@@ -354,8 +384,8 @@ proc draw_opamp {} {
     vwire m4 $x_ib $pmos_gates $top $strap
 
     # Tie VDDA well, run out
-    set x_vdda [expr {[get load x0] + 1.0}]
-    foreach x [list $x_vdda [expr {[get load x0] + 12.0}]] {
+    set x_vdda [expr {[get tail x0] + 1.0}]
+    foreach x [list $x_vdda [expr {[get load x0] + 1.0}]] {
         via $x $pmos_lower 3 4
         via $x $pmos_tap 1 4
         vwire m4 $x $pmos_lower $pmos_tap $strap
@@ -467,22 +497,12 @@ proc draw_opamp {} {
     hwire m5 $x_out $width $y_out 1.0
 
     return [dict create width $width top $top \
-        inp [list 0 $pair_inp] inn [list $width $pair_inn] out [list $width $y_out] \
+        inp [list $width $pair_inp] inn [list $width $pair_inn] out [list $width $y_out] \
         vdda [list $x_vdda $top] vss [list $x_vss $top] ib [list $x_ib $top] \
         pd [list $x_pd $top] pd_n [list $x_pd_n $top]]
 }
 
-# Join heads of the row on one Metal3 track, reaching out to $reach if given
-proc link {units side y {reach {}}} {
-    set xs $reach
-    foreach unit $units {
-        set x [get r$unit xc]
-        vwire m2 $x [head r$unit $side] $y 0.6
-        via $x $y 2 3
-        lappend xs $x
-    }
-    hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.6
-}
+# Top cell geometry
 
 # Map an op-amp point to the top cell, for the left copy (1) or the mirrored one (2)
 proc at {copy point} {
@@ -512,6 +532,31 @@ proc inward {copy x step} {
     return [expr {$x - $step}]
 }
 
+# Centre of a string slot, slot 0 and count + 1 hold the dummies
+proc slot_x {slot} {
+    return [expr {$::centre + ($slot - ($::count + 1) / 2.0) * $::pitch}]
+}
+
+# Give each interval {key left right} the lowest track it fits on
+proc assign_tracks {intervals clearance} {
+    set ends {}
+    set result {}
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval key left right
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + $clearance > $left} {
+            incr track
+        }
+        if {$track == [llength $ends]} {
+            lappend ends $right
+        } else {
+            lset ends $track $right
+        }
+        dict set result $key [expr {$track + 1}]
+    }
+    return $result
+}
+
 # Draw op-amp cell
 load wigsa_stage1_opamp -silent
 set opamp [draw_opamp]
@@ -522,13 +567,16 @@ select clear
 load wigsa_stage1 -silent
 
 # Set floor plan
-set pitch 5.6
+# The gap between the op-amps holds, from A1 inwards, the N1 riser, the INP riser,
+# the V1 riser and Cl1, then their mirror images for A2.
 set gap 1.6
 set width [expr {$bx1 - $bx0}]
-set centre [expr {$width + 35.7}]
 set x_n [expr {$width + 2.0}]
-set x_v [expr {$width + 4.5}]
-set x_lead [expr {$width + 7.0}]
+set x_in [expr {$width + 4.5}]
+set x_v [expr {$width + 7.0}]
+set x_lead [expr {$width + 9.0}]
+set lead_width [expr {[get_size lead w] + 1.2}]
+set centre [expr {$x_lead + $lead_width + 1.5}]
 
 # Place op-amps, second one mirrored
 set frame [list $bx0 $by0 0 [expr {2.0 * $centre}]]
@@ -540,88 +588,167 @@ getcell wigsa_stage1_opamp h
 identify xa2
 select clear
 
-# Place lead capacitors
-lassign [at 1 [dict get $opamp inn]] x y_inn
-place cl1 lead $x_lead [expr {$y_inn - 2.0}]
-set lead_width [expr {[get cl1 x1] - [get cl1 x0]}]
-place cl2 lead [side 2 [expr {$x_lead + $lead_width}]] [expr {$y_inn - 2.0}]
-
-# Place resistor row
-set y_top [expr {[get cl1 y0] - 2.0 - 3 * $gap}]
-set y_row [expr {$y_top - [get_size string l] / 2.0 - 0.24}]
-set i 0
-foreach unit $row {
-    set x [expr {$centre + ($i - 10.5) * $pitch}]
-    place r$i string [expr {$x - [get_size string w] / 2.0 - 0.2}] $y_row
-    incr i
+# Order string units
+source [file join [file dirname [file normalize [info script]]] string_order.tcl]
+set slots [string_order $count $codes [expr {0.005 / $pitch}]]
+set row {}
+dict for {unit slot} $slots {
+    dict set row $slot $unit
 }
-set y_bottom [head r0 -1]
+puts "string: units by slot, left to right: [lmap slot [lsort -integer [dict keys $row]] {dict get $row $slot}]"
+foreach code $codes gap_code [centroid_gaps $slots $codes] {
+    puts [format "string: code %s, centroid of Rb1 less Rb2 %+.4f pitches (%+.3f um)" \
+        [lindex $code 0] $gap_code [expr {$gap_code * $pitch}]]
+}
+puts [format "string: worst centroid gap %.4f pitches, %.3f um" [worst_gap [centroid_gaps $slots $codes]] \
+    [expr {[worst_gap [centroid_gaps $slots $codes]] * $pitch}]]
 
-# Order units of each string
-set rb1 {}
-set rb2 {}
-set ra {}
-set dummies {}
-set i 0
-foreach unit $row {
-    switch $unit {
-        rb1 {lappend rb1 $i}
-        rb2 {set rb2 [linsert $rb2 0 $i]}
-        ra {lappend ra $i}
-        dummy {lappend dummies $i}
-    }
-    incr i
+# Set switch columns
+# Each source runs one pitch outwards to its drop, and every riser that crosses
+# the row sits between two units.
+set taps {}
+foreach {port net tap column} $switches {
+    set direction [expr {$column < 0 ? -1 : 1}]
+    dict set taps $tap [list $port $net [expr {$centre + $column * $pitch}] \
+        [expr {$centre + ($column + $direction) * $pitch}]]
 }
 
-# Chain Rb1 and Rb2
-foreach string [list $rb1 $rb2] track {1 2} {
-    for {set k 0} {$k < [llength $string] - 1} {incr k} {
-        set pair [lrange $string $k [expr {$k + 1}]]
-        if {$k % 2 == 0} {
-            link $pair -1 [expr {$y_bottom - $track * $gap}]
-        } else {
-            link $pair 1 [expr {$y_top + $track * $gap}]
+# Collect the links of the string
+# Link k joins unit k to unit k + 1, and link 0 and link count reach V1 and V2.
+# Even links run above the row and odd ones below.
+set intervals {1 {} -1 {}}
+for {set k 0} {$k <= $count} {incr k} {
+    set xs {}
+    foreach unit [list $k [expr {$k + 1}]] {
+        if {$unit >= 1 && $unit <= $count} {
+            lappend xs [slot_x [dict get $slots $unit]]
         }
     }
+    if {$k == 0} {
+        lappend xs $x_v
+    } elseif {$k == $count} {
+        lappend xs [side 2 $x_v]
+    } elseif {[dict exists $taps $k]} {
+        lappend xs [lindex [dict get $taps $k] 3]
+    }
+    set link_side [expr {$k % 2 == 0 ? 1 : -1}]
+    dict lappend intervals $link_side [list $k [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+set tracks {}
+foreach link_side {1 -1} {
+    set tracks [dict merge $tracks [assign_tracks [dict get $intervals $link_side] 2.0]]
+    set depth($link_side) [tcl::mathfunc::max {*}[dict values [assign_tracks [dict get $intervals $link_side] 2.0]]]
+}
+puts "string: $depth(1) tracks above the row, $depth(-1) below"
+
+# Place string row, a dummy at each end
+set y_pins 0.0
+set y_bottom [expr {$y_pins + 1.5 + $depth(-1) * $gap}]
+set y_row [expr {$y_bottom + [get_size string l] / 2.0 + 0.24}]
+for {set unit 1} {$unit <= $count} {incr unit} {
+    place r$unit string [expr {[slot_x [dict get $slots $unit]] - [get_size string w] / 2.0}] $y_row
+}
+foreach name {dummy_left dummy_right} slot [list 0 [expr {$count + 1}]] {
+    place $name string [expr {[slot_x $slot] - [get_size string w] / 2.0}] $y_row
+}
+set y_bottom [head r1 -1]
+set y_top [head r1 1]
+
+# Wire links on Metal3 tracks, heads on Metal2
+proc link_y {k} {
+    set link_side [expr {$k % 2 == 0 ? 1 : -1}]
+    set base [expr {$link_side > 0 ? $::y_top : $::y_bottom}]
+    return [expr {$base + $link_side * [dict get $::tracks $k] * $::gap}]
+}
+for {set k 0} {$k <= $count} {incr k} {
+    set link_side [expr {$k % 2 == 0 ? 1 : -1}]
+    set y [link_y $k]
+    set xs {}
+    foreach unit [list $k [expr {$k + 1}]] {
+        if {$unit >= 1 && $unit <= $count} {
+            set x [get r$unit xc]
+            vwire m2 $x [head r$unit $link_side] $y 0.6
+            via $x $y 2 3
+            lappend xs $x
+        }
+    }
+    if {$k == 0} {
+        lappend xs $x_v
+    } elseif {$k == $count} {
+        lappend xs [side 2 $x_v]
+    } elseif {[dict exists $taps $k]} {
+        lappend xs [lindex [dict get $taps $k] 3]
+    }
+    hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.6
 }
 
-# Wire Ra and string ends
-hwire m2 [get r[lindex $ra 0] xc] [get r[lindex $ra 1] xc] $y_top 0.37
-set y_n1 [expr {$y_bottom - 3 * $gap}]
-set y_n2 [expr {$y_bottom - 4 * $gap}]
-set y_v [expr {$y_top + 3 * $gap}]
-link [list [lindex $rb1 end] [lindex $ra 0]] -1 $y_n1 $x_n
-link [list [lindex $rb2 end] [lindex $ra 1]] -1 $y_n2 [side 2 $x_n]
-link [lindex $rb1 0] 1 $y_v $x_v
-link [lindex $rb2 0] 1 $y_v [side 2 $x_v]
-
 # Tie dummies to substrate
-foreach unit $dummies direction {-1 1} {
-    set x_tap [expr {[get r$unit xc] + $direction * 3.6}]
+foreach name {dummy_left dummy_right} direction {-1 1} {
+    set x_tap [expr {[get $name xc] + $direction * 3.6}]
     vtap p $x_tap $y_bottom $y_top
     foreach y [list $y_bottom $y_top] {
-        hwire m2 [get r$unit xc] $x_tap $y 0.37
+        hwire m2 [get $name xc] $x_tap $y 0.37
         via $x_tap $y 1 2
     }
 }
 
+# Place tap switches above the row
+set y_tie [expr {$y_top + $depth(1) * $gap + 2.0}]
+set y_switch [expr {$y_tie + 4.0}]
+set y_source [expr {$y_switch + 3.0}]
+set y_drain [expr {$y_switch + 4.6}]
+set reach {N1 {} N2 {}}
+dict for {tap entry} $taps {
+    lassign $entry port net x_gate x_drop
+    set name switch_$port
+    place $name tap [expr {$x_gate - 0.565}] $y_switch
+
+    # Wire drains to the input, source to the tap
+    foreach x [drains $name] {
+        column_via $name $x $y_drain
+    }
+    foreach x [sources $name] {
+        column_via $name $x $y_source
+    }
+    dict lappend reach $net [get $name x0] [get $name x1]
+    hwire m3 [expr {min([get $name x0], $x_drop)}] [expr {max([get $name x1], $x_drop)}] $y_source 0.8
+    via $x_drop $y_source 3 4
+    vwire m4 $x_drop $y_source [link_y $tap] 0.6
+    via $x_drop [link_y $tap] 3 4
+
+    # Run gate to its pin below the row
+    lassign [gate_tap $name 0 -1 4] x y
+    vwire m4 $x $y $y_pins 0.6
+    dict set taps $tap [list $port $net $x $x_drop]
+}
+set tie_reach [expr {max($centre - [tcl::mathfunc::min {*}[dict get $reach N1]], \
+    [tcl::mathfunc::max {*}[dict get $reach N2]] - $centre) + 1.0}]
+htap p [expr {$centre - $tie_reach}] [expr {$centre + $tie_reach}] $y_tie
+
+# Place lead capacitors
+set y_lead [expr {$y_drain + 2.5 + $lead_width / 2.0}]
+place cl1 lead $x_lead $y_lead
+place cl2 lead [side 2 [expr {$x_lead + $lead_width}]] $y_lead
+
 # Wire N and V nets
 set y_spur [expr {[get cl1 y0] + 3.0}]
 set y_plate [expr {[get cl1 y1] - 3.0}]
-foreach copy {1 2} y_n [list $y_n1 $y_n2] {
+foreach copy {1 2} net {N1 N2} link [list 0 $count] {
     lassign [at $copy [dict get $opamp inn]] x y
     set xn [side $copy $x_n]
     set xv [side $copy $x_v]
+    set xs [concat [dict get $reach $net] [list $xn]]
+    hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y_drain 0.8
+    via $xn $y_drain 3 4
+    vwire m4 $xn $y_drain $y 0.6
     hwire m2 $x $xn $y 0.6
     via $xn $y 2 4
-    vwire m4 $xn $y $y_n 0.6
-    via $xn $y_n 3 4
     hwire m5 $xn [side $copy [expr {$x_lead + 1.0}]] $y_spur 1.0
     via $xn $y_spur 4 5
     hwire m6 $xv [side $copy [expr {$x_lead + 3.0}]] $y_plate 2.0
     topvia $xv $y_plate
-    vwire m4 $xv $y_v [expr {$y_plate + 2.0}] 0.6
-    via $xv $y_v 3 4
+    vwire m4 $xv [link_y $link] [expr {$y_plate + 2.0}] 0.6
+    via $xv [link_y $link] 3 4
 }
 
 # Strap supplies and controls
@@ -639,10 +766,24 @@ foreach key {vdda vss pd pd_n} {
     hwire m5 {*}$xs $y_strap 1.0
     dict set straps $key [list [lindex $xs 0] $y_strap]
 }
-set y_pins [expr {$y_strap + 2.0}]
+set y_ports [expr {$y_strap + 2.0}]
 foreach copy {1 2} {
     lassign [at $copy [dict get $opamp ib]] x y
-    vwire m4 $x $y $y_pins 0.6
+    vwire m4 $x $y $y_ports 0.6
+}
+
+# Tie switch substrate strip to VSS
+via $centre $y_tie 1 4
+vwire m4 $centre $y_tie [lindex [dict get $straps vss] 1] 0.6
+via $centre [lindex [dict get $straps vss] 1] 4 5
+
+# Run inputs up to their pins
+foreach copy {1 2} {
+    lassign [at $copy [dict get $opamp inp]] x y
+    set xi [side $copy $x_in]
+    hwire m2 $x $xi $y 0.6
+    via $xi $y 2 4
+    vwire m4 $xi $y $y_ports 0.6
 }
 
 # Label ports in schematic order
@@ -651,8 +792,8 @@ foreach key {vdda vss} name {VDDA VSS} {
     pin $name m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 1.5}] [expr {$y + 0.5}]
 }
 foreach copy {1 2} name {INP INN} {
-    lassign [at $copy [dict get $opamp inp]] x y
-    pin $name m2 $x [expr {$y - 0.3}] [inward $copy $x 1.0] [expr {$y + 0.3}]
+    set x [side $copy $x_in]
+    pin $name m4 [expr {$x - 0.3}] [expr {$y_ports - 1.0}] [expr {$x + 0.3}] [expr {$y_ports + 0.3}]
 }
 foreach copy {1 2} name {O1 O2} {
     lassign [at $copy [dict get $opamp out]] x y
@@ -664,11 +805,19 @@ foreach copy {1 2} name {V1 V2} {
 }
 foreach copy {1 2} name {IB1 IB2} {
     lassign [at $copy [dict get $opamp ib]] x y
-    pin $name m4 [expr {$x - 0.3}] [expr {$y_pins - 1.0}] [expr {$x + 0.3}] [expr {$y_pins + 0.3}]
+    pin $name m4 [expr {$x - 0.3}] [expr {$y_ports - 1.0}] [expr {$x + 0.3}] [expr {$y_ports + 0.3}]
 }
 foreach key {pd pd_n} name {PD PD_N} {
     lassign [dict get $straps $key] x y
     pin $name m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 1.5}] [expr {$y + 0.5}]
+}
+foreach name {TAP22 TAP24 TAP25 TAP26 TAP27} {
+    dict for {tap entry} $taps {
+        lassign $entry port net x
+        if {$port eq $name} {
+            pin $name m4 [expr {$x - 0.3}] [expr {$y_pins - 0.3}] [expr {$x + 0.3}] [expr {$y_pins + 1.0}]
+        }
+    }
 }
 
 gds write wigsa_stage1.gds
