@@ -212,11 +212,28 @@ the stock OpenROAD flow on ihp-sg13g2 at 10 MHz, with the slow and fast corners 
 
 ## Layout
 
-The first stage (A1, A2, Rb1, Rb2, Ra, Cl1 and Cl2) is drawn by layout/wigsa_stage1.tcl from the kit's
-device generators in Magic. Each input pair is common-centroid (dummy, A, B, B, A, dummy) in its own
-n-well tied to its source, the two op-amps mirror each other about the centre line, and the 20 rppd
-units of Rb1, Ra and Rb2 share one interdigitated row with Ra in the middle and a dummy at each end.
-The cell is 259 um by 117 um (30364 um2 in the CI run of commit 33e1e65). `signoff/wigsa_stage1.toml` holds it to the kit's DRC, LVS and a
+The first stage (A1, A2, the gain string, its five tap switches, Cl1 and Cl2) is drawn by
+layout/wigsa_stage1.tcl from the kit's device generators in Magic. Each input pair is common-centroid
+(dummy, A, B, B, A, dummy) in its own n-well tied to its source, and the two op-amps mirror each other
+about the centre line. The 50 rppd units of the string share one row with a dummy at each end. The
+units that are Ra in any code sit in the middle, and layout/string_order.tcl places the others so
+that Rb1 and Rb2 keep one centroid in every code. It prints the gaps into build/layout/magic.log.
+
+| Code | Centroid of Rb1 less that of Rb2 |
+|---|---|
+| 00 | -0.111 um (-0.0198 unit pitches) |
+| 01 | 0 |
+| 10 | -0.112 um (-0.0200 unit pitches) |
+
+With the Ra units in the middle five slots, no order of whole slots makes the gap zero at codes 00
+and 10, where Rb1 and Rb2 hold 22 and 23 or 24 and 25 units. The search counts gaps that differ by
+less than the 5 nm layout grid as equal, and then keeps Ra's centroid nearest that of Rb. The tap switches sit between the string and the
+lead capacitors, mirrored about the centre line, with their gates as the pins TAP22 to TAP27 at the
+bottom edge. The space between the lead capacitors and the input pins at the top is kept free for the
+input chopper.
+
+The cell is 692 um by 120 um (82872 um2, from `signoff run signoff/wigsa_stage1.toml --only
+drc,lvs,pex`). `signoff/wigsa_stage1.toml` holds it to the kit's DRC, LVS and a
 capacitance extraction, and to one row of its own (cm_overshoot, the common-mode step of the extracted
 stage loaded by the difference stage). `signoff/wigsa.toml` simulates every other row on the same
 extraction.
