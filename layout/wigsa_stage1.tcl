@@ -277,12 +277,7 @@ proc draw_opamp {} {
         set band [expr {max($band, [get $name y1] - [get $name y0])}]
     }
     foreach name {rsd_1 rso_1 rso_2 rsd_2 rz cc} {
-        select cell $name
-        move to [fmt [get $name x0]] 0
-        select clear
-        dict set ::dev($name) yc [expr {[get $name yc] - [get $name y0]}]
-        dict set ::dev($name) y1 [expr {[get $name y1] - [get $name y0]}]
-        dict set ::dev($name) y0 0
+        move_to $name [get $name x0] [expr {([get $name y1] - [get $name y0]) / 2.0}]
     }
 
     # Place nmos row
@@ -496,7 +491,7 @@ proc draw_opamp {} {
     via $x_out $y_out 4 5
     hwire m5 $x_out $width $y_out 1.0
 
-    return [dict create width $width top $top \
+    return [dict create width $width top $top lower [expr {max($x_vss, [get cc x1]) + 1.0}] \
         inp [list $width $pair_inp] inn [list $width $pair_inn] out [list $width $y_out] \
         vdda [list $x_vdda $top] vss [list $x_vss $top] ib [list $x_ib $top] \
         pd [list $x_pd $top] pd_n [list $x_pd_n $top]]
@@ -578,6 +573,11 @@ set x_lead [expr {$width + 9.0}]
 set lead_width [expr {[get_size lead w] + 1.2}]
 set centre [expr {$x_lead + $lead_width + 1.5}]
 
+# Widen the gap if the string row would reach the devices under a pair
+set string_reach [expr {($count / 2.0 + 1.0) * $pitch + 4.5}]
+set lower [expr {[dict get $opamp lower] - $bx0}]
+set centre [expr {max($centre, $lower + $string_reach)}]
+
 # Place op-amps, second one mirrored
 set frame [list $bx0 $by0 0 [expr {2.0 * $centre}]]
 box values 0 0 0 0
@@ -636,8 +636,9 @@ for {set k 0} {$k <= $count} {incr k} {
 }
 set tracks {}
 foreach link_side {1 -1} {
-    set tracks [dict merge $tracks [assign_tracks [dict get $intervals $link_side] 2.0]]
-    set depth($link_side) [tcl::mathfunc::max {*}[dict values [assign_tracks [dict get $intervals $link_side] 2.0]]]
+    set assigned [assign_tracks [dict get $intervals $link_side] 2.0]
+    set tracks [dict merge $tracks $assigned]
+    set depth($link_side) [tcl::mathfunc::max {*}[dict values $assigned]]
 }
 puts "string: $depth(1) tracks above the row, $depth(-1) below"
 
@@ -690,6 +691,12 @@ foreach name {dummy_left dummy_right} direction {-1 1} {
         hwire m2 [get $name xc] $x_tap $y 0.37
         via $x_tap $y 1 2
     }
+}
+
+# Check that the row and its tracks pass under the pair
+set y_pair_bottom [expr {[lindex [at 1 [dict get $opamp inn]] 1] - 1.0}]
+if {$y_top + $depth(1) * $gap + 0.5 > $y_pair_bottom} {
+    error "the string's upper tracks reach y = [expr {$y_top + $depth(1) * $gap}], above the pair bus at $y_pair_bottom"
 }
 
 # Place tap switches above the row
