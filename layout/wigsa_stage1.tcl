@@ -3,18 +3,18 @@
 # Device sizes: generator, finger width or width (um), length (um), fingers
 # Each input device is drawn as two halves, ABBA between two dummies.
 set sizes {
-    load    {sg13_hv_pmos 10 1 24}
+    load    {sg13_hv_pmos 10 1 32}
     tail    {sg13_hv_pmos 10 1 8}
     bias    {sg13_hv_pmos 10 1 2}
     pullup  {sg13_hv_pmos 1 1 1}
-    half    {sg13_hv_pmos 10 2.5 24}
-    dummy   {sg13_hv_pmos 10 2.5 1}
-    mirror  {sg13_hv_nmos 10 8 4}
+    half    {sg13_hv_pmos 10 2 24}
+    dummy   {sg13_hv_pmos 10 2 1}
+    mirror  {sg13_hv_nmos 10 5 10}
     driver  {sg13_hv_nmos 10 1 36}
     switch  {sg13_hv_nmos 1 1 1}
     degen   {rppd 2 50}
     zero    {rppd 2 30}
-    miller  {cap_cmim 52 52}
+    miller  {cap_cmim 45 45}
     string  {rppd 4 16}
     tap     {sg13_hv_nmos 4 0.45 2}
     lead    {cap_cmim 40 40}

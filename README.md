@@ -232,7 +232,7 @@ lead capacitors, mirrored about the centre line, with their gates as the pins TA
 bottom edge. The space between the lead capacitors and the input pins at the top is kept free for the
 input chopper.
 
-The cell is 692 um by 120 um (82872 um2, from `signoff run signoff/wigsa_stage1.toml --only
+The cell is 640 um by 117 um (75097 um2, from `signoff run signoff/wigsa_stage1.toml --only
 drc,lvs,pex`). `signoff/wigsa_stage1.toml` holds it to the kit's DRC, LVS and a
 capacitance extraction, and to one row of its own (cm_overshoot, the common-mode step of the extracted
 stage loaded by the difference stage). `signoff/wigsa.toml` simulates every other row on the same
