@@ -11,8 +11,11 @@ namespace eval wake {
 }
 
 # Read the bench timing that the deck echoes into its log
-proc wake::read_timing {path} {
+proc wake::read_timing {path {names {}}} {
     variable timing_names
+    if {$names eq ""} {
+        set names $timing_names
+    }
     set text [meas::read_file $path "run log"]
 
     set timing [dict create]
@@ -22,7 +25,7 @@ proc wake::read_timing {path} {
         }
         dict set timing $name $value
     }
-    foreach name $timing_names {
+    foreach name $names {
         if {![dict exists $timing $name]} {
             error "$path holds no timing line for $name"
         }
@@ -105,6 +108,29 @@ proc wake::settle {table timing t_from} {
     return [meas::settle_time $plateau_ts $plateau_out $t_from $final $band]
 }
 
+# Find how far OUT leaves the span from REF to its final value over a window
+# REF is taken sample by sample, because the REF pin recovers from the clamp's
+# load while A3 takes OUT over.
+proc wake::excursion {ts out ref final start stop} {
+    set worst {}
+    foreach t $ts y $out r $ref {
+        if {$t < $start} {
+            continue
+        }
+        if {$t > $stop} {
+            break
+        }
+        set beyond [expr {max(min($r, $final) - $y, $y - max($r, $final), 0.0)}]
+        if {$worst eq "" || $beyond > $worst} {
+            set worst $beyond
+        }
+    }
+    if {$worst eq ""} {
+        error "no samples between $start and $stop"
+    }
+    return $worst
+}
+
 # Compute every wake figure from a table and the bench timing
 proc wake::figures {table timing} {
     variable nominal_gain
@@ -131,12 +157,17 @@ proc wake::figures {table timing} {
     set ref_current [meas::mean_over $ts $iref [expr {$t_clamp - $t_average}] $t_clamp]
     set ref_peak [wake::max_gap $ts $iref [lrepeat [llength $ts] 0.0] $t_release $t_clamp]
 
+    # Measure the release excursion on the first plateau
+    set final [meas::value_at $ts $out $t_move]
+    set excursion [wake::excursion $ts $out $ref $final $t_clamp $t_move]
+
     return [dict create \
         settle_us [expr {1e6 * $settle}] \
         gain_error_pct [expr {100.0 * ($gain / $nominal_gain - 1.0)}] \
         power_mw [expr {1e3 * $awake}] \
         pd_current_ua [expr {1e6 * abs($asleep)}] \
         clamp_dev_mv [expr {1e3 * [wake::max_gap $ts $out $ref $t_clamp_from $t_clamp]}] \
+        release_excursion_mv [expr {1e3 * $excursion}] \
         ref_current_ua [expr {1e6 * abs($ref_current)}] \
         ref_peak_ua [expr {1e6 * $ref_peak}] \
         ready_us [expr {1e6 * ($t_ready - $t_release)}] \

@@ -12,10 +12,11 @@ set columns {time vout vref vdiff ready clamp vdda dvdd ivdda idvdd iref}
 
 # Build one sample of a wake run with a gain of 20.2, a 0.4 us settling
 # constant after the clamp release at 7.25 us and READY at 12.25 us
-proc wake_sample {t pd_current} {
+# A negative sign swaps the two plateaus' input differences.
+proc wake_sample {t pd_current {sign 1}} {
     set t_clamp 7.25e-6
-    set high [expr {1.65 + 20.2 * 0.05}]
-    set low [expr {1.65 - 20.2 * 0.05}]
+    set high [expr {1.65 + $sign * 20.2 * 0.05}]
+    set low [expr {1.65 - $sign * 20.2 * 0.05}]
 
     # Offset OUT by 50 mV before 0.4 us, outside the clamp window
     set ref [expr {$t < $t_clamp ? 1.647 : 1.65}]
@@ -28,7 +29,7 @@ proc wake_sample {t pd_current} {
     } else {
         set out [expr {$low + ($high - $low) * exp(-($t - 14e-6) / 0.2e-6)}]
     }
-    set vdiff [expr {$t < 14e-6 ? 0.05 : -0.05}]
+    set vdiff [expr {$t < 14e-6 ? $sign * 0.05 : -$sign * 0.05}]
     set ready [expr {$t < 12.25e-6 ? 0.0 : 1.2}]
     set clamp [expr {$t < $t_clamp ? 1.2 : 0.0}]
 
@@ -56,15 +57,36 @@ proc wake_sample {t pd_current} {
 }
 
 # Build a whole table as meas::read_table returns it
-proc wake_table {pd_current {stop 20e-6}} {
+proc wake_table {pd_current {stop 20e-6} {sign 1}} {
     global columns
     set table [dict create]
     for {set i 0} {$i * 5e-9 <= $stop + 1e-15} {incr i} {
-        foreach name $columns value [wake_sample [expr {$i * 5e-9}] $pd_current] {
+        foreach name $columns value [wake_sample [expr {$i * 5e-9}] $pd_current $sign] {
             dict lappend table $name $value
         }
     }
     return $table
+}
+
+# Set OUT to a level relative to REF or to the first plateau's final value
+# inside a window
+proc shape_out {table start stop from offset} {
+    set ts [dict get $table time]
+    set final [meas::value_at $ts [dict get $table vout] 14e-6]
+    set shaped {}
+    foreach t $ts y [dict get $table vout] r [dict get $table vref] {
+        if {$t >= $start && $t <= $stop} {
+            set y [expr {($from eq "ref" ? $r : $final) + $offset}]
+        }
+        lappend shaped $y
+    }
+    dict set table vout $shaped
+    return $table
+}
+
+# Read the release excursion in millivolts
+proc excursion_of {table} {
+    format "%.2f" [dict get [wake::figures $table $::timing] release_excursion_mv]
 }
 
 # Write the timing lines that the deck echoes
@@ -140,6 +162,41 @@ test ref-order {a larger current early in the clamp sets the peak, not the stead
     list [format "%.3f" [dict get $figures ref_current_ua]] [format "%.3f" [dict get $figures ref_peak_ua]]
 } -result {2.000 15.000}
 
+test excursion-none {OUT rising from REF to its final value without overshoot reads nothing} -body {
+    excursion_of [wake_table 1.5e-6]
+} -result {0.00}
+
+test excursion-dip {a 37 mV dip below REF after the release reads 37 mV} -body {
+    excursion_of [shape_out [wake_table 1.5e-6] 7.30e-6 7.35e-6 ref -0.037]
+} -result {37.00}
+
+test excursion-overshoot {a 21 mV overshoot above the final value reads 21 mV} -body {
+    excursion_of [shape_out [wake_table 1.5e-6] 9.0e-6 9.1e-6 final 0.021]
+} -result {21.00}
+
+test excursion-negative-plateau {on a falling plateau a rise above REF and a dip below the final value count} -body {
+    set table [wake_table 1.5e-6 20e-6 -1]
+    list [excursion_of [shape_out $table 7.30e-6 7.35e-6 ref 0.037]] \
+        [excursion_of [shape_out $table 9.0e-6 9.1e-6 final -0.021]] \
+        [excursion_of [shape_out $table 7.30e-6 7.35e-6 ref -0.037]]
+} -result {37.00 21.00 0.00}
+
+test excursion-worst-dip {a larger dip ahead of a smaller overshoot sets the figure} -body {
+    excursion_of [shape_out [shape_out [wake_table 1.5e-6] 7.30e-6 7.35e-6 ref -0.037] 9.0e-6 9.1e-6 final 0.021]
+} -result {37.00}
+
+test excursion-worst-overshoot {a larger overshoot after a smaller dip sets the figure} -body {
+    excursion_of [shape_out [shape_out [wake_table 1.5e-6] 7.30e-6 7.35e-6 ref -0.012] 9.0e-6 9.1e-6 final 0.029]
+} -result {29.00}
+
+test excursion-window {a dip while clamped or on the second plateau is not counted} -body {
+    excursion_of [shape_out [shape_out [wake_table 1.5e-6] 6.0e-6 6.1e-6 ref -0.004] 15.0e-6 15.1e-6 ref 1.2]
+} -result {0.00}
+
+test excursion-missing {a table without its REF column fails} -body {
+    wake::figures [dict remove [wake_table 1.5e-6] vref] $timing
+} -returnCodes error -match glob -result {no column vref*}
+
 test ready-cycles {READY at 8.25 us after release is 82.5 cycles of 100 ns} -body {
     format "%.1f" [dict get $known ready_cycles]
 } -result {82.5}
@@ -197,7 +254,7 @@ test script-good {the script prints every figure from a good folder} -setup {
     list $code [regexp -all -line {^\w+ = \S+$} $output] [regexp -line {^pd_current_ua = 1\.5$} $output]
 } -cleanup {
     file delete -force $dir
-} -result {0 10 1}
+} -result {0 11 1}
 
 test script-missing {a folder with no data exits non-zero and prints no figure} -setup {
     set dir [file join [temporaryDirectory] wake_missing]
