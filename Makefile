@@ -5,12 +5,15 @@ MAGIC ?= magic
 KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The crossings run is left out of CI, because it repeats the whole sign-off at
+# five more corners and would take CI far past its half hour.
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 BENCH ?= wake
 CORNER ?= tt
 GNUPLOT ?= gnuplot
 RUN_DIR ?= build/signoff/wigsa
 STAGE1_RUN_DIR ?= build/signoff/wigsa_stage1
+CROSSINGS_RUN_DIR ?= build/signoff/crossings
 
 .PHONY: all layout layout-png sim unit lint wide-spacing signoff test crossings clean
 
@@ -65,9 +68,14 @@ signoff: all
 
 test: unit lint wide-spacing signoff
 
-# Run every bench once at each crossing and write doc/crossings.rst
-crossings: all
-	tclsh tcl/crossings.tcl
+# Run the sign-off rows at the crossings and write doc/crossings.rst
+# Only the spec check runs, which leaves out the planted faults. The page is
+# written from a failed run too, and make then fails with the run's status.
+crossings: all table-tool
+	status=0; \
+	signoff run signoff/crossings.toml --only spec --out $(CROSSINGS_RUN_DIR) || status=$$?; \
+	tclsh tcl/tables.tcl -run $(CROSSINGS_RUN_DIR) -crossings doc/crossings.rst || exit 1; \
+	exit $$status
 
 # Curves of the sign-off run for the datasheet
 # The AC curves come from ss_cold, the corner of the bandwidth row, because the

@@ -383,9 +383,9 @@ proc tables::where_text {where} {
 }
 
 # Give the cells of one row
-proc tables::cells {row config} {
+proc tables::cells {row config {named 1}} {
     set name [dict get $row name]
-    if {$config ne "wigsa"} {
+    if {$named && $config ne "wigsa"} {
         append name " ($config)"
     }
     if {![dict get $row measured]} {
@@ -472,11 +472,12 @@ proc tables::markdown_table {rows} {
 }
 
 # Give the row table of every report
-proc tables::row_table {runs} {
+# A row of another configuration than wigsa is named with it, unless asked not to.
+proc tables::row_table {runs {named 1}} {
     set rows [list {Row Limit Worst Where Margin Spread Source Status}]
     foreach run $runs {
         foreach row [dict get $run rows] {
-            lappend rows [tables::cells $row [dict get $run config]]
+            lappend rows [tables::cells $row [dict get $run config] $named]
         }
     }
     return $rows
@@ -526,11 +527,202 @@ proc tables::write {path text} {
     file rename -force $path.new $path
 }
 
+# Split one CSV line, double quotes allowed
+proc tables::split_csv {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set i 0} {$i < $length} {incr i} {
+        set c [string index $line $i]
+        if {$quoted} {
+            if {$c eq "\"" && [string index $line [expr {$i + 1}]] eq "\""} {
+                append field "\""
+                incr i
+            } elseif {$c eq "\""} {
+                set quoted 0
+            } else {
+                append field $c
+            }
+        } elseif {$c eq "\""} {
+            set quoted 1
+        } elseif {$c eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $c
+        }
+    }
+    if {$quoted} {
+        error "unclosed quote in '$line'"
+    }
+    lappend fields $field
+    return $fields
+}
+
+# Read the values that a run left in spec/values.csv
+proc tables::read_values {path} {
+    set lines [split [string trimright [meas::read_file $path "values file"] \n] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not begin with the header row,where,value,unit,netlist"
+    }
+    set records {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [tables::split_csv [string trimright $line \r]]
+        if {[llength $fields] != 5} {
+            error "$path line $number has [llength $fields] fields, not 5"
+        }
+        lassign $fields row where value
+        if {$row eq "" || $where eq "" || ![string is double -strict $value]
+                || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "$path line $number is garbled: $line"
+        }
+        lappend records [dict create row $row corner [lindex [split $where " "] 0] value $value]
+    }
+    return $records
+}
+
+# Read the corners of a configuration and the files it includes
+# Tcl has no TOML reader here, so Python's tomllib reads each file and prints
+# one corner a line.
+proc tables::config_corners {root path} {
+    set code {
+import sys, tomllib
+
+def corners(path):
+    with open(sys.argv[1] + "/" + path, "rb") as handle:
+        data = tomllib.load(handle)
+    found = []
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        found += corners(name)
+    return found + data.get("corner", [])
+
+for corner in corners(sys.argv[2]):
+    params = corner.get("params", {})
+    print(corner["name"], corner.get("process", "tt"), corner.get("vdd", ""), corner.get("temp", ""),
+          corner.get("res", "typ"), params.get("dvdd", ""))
+}
+    if {![file readable [file join $root $path]]} {
+        error "no configuration [file join $root $path]"
+    }
+    if {[catch {exec python3 -c $code $root $path 2>@1} text]} {
+        error "cannot read the corners of $path: [lindex [split $text \n] end]"
+    }
+    set corners {}
+    foreach line [split $text \n] {
+        set name [lindex $line 0]
+        if {[lsearch -exact -index 0 $corners $name] < 0} {
+            lappend corners $line
+        }
+    }
+    if {[llength $corners] == 0} {
+        error "$path and its includes name no corner"
+    }
+    return $corners
+}
+
+# Word the values of one row at one corner, least to greatest
+proc tables::values_text {values} {
+    if {[llength $values] == 0} {
+        return "not run"
+    }
+    set sorted [lsort -real $values]
+    if {[llength $sorted] == 1} {
+        return [tables::number [lindex $sorted 0]]
+    }
+    return "[tables::number [lindex $sorted 0]] to [tables::number [lindex $sorted end]] ([llength $sorted] runs)"
+}
+
+# Build the table of each row's values at each corner
+proc tables::corner_values {rows records corners} {
+    set names [lmap corner $corners {lindex $corner 0}]
+    set table [list [concat [list Row Unit] $names]]
+    foreach row $rows {
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        set cells [list [dict get $row name] $unit]
+        foreach name $names {
+            set values {}
+            foreach record $records {
+                if {[dict get $record row] eq [dict get $row name] && [dict get $record corner] eq $name} {
+                    lappend values [dict get $record value]
+                }
+            }
+            lappend cells [tables::values_text $values]
+        }
+        lappend table $cells
+    }
+    return $table
+}
+
+# Wrap a paragraph at 100 columns
+proc tables::wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 100} {
+            lappend lines $line
+            set line ""
+        }
+        append line [expr {$line eq "" ? "" : " "}] $word
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
+# Write the crossings page
+proc tables::crossings_page {run corners records} {
+    set lines [list ".. Generated by tcl/tables.tcl (make crossings) from the crossings run. Do not edit." ""]
+    lappend lines "Crossings of the corners" "========================" ""
+    lappend lines [tables::wrap "WIGSA is signed off at the corners tt, ss_cold and ff_hot. The MOS\
+        process, the analog supply, the temperature and the passive devices can also meet in other\
+        combinations within the specification's ranges. The crossings run judges every row of the\
+        sign-off once more with the crossings below added to those corners, and this page records what\
+        it gave, misses included. Slow and cold is the sign-off's own ss_cold."] ""
+    lappend lines [tables::wrap "You can rerun it with ``make crossings``, which runs ``signoff run\
+        signoff/crossings.toml --only spec`` and rewrites this page. CI does not run it, because it\
+        repeats the whole sign-off at five more corners."] ""
+
+    # Corner settings
+    set settings [list {Corner MOS "VDDA (V)" "Temperature (C)" "rppd, MIM and HBT" "DVDD (V)"}]
+    foreach corner $corners {
+        lappend settings $corner
+    }
+    lappend lines {*}[tables::rst_table "Corners of the run" $settings] ""
+
+    # The run
+    lappend lines "This run" "--------" ""
+    lappend lines [tables::wrap "The figures below come from the run of [tables::rst_escape\
+        [dict get $run label]], whose spec check gave the verdict [dict get $run verdict]. Only the\
+        spec check runs, so the planted faults are left out. The rows with mismatch samples keep their\
+        own corners and samples, and every other row runs at every corner of the table above."] ""
+
+    # Rows as signoff judged them
+    lappend lines "Rows" "----" ""
+    lappend lines [tables::wrap "Each row is judged by signoff over every corner of the run. \"Worst\"\
+        is its worst figure and \"Margin\" its distance to the nearer limit, negative when the row is\
+        missed."] ""
+    lappend lines {*}[tables::rst_table "Rows at every corner" [tables::row_table [list $run] 0]] ""
+
+    # Values at each corner
+    lappend lines "Figures at each corner" "----------------------" ""
+    lappend lines [tables::wrap "Each cell gives the row's figure at one corner, or its least and\
+        greatest where the row runs more than once there (at both supply ends or over mismatch\
+        samples)."] ""
+    lappend lines {*}[tables::rst_table "Figures at each corner" \
+        [tables::corner_values [dict get $run rows] $records $corners]]
+    return "[join $lines \n]\n"
+}
+
 proc tables::main {argv} {
-    set options [dict create -run {} -electrical "" -readme "" -commit "" -root [pwd]]
+    set options [dict create -run {} -electrical "" -readme "" -crossings "" \
+        -config signoff/crossings.toml -commit "" -root [pwd]]
     foreach {key value} $argv {
         if {![dict exists $options $key] || $value eq ""} {
-            error "usage: tables.tcl -run DIR ?-run DIR? ?-electrical FILE? ?-readme FILE? ?-commit REV? ?-root DIR?"
+            error "usage: tables.tcl -run DIR ?-run DIR? ?-electrical FILE? ?-readme FILE? ?-commit REV? ?-root DIR?\
+                or tables.tcl -run DIR -crossings FILE ?-config FILE? ?-commit REV? ?-root DIR?"
         }
         if {$key eq "-run"} {
             dict lappend options -run $value
@@ -555,6 +747,20 @@ proc tables::main {argv} {
         puts "tables: [dict get $report name], $label, verdict [dict get $report verdict], [llength $rows] rows"
     }
     set spec_dir [file join [lindex [dict get $options -run] 0] spec]
+
+    # Write the crossings page alone from its one run
+    set crossings [dict get $options -crossings]
+    if {$crossings ne ""} {
+        if {[llength $runs] != 1} {
+            error "the crossings page is written from one run, not [llength $runs]"
+        }
+        set corners [tables::config_corners [dict get $options -root] [dict get $options -config]]
+        set records [tables::read_values [file join $spec_dir values.csv]]
+        puts "tables: [llength $corners] corners, [llength $records] values"
+        tables::write $crossings [tables::crossings_page [lindex $runs 0] $corners $records]
+        puts "tables: wrote $crossings"
+        return
+    }
     set offsets [tables::offsets $spec_dir]
     foreach entry $offsets {
         lassign $entry corner count mean sigma

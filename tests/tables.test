@@ -212,4 +212,76 @@ test tables-script-usage {an unknown option fails} -body {
     run_script -run [file join $cases tables_run] -bogus 1
 } -match glob -result {1 {tables: usage:*}}
 
+# Write the crossings page of the known crossings run
+proc crossings_page {args} {
+    set folder [makeDirectory crossings_page]
+    set page [file join $folder crossings.rst]
+    file delete -force $page
+    lassign [run_script -run [file join $::cases crossings_run] -crossings $page \
+        -config tests/cases/crossings_run/crossings.toml -root $::root -commit abc1234 {*}$args] code output
+    set text [expr {[file exists $page] ? [meas::read_file $page] : ""}]
+    return [list $code $output $text]
+}
+
+test tables-crossings-page {the crossings page gives the corners, the judged rows and each corner's figures} -body {
+    lassign [crossings_page] code output text
+    list $code \
+        [string match "*   \* - ss_hot\n     - ss\n     - 3.0\n     - 125\n     - wcs\n     - 1.08\n*" $text] \
+        [string match "*   \* - release_excursion\n     - <= 50 mV\n     - 68.9 mV\n     - ss_hot\n     - -18.9 mV\n*" $text] \
+        [string match "*     - missed: 68.9 mV (at most 50) at ss_hot*" $text] \
+        [string match "*   \* - settling\n     - us\n     - 3.4839\n     - 3.5002\n     - 3.6657\n     - 3.7185\n*" $text] \
+        [string match "*   \* - gain_error\n     - %\n     - 0.0125 to 0.19953 (2 runs)\n*\n     - not run\n*" $text] \
+        [string match "*commit abc1234, whose spec check gave the verdict FAIL.*" [string map {\n { }} $text]] \
+        [string match "*(crossings)*" $text]
+} -result {0 1 1 1 1 1 1 0}
+
+test tables-crossings-order {least and greatest come out the same in either order} -body {
+    list [tables::values_text {3.5 1.25 2}] [tables::values_text {1.25 3.5 2}] [tables::values_text {}]
+} -result {{1.25 to 3.5 (3 runs)} {1.25 to 3.5 (3 runs)} {not run}}
+
+test tables-crossings-values-garbled {a value that is no number fails} -setup {
+    set path [makeFile "row,where,value,unit,netlist\nsettling,tt,3.5,us,schematic\nsettling,ss_hot,nan,us,schematic" nan.csv]
+} -body {
+    tables::read_values $path
+} -returnCodes error -match glob -result {*line 3 is garbled*}
+
+test tables-crossings-values-short {a record with a missing field fails} -setup {
+    set path [makeFile "row,where,value,unit,netlist\nsettling,tt,3.5,us" short.csv]
+} -body {
+    tables::read_values $path
+} -returnCodes error -match glob -result {*line 2 has 4 fields, not 5}
+
+test tables-crossings-values-quoted {a quoted netlist field with a comma is one field} -body {
+    set records [tables::read_values [file join $cases crossings_run spec values.csv]]
+    list [llength $records] [dict get [lindex $records 5] corner] [dict get [lindex $records 5] value]
+} -result {25 ff_hot -0.29326}
+
+test tables-crossings-values-missing {a run without values.csv fails and writes no page} -setup {
+    set folder [scratch_run no_values]
+    file delete -force $folder
+    file copy [file join $cases crossings_run] $folder
+    file delete [file join $folder spec values.csv]
+} -body {
+    lassign [run_script -run $folder -crossings [file join $folder page.rst] \
+        -config tests/cases/crossings_run/crossings.toml -root $root -commit abc1234] code output
+    list $code [string match "*no values file*" $output] [file exists [file join $folder page.rst]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 0}
+
+test tables-crossings-config-missing {a missing configuration fails} -body {
+    lassign [crossings_page -config tests/cases/nothing_here.toml] code output text
+    list $code [string match "*no configuration*" $output] $text
+} -result {1 1 {}}
+
+test tables-crossings-config-garbled {a configuration that is no TOML fails} -body {
+    lassign [crossings_page -config tests/cases/garbled.txt] code output text
+    list $code [string match "*cannot read the corners*" $output]
+} -result {1 1}
+
+test tables-crossings-two-runs {the crossings page takes one run} -body {
+    lassign [crossings_page -run [file join $cases crossings_run]] code output text
+    list $code [string match "*from one run, not 2*" $output]
+} -result {1 1}
+
 cleanupTests

@@ -1,3 +1,0 @@
-* wigsa_stage1, extracted by Magic
-.subckt wigsa_stage1 VDDA VSS
-.ends

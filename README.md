@@ -185,7 +185,8 @@ make test
 `make` compiles the sequencer for d_cosim and draws the first stage into build/layout/wigsa_stage1.gds.
 `make test` runs the project's own tests (`tclsh tests/all.tcl`), Verilator's lint of the model and
 the sequencer (`make lint`), the wide-line spacing check on the drawn first stage (`make
-wide-spacing`), then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+wide-spacing`), then `signoff run` on each configuration in `signoff/` but the crossings, and prints
+`signoff/pending`.
 The sign-off runs the model bench at every corner, the sequencer bench and its reset test, and the
 sequencer's OpenROAD flow (about a minute). `tclsh tcl/seq_bench.tcl` and `tclsh flow/run.tcl` run the
 last two by hand into build/seq_bench and build/flow. `make sim` runs the wake-up bench at typical and prints its figures, and
@@ -194,9 +195,11 @@ last two by hand into build/seq_bench and build/flow. `make sim` runs the wake-u
 After a whole sign-off run, `make tables` rewrites doc/electrical.rst and the results above, and
 `make plots` draws the datasheet's curves into doc/ (it installs gnuplot-nox when it is missing). CI
 runs both on its own sign-off run. Two more targets are run by hand and their output is committed.
-`make layout-png` renders doc/wigsa_stage1_layout.png. `make crossings` runs every bench of
-`signoff/wigsa.toml` once at the crossings of the specification's ranges (about 7 minutes) and
-rewrites doc/crossings.rst.
+`make layout-png` renders doc/wigsa_stage1_layout.png. `make crossings` runs the spec check of
+`signoff/crossings.toml`, which includes `signoff/wigsa.toml` and adds five crossings of the
+specification's ranges to its corners, into build/signoff/crossings, and rewrites doc/crossings.rst
+from that run's report. The include brings the mismatch rows and command benches along, so the run
+repeats every row of the sign-off at five more corners, and CI leaves it out.
 
 ## Model and sequencer
 
@@ -242,7 +245,7 @@ sign-off configurations, and each run checks that they are caught.
 | flow/ | the sequencer's OpenROAD flow script and its settings |
 | layout/ | the Magic script of the first stage, its EXTBlock step, the wide-line check and the PNG renderer |
 | bench/ | ngspice testbenches, one deck each, and the SystemVerilog benches of the model and sequencer |
-| tcl/ | measurement procedures, post-processing, the command benches, the tables and the crossings run |
+| tcl/ | measurement procedures, post-processing, the command benches and the tables |
 | tests/ | tcltest cases for the measurement code and checks, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its plots (scripts in doc/plots/), design review, design notes, crossings |
