@@ -34,7 +34,9 @@ proc gain_change::check_timing {timing} {
 }
 
 # Read one change: OUT at the READY edge against OUT at the plateau's end
-proc gain_change::read_change {table start stop gain} {
+# READY must come at least the SETTLE count after the change, so a sequencer
+# whose count is shorter than the deck's is caught.
+proc gain_change::read_change {table start stop gain settle_s} {
     variable span
     variable settle_band
     variable least_read_window
@@ -48,6 +50,10 @@ proc gain_change::read_change {table start stop gain} {
     # Find READY rising after the change at half DVDD
     set half [expr {0.5 * [meas::value_at $ts [meas::column $table dvdd] $start]}]
     set t_ready [meas::crossing $ts [meas::column $table ready] $half rise $start]
+    if {$t_ready < $start + $settle_s * (1 - 1e-9)} {
+        error [format "READY rises %.4g s after the change, before the SETTLE count of %.4g s" \
+            [expr {$t_ready - $start}] $settle_s]
+    }
     if {$t_ready > $stop - $least_read_window} {
         error [format "READY rises at %.4g s, less than %.4g s before the plateau ends at %.4g s" \
             $t_ready $least_read_window $stop]
@@ -75,10 +81,12 @@ proc gain_change::figures {table timing} {
     variable changes
     gain_change::check_timing $timing
 
+    set settle_s [expr {[dict get $timing settle_cycles] * [dict get $timing t_clock]}]
     set figures [dict create]
     set errors {}
     foreach {name start stop gain} $changes {
-        set read [gain_change::read_change $table [dict get $timing $start] [dict get $timing $stop] $gain]
+        set read [gain_change::read_change $table [dict get $timing $start] [dict get $timing $stop] \
+            $gain $settle_s]
         lappend errors [dict get $read error_pct]
         dict set figures gain_change_${name}_pct [dict get $read error_pct]
         dict set figures ready_${name}_us [expr {1e6 * [dict get $read ready_s]}]

@@ -142,6 +142,14 @@ test change-late-ready {READY that leaves too little of the plateau fails} -body
     gain_change::figures $table $timing
 } -returnCodes error -match glob -result {READY rises at 2.4e-05 s, less than 5e-06 s before*}
 
+test change-early-ready {READY sooner after a change than the SETTLE count fails} -body {
+    set table $known
+    dict set table ready [lmap t [dict get $table time] r [dict get $table ready] {
+        expr {$t >= 21.5e-6 && $t < 28e-6 ? 1.2 : $r}
+    }]
+    gain_change::figures $table $timing
+} -returnCodes error -match glob -result {READY rises 7.498e-06 s after the change, before the SETTLE count of 8e-06 s}
+
 test change-short-plateau {a plateau shorter than the SETTLE count plus 6 us fails} -body {
     gain_change::figures $known [dict replace $timing settle_cycles 90]
 } -returnCodes error -match glob -result {the up plateau lasts 1.4e-05 s, less than 90 cycles plus 6e-06 s}
