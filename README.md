@@ -156,7 +156,12 @@ clamp_hold is the largest distance of OUT from the REF pin while CLAMP is high, 
 bench. shifter_rails is the largest distance of a level-shifter latch or output from its rail in every
 sequencer state, read by the bias bench at 3.0 and 3.6 V. The dvdd_absent rows ramp VDDA with DVDD at
 0 V and then wake the macro (bench power_up), and the vdda_late rows raise VDDA 20 us after DVDD with
-PD already low (bench vdda_late).
+PD already low (bench vdda_late). release_excursion is the largest distance of OUT outside the span
+from the REF pin (sample by sample) to OUT's final value on the wake bench's first plateau, from the
+fall of CLAMP to the end of that plateau. gain_change is the largest difference between OUT at the
+READY edge and OUT at the end of the plateau, as a share of 2 V, after GAIN steps from 00 to 10 with
+the input at +9 mV and back to 00 with +45 mV, at a common mode of 1.1 V (bench gain_change). The
+macro wakes at -45 mV there, so the first change swings OUT by 1.8 V.
 
 In the CI run of commit 33e1e65 the REF pin current at the end of WAKE was 12.5 uA at worst (ff_hot),
 its peak after PD release 43.2 uA (ss_cold, 3.6 V), and the wiring capacitance of the drawn first
