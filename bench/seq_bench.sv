@@ -4,7 +4,7 @@
 
 module seq_bench #(
   parameter int WAKE_CYCLES = 30,
-  parameter int SETTLE_CYCLES = 50
+  parameter int SETTLE_CYCLES = 80
 );
 
   localparam int CLOCK_NS = 100;
@@ -12,6 +12,7 @@ module seq_bench #(
   localparam int OFF_LATENCY = 4;
   localparam int READY_LIMIT = WAKE_CYCLES + SETTLE_CYCLES + 10;
   localparam int HOLD_CYCLES = 100;
+  localparam int CODE_LATENCY = 3;
   localparam int AVERAGE_CYCLES = 16;
   localparam real SETTLE_SHARE = 0.005;
   localparam real REF_V = 1.65;
@@ -25,6 +26,8 @@ module seq_bench #(
   logic bias_en;
   logic clamp;
   logic ready;
+  logic [1:0] gain = 2'b00;
+  logic [1:0] gain_sel;
   real inp = COMMON_V;
   real inn = COMMON_V;
   real ref_v = REF_V;
@@ -40,12 +43,17 @@ module seq_bench #(
     .rst_n(rst_n),
     .pd(pd),
     .vdda_ok(vdda_ok),
+    .gain(gain),
     .bias_en(bias_en),
     .clamp(clamp),
-    .ready(ready)
+    .ready(ready),
+    .gain_sel(gain_sel)
   );
 
+  // Run the model without noise, so that the 0.5% band at READY holds the settling
+  // alone at every code.
   wigsa_model #(
+    .NOISE_V_RTHZ(0.0),
     .STEP_S(MODEL_STEP_NS * 1.0e-9),
     .SEED(11)
   ) amplifier (
@@ -55,6 +63,7 @@ module seq_bench #(
     .REF(ref_v),
     .BIAS_EN(bias_en),
     .CLAMP(clamp),
+    .GAIN_SEL(gain_sel),
     .OUT(out)
   );
 
@@ -73,7 +82,7 @@ module seq_bench #(
   endtask
 
   function automatic string outputs();
-    return $sformatf("BIAS_EN %0b CLAMP %0b READY %0b", bias_en, clamp, ready);
+    return $sformatf("BIAS_EN %0b CLAMP %0b READY %0b GAIN_SEL %02b", bias_en, clamp, ready, gain_sel);
   endfunction
 
   function automatic bit is_off();
@@ -110,12 +119,54 @@ module seq_bench #(
     end
   end
 
+  // Watch GAIN_SEL against READY
+  // GAIN_SEL may move only with READY low, and READY may rise only SETTLE_CYCLES
+  // after both the clamp release and the last move of GAIN_SEL. Every look is at a
+  // falling clock edge, so the counts are whole cycles.
+  int cycle_count = 0;
+  int code_moved = 0;
+  int clamp_fell = 0;
+  logic [1:0] code_before = 2'b00;
+  logic ready_before = 1'b0;
+  logic open_before = 1'b0;
+
+  always @(negedge clk) begin
+    cycle_count++;
+    if (!rst_n) begin
+      if (gain_sel !== 2'b00) begin
+        fail($sformatf("GAIN_SEL %02b in reset", gain_sel));
+      end
+    end else begin
+      if (gain_sel != code_before) begin
+        code_moved = cycle_count;
+        if (ready) begin
+          fail($sformatf("GAIN_SEL moved from %02b to %02b with READY high", code_before, gain_sel));
+        end
+      end
+      if (!open_before && !clamp) begin
+        clamp_fell = cycle_count;
+      end
+      if (ready && !ready_before) begin
+        if (cycle_count - clamp_fell < SETTLE_CYCLES || cycle_count - code_moved < SETTLE_CYCLES) begin
+          fail($sformatf("READY rose %0d cycles after the clamp release and %0d after GAIN_SEL moved, %0d needed",
+                         cycle_count - clamp_fell, cycle_count - code_moved, SETTLE_CYCLES));
+        end
+      end
+    end
+    code_before = gain_sel;
+    ready_before = ready;
+    open_before = !clamp;
+  end
+
   // Catch OUT at the READY edge
   real out_at_ready;
   int ready_edges = 0;
 
+  realtime ready_time = 0;
+
   always @(posedge ready) begin
     out_at_ready = out;
+    ready_time = $realtime;
     ready_edges++;
   end
 
@@ -194,6 +245,34 @@ module seq_bench #(
     inn = COMMON_V - 0.5 * differential;
   endtask
 
+  // Choose 90% of a code's full scale, 50, 20 or 10 mV
+  function automatic real full_scale(input logic [1:0] code);
+    case (code)
+      2'b01:   return 0.9 * 0.020;
+      2'b10:   return 0.9 * 0.010;
+      default: return 0.9 * 0.050;
+    endcase
+  endfunction
+
+  // Check that GAIN_SEL has taken the code within CODE_LATENCY cycles
+  task automatic expect_code(input string scenario, input logic [1:0] code);
+    repeat (CODE_LATENCY) @(negedge clk);
+    if (gain_sel !== code) begin
+      fail($sformatf("%s: GAIN_SEL %02b, %02b expected", scenario, gain_sel, code));
+    end
+  endtask
+
+  // Check that READY came as late after the PD release as in the first wake-up
+  realtime release_time = 0;
+  realtime nominal_delay = 0;
+
+  task automatic expect_no_restart(input string scenario);
+    if (ready_time - release_time != nominal_delay) begin
+      fail($sformatf("%s: READY %.0f ns after the PD release, %.0f ns without a code change",
+                     scenario, ready_time - release_time, nominal_delay));
+    end
+  endtask
+
   // Run into a state and check that it was reached
   // Cycles count from the PD release. OFF lasts through the synchroniser, WAKE
   // and SETTLE are entered at their counts, and ON 10 cycles after READY.
@@ -208,6 +287,7 @@ module seq_bench #(
       default:  cycles = 3 + WAKE_CYCLES + SETTLE_CYCLES + 10;
     endcase
     pd = 1'b0;
+    release_time = $realtime;
     repeat (cycles) @(negedge clk);
 
     case (state)
@@ -272,17 +352,110 @@ module seq_bench #(
     end
   endtask
 
-  // Stop a run that hangs
-  localparam int LIMIT_CYCLES = 40 * (READY_LIMIT + HOLD_CYCLES);
+  // Change the code in a state
+  // In OFF and WAKE the new code is taken with no restart. In SETTLE and ON the
+  // settling starts again, and READY must fall at once.
+  task automatic code_change(input string state, input logic [1:0] from, input logic [1:0] to);
+    string scenario;
+    scenario = $sformatf("code %02b to %02b in %s", from, to, state);
+    $display("seq_bench: %s", scenario);
+    power_down();
+    gain = from;
+    expect_code({scenario, ", first code"}, from);
+    set_input(full_scale(to));
+    enter_state(state);
+    gain = to;
+    if (state == "ON") begin
+      repeat (CODE_LATENCY) @(negedge clk);
+      if (ready) begin
+        fail($sformatf("%s: READY high %0d cycles after the change", scenario, CODE_LATENCY));
+      end
+    end
+    expect_code(scenario, to);
+    expect_ready(scenario);
+    if (state == "OFF" || state == "WAKE") begin
+      expect_no_restart(scenario);
+    end
+  endtask
 
-  initial begin
-    repeat (LIMIT_CYCLES) @(posedge clk);
-    $display("seq_bench: no end after %0d cycles", LIMIT_CYCLES);
-    $fatal(1, "seq_bench: time limit");
-  end
+  // Change the two bits on different cycles in ON
+  // With a gap shorter than the synchroniser, GAIN_SEL can still pass through the
+  // code between, and READY must wait for the last move.
+  task automatic split_change(input logic [1:0] from, input logic [1:0] to, input int gap);
+    string scenario;
+    scenario = $sformatf("code %02b to %02b in ON, bit 1 then bit 0 %0d cycles later", from, to, gap);
+    $display("seq_bench: %s", scenario);
+    power_down();
+    gain = from;
+    set_input(full_scale(to));
+    enter_state("ON");
+    gain[1] = to[1];
+    repeat (gap) @(negedge clk);
+    gain[0] = to[0];
+    expect_code(scenario, to);
+    expect_ready(scenario);
+  endtask
+
+  // Drop VDDA_OK while the code changes in ON
+  task automatic vdda_drop_on_change(input int lag);
+    string scenario;
+    scenario = $sformatf("VDDA_OK low %0d cycles after a code change in ON", lag);
+    $display("seq_bench: %s", scenario);
+    power_down();
+    gain = 2'b00;
+    set_input(full_scale(2'b10));
+    enter_state("ON");
+    gain = 2'b10;
+    repeat (lag) @(negedge clk);
+    vdda_ok = 1'b0;
+    expect_off_soon(scenario);
+    expect_code(scenario, 2'b10);
+    repeat (5) begin
+      @(negedge clk);
+      expect_off(scenario);
+    end
+    vdda_ok = 1'b1;
+    expect_ready({scenario, ", wake after VDDA_OK"});
+  endtask
+
+  // Reset with a code held
+  // GAIN_SEL must read 00 in reset and take the held code once reset is released.
+  task automatic reset_with_code(input logic [1:0] code, input logic power_down_request);
+    string scenario;
+    scenario = $sformatf("reset with code %02b held and PD %0b", code, power_down_request);
+    $display("seq_bench: %s", scenario);
+    gain = code;
+    pd = power_down_request;
+    set_input(full_scale(code));
+    #(CLOCK_NS / 4);
+    rst_n = 1'b0;
+    #1;
+    expect_off({scenario, ", in reset"});
+    if (gain_sel !== 2'b00) begin
+      fail($sformatf("%s: GAIN_SEL %02b in reset", scenario, gain_sel));
+    end
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    if (power_down_request) begin
+      repeat (3 * OFF_LATENCY) begin
+        @(negedge clk);
+        expect_off({scenario, ", after release"});
+      end
+      expect_code(scenario, code);
+    end else begin
+      expect_code(scenario, code);
+      expect_ready(scenario);
+    end
+  endtask
+
+  // Stop a run that hangs
+  localparam int LIMIT_CYCLES = 80 * (READY_LIMIT + HOLD_CYCLES);
 
   initial begin
     static string states[4] = '{"OFF", "WAKE", "SETTLE", "ON"};
+    static logic [1:0] froms[4] = '{2'b00, 2'b10, 2'b01, 2'b00};
+    static logic [1:0] tos[4] = '{2'b10, 2'b01, 2'b10, 2'b10};
 
     // Reset from power-up and from ON
     #(CLOCK_NS / 4);
@@ -291,7 +464,10 @@ module seq_bench #(
     $display("seq_bench: wake-up at +50 mV");
     set_input(0.05);
     pd = 1'b0;
+    release_time = $realtime;
     expect_ready("wake-up at +50 mV");
+    nominal_delay = ready_time - release_time;
+    $display("seq_bench: READY %.0f ns after the PD release", nominal_delay);
 
     reset_asleep("reset in ON, released with PD high");
 
@@ -314,6 +490,30 @@ module seq_bench #(
     foreach (states[i]) begin
       vdda_drop(states[i], (i % 2 == 0) ? -0.05 : 0.05);
     end
+
+    // Change the code in every state, and back from the highest gain in ON
+    foreach (states[i]) begin
+      code_change(states[i], froms[i], tos[i]);
+    end
+    code_change("ON", 2'b10, 2'b00);
+    code_change("ON", 2'b00, 2'b11);
+    code_change("SETTLE", 2'b11, 2'b01);
+
+    // Change the bits apart, within and beyond the synchroniser
+    split_change(2'b01, 2'b10, 1);
+    split_change(2'b01, 2'b10, 5);
+    split_change(2'b10, 2'b01, 40);
+
+    // Drop VDDA_OK with the change and just after it
+    vdda_drop_on_change(0);
+    vdda_drop_on_change(1);
+
+    // Reset with a code held, asleep and awake
+    reset_with_code(2'b10, 1'b1);
+    power_down();
+    reset_with_code(2'b01, 1'b0);
+    reset_with_code(2'b10, 1'b0);
+    expect_no_restart("reset with code 10 held and PD 0");
 
     $display("failures = %0d", failures);
     $finish;

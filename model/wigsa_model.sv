@@ -2,40 +2,68 @@
 
 // Defaults are the model bench's figures at tt.
 module wigsa_model #(
-  parameter real STAGE1_GAIN  = 9.9957,
-  parameter real DIFF_GAIN    = 2.0000,
-  parameter real OFFSET_V     = -58.5e-6,
-  parameter real POLE_HZ      = 940.1e3,
-  parameter real NOISE_V_RTHZ = 29.27e-9,
-  parameter real WAKE_S       = 0.230e-6,
-  parameter real STEP_S       = 10.0e-9,
-  parameter int  SEED         = 1
+  parameter real STAGE1_GAIN_CODE0    = 9.9957,
+  parameter real STAGE1_GAIN_CODE1    = 25.0,
+  parameter real STAGE1_GAIN_CODE2    = 50.0,
+  parameter real POLE_HZ_CODE0        = 940.1e3,
+  parameter real POLE_HZ_CODE1        = 320.0e3,
+  parameter real POLE_HZ_CODE2        = 160.0e3,
+  parameter real SECOND_POLE_HZ_CODE0 = 2.2e6,
+  parameter real SECOND_POLE_HZ_CODE1 = 1.0e6,
+  parameter real SECOND_POLE_HZ_CODE2 = 0.5e6,
+  parameter real DIFF_GAIN            = 2.0000,
+  parameter real OFFSET_V             = -58.5e-6,
+  parameter real NOISE_V_RTHZ         = 29.27e-9,
+  parameter real WAKE_S               = 0.230e-6,
+  parameter real STEP_S               = 10.0e-9,
+  parameter int  SEED                 = 1
 ) (
-  input  logic CLK,
-  input  real  INP,
-  input  real  INN,
-  input  real  REF,
-  input  logic BIAS_EN,
-  input  logic CLAMP,
-  output real  OUT
+  input  logic       CLK,
+  input  real        INP,
+  input  real        INN,
+  input  real        REF,
+  input  logic       BIAS_EN,
+  input  logic       CLAMP,
+  input  logic [1:0] GAIN_SEL,
+  output real        OUT
 );
 
   localparam real PI = 3.14159265358979;
-  localparam real GAIN = STAGE1_GAIN * DIFF_GAIN;
+
+  // Share of the gap that a pole closes in one step
+  function automatic real pole_share(input real pole_hz);
+    return 1.0 - $exp(-2.0 * PI * pole_hz * STEP_S);
+  endfunction
 
   // Per-step coefficients
   // The noise is white up to half the step rate, so its sigma per step is the
   // density times sqrt(1 / (2 STEP_S)). The wake error shrinks to 0.5% (1/200)
   // of its start in WAKE_S.
-  real pole_share;
+  real first_share [3];
+  real second_share [3];
+  real stage1_gain [3];
   real wake_decay;
   real noise_sigma;
 
   initial begin
-    pole_share  = 1.0 - $exp(-2.0 * PI * POLE_HZ * STEP_S);
-    wake_decay  = $exp(-$ln(200.0) * STEP_S / WAKE_S);
-    noise_sigma = NOISE_V_RTHZ * $sqrt(0.5 / STEP_S);
+    stage1_gain[0]  = STAGE1_GAIN_CODE0;
+    stage1_gain[1]  = STAGE1_GAIN_CODE1;
+    stage1_gain[2]  = STAGE1_GAIN_CODE2;
+    first_share[0]  = pole_share(POLE_HZ_CODE0);
+    first_share[1]  = pole_share(POLE_HZ_CODE1);
+    first_share[2]  = pole_share(POLE_HZ_CODE2);
+    second_share[0] = pole_share(SECOND_POLE_HZ_CODE0);
+    second_share[1] = pole_share(SECOND_POLE_HZ_CODE1);
+    second_share[2] = pole_share(SECOND_POLE_HZ_CODE2);
+    wake_decay      = $exp(-$ln(200.0) * STEP_S / WAKE_S);
+    noise_sigma     = NOISE_V_RTHZ * $sqrt(0.5 / STEP_S);
   end
+
+  // Decode the gain code
+  // Code 11 selects the taps of code 00, as the macro's decoder does.
+  logic [1:0] code;
+
+  assign code = (GAIN_SEL == 2'b11) ? 2'b00 : GAIN_SEL;
 
   // Noise generator
   // xorshift64 gives the uniform draws, Box-Muller turns two of them into one
@@ -65,20 +93,27 @@ module wigsa_model #(
   assign draw_second = xorshift(draw_first);
   assign unit_normal = $sqrt(-2.0 * $ln(uniform(draw_first[63:11]))) * $cos(2.0 * PI * uniform(draw_second[63:11]));
 
-  // Amplifier with its pole
+  // Amplifier with its two poles
   // amplified is the settled path, running from BIAS_EN even while OUT is clamped.
+  // The second pole takes the first one's new value, so the pair adds no step of
+  // delay beyond the first.
   real target;
+  real first_next;
+  real first_pole;
   real amplified;
   real wake_error;
 
-  assign target = REF + GAIN * (INP - INN + OFFSET_V + noise_sigma * unit_normal);
+  assign target = REF + stage1_gain[code] * DIFF_GAIN * (INP - INN + OFFSET_V + noise_sigma * unit_normal);
+  assign first_next = first_pole + first_share[code] * (target - first_pole);
 
   always @(posedge CLK) begin
     random_state <= draw_second;
     if (!BIAS_EN) begin
-      amplified <= REF;
+      first_pole <= REF;
+      amplified  <= REF;
     end else begin
-      amplified <= amplified + pole_share * (target - amplified);
+      first_pole <= first_next;
+      amplified  <= amplified + second_share[code] * (first_next - amplified);
     end
   end
 
