@@ -32,6 +32,13 @@ rrst rst_src rst_n 50
 vpd pd_src 0 0
 rpd pd_src pd 50
 
+* gain code bits at DVDD, from the code (0, 1 or 2)
+.param gain_code=0
+vgain1 gain1_src 0 {dvdd * floor(gain_code / 2)}
+vgain0 gain0_src 0 {dvdd * (gain_code - 2 * floor(gain_code / 2))}
+rgain1 gain1_src gain1 50
+rgain0 gain0_src gain0 50
+
 * reference current, REF and their supplies come up with VDDA
 vibias ibias_supply 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 iibias ibias_supply ibias pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} 10u)
@@ -54,12 +61,14 @@ xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok wigsa_amp
 .model seq_in adc_bridge in_low={dvdd / 2} in_high={dvdd / 2}
 .model seq_out dac_bridge out_low=0 out_high={dvdd} t_rise=2n t_fall=2n
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/wigsa_seq.vvp"]
-aseq_in [clk rst_n pd vdda_ok] [clk_d rst_n_d pd_d vdda_ok_d] seq_in
-aseq [clk_d rst_n_d pd_d vdda_ok_d] [bias_en_d clamp_d ready_d] seq_logic
-aseq_out [bias_en_d clamp_d ready_d] [bias_en_drv clamp_drv ready_drv] seq_out
+aseq_in [clk rst_n pd vdda_ok gain1 gain0] [clk_d rst_n_d pd_d vdda_ok_d gain1_d gain0_d] seq_in
+aseq [clk_d rst_n_d pd_d vdda_ok_d gain1_d gain0_d] [bias_en_d clamp_d ready_d gain_sel1_d gain_sel0_d] seq_logic
+aseq_out [bias_en_d clamp_d ready_d gain_sel1_d gain_sel0_d] [bias_en_drv clamp_drv ready_drv gain_sel1_drv gain_sel0_drv] seq_out
 rbias_en bias_en_drv bias_en 100
 rclamp clamp_drv clamp 100
 rready ready_drv ready 100
+rgain_sel1 gain_sel1_drv gain_sel1 100
+rgain_sel0 gain_sel0_drv gain_sel0 100
 cready ready 0 50f
 
 .control
