@@ -25,11 +25,14 @@ vibias ibias_supply 0 {vdd}
 ibias ibias_supply ibias 10u
 ribias ibias_supply ibias 10Meg
 
-* sequencer levels held awake
+* sequencer levels held awake at the gain code
+.param gain_code=0
 rbias_en dvdd bias_en 1k
 rclamp clamp 0 1k
+vgain_sel1 gain_sel1 0 {gain_code == 2 ? dvdd : 0}
+vgain_sel0 gain_sel0 0 {gain_code == 1 ? dvdd : 0}
 
 * load
 cout out 0 5p
 
-xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok wigsa_amp
+xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 wigsa_amp

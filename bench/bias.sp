@@ -10,6 +10,10 @@ vdvdd dvdd 0 {dvdd}
 vbiasen bias_en 0 pwl(0 0 6u 0 6.005u {dvdd} 14u {dvdd} 14.005u 0)
 vclamp clamp 0 pwl(0 {dvdd} 9u {dvdd} 9.005u 0 14u 0 14.005u {dvdd})
 
+* gain code: 01 in WAKE, 10 in SETTLE and ON, 00 in OFF
+vgain1 gain_sel1 0 pwl(0 0 9u 0 9.005u {dvdd} 14u {dvdd} 14.005u 0)
+vgain0 gain_sel0 0 pwl(0 0 6u 0 6.005u {dvdd} 9u {dvdd} 9.005u 0)
+
 * Return the reference current to ground, off in power-down, so VDDA carries only leakage.
 iref 0 ibias pwl(0 0 6u 0 6.05u 10u 14u 10u 14.05u 0)
 rref ibias 0 100meg
@@ -34,7 +38,14 @@ cbias_down_n bias_down_n 0 0.6p
 cclamp_on clamp_on 0 0.2p
 cclamp_on_n clamp_on_n 0 0.2p
 
-xbias vdda 0 dvdd ibias bias_en clamp ref refb out ib1 ib2 ib3 ib4 bias_down bias_down_n clamp_on clamp_on_n vdda_ok wigsa_bias
+* tap switch gates of the first stage
+ctap_equal tap_equal 0 0.1p
+ctap_differ tap_differ 0 0.1p
+ctap25 tap25 0 0.1p
+ctap26 tap26 0 0.1p
+
+xbias vdda 0 dvdd ibias bias_en clamp gain_sel1 gain_sel0 ref refb out ib1 ib2 ib3 ib4 bias_down bias_down_n clamp_on clamp_on_n vdda_ok
++ tap_equal tap_differ tap25 tap26 wigsa_bias
 
 .tran 2n 18u
 
@@ -106,9 +117,17 @@ foreach time 5.9u 8.9u 13.9u 17.9u
   meas tran bias_lat_n_now find v(xbias.xshiftbias.lat_n) at=$time
   meas tran clamp_lat_now find v(xbias.xshiftclamp.lat) at=$time
   meas tran clamp_lat_n_now find v(xbias.xshiftclamp.lat_n) at=$time
+  meas tran gain1_now find v(gain_sel1) at=$time
+  meas tran gain0_now find v(gain_sel0) at=$time
+  meas tran tap_equal_now find v(tap_equal) at=$time
+  meas tran tap_differ_now find v(tap_differ) at=$time
+  meas tran tap25_now find v(tap25) at=$time
+  meas tran tap26_now find v(tap26) at=$time
   let high_bias = vsupply * (enable_now gt 0.5)
   let high_clamp = vsupply * (clamp_now gt 0.5)
-  let errors = vector(8)
+  let code_one = (gain1_now lt 0.5) * (gain0_now gt 0.5)
+  let code_two = (gain1_now gt 0.5) * (gain0_now lt 0.5)
+  let errors = vector(12)
   let errors[0] = abs(bias_down_n_now - high_bias)
   let errors[1] = abs(bias_down_now - vsupply + high_bias)
   let errors[2] = abs(bias_lat_now - high_bias)
@@ -117,6 +136,10 @@ foreach time 5.9u 8.9u 13.9u 17.9u
   let errors[5] = abs(clamp_on_n_now - vsupply + high_clamp)
   let errors[6] = abs(clamp_lat_now - high_clamp)
   let errors[7] = abs(clamp_lat_n_now - vsupply + high_clamp)
+  let errors[8] = abs(tap_equal_now - vsupply * (1 - code_one - code_two))
+  let errors[9] = abs(tap_differ_now - vsupply * (code_one + code_two))
+  let errors[10] = abs(tap25_now - vsupply * code_two)
+  let errors[11] = abs(tap26_now - vsupply * code_one)
   let worst = vecmax(errors)
   let rail_error_v = (rail_error_v + worst + abs(rail_error_v - worst)) / 2
 end

@@ -2,6 +2,7 @@
 
 .include spice/wigsa_opamp.sp
 .include spice/wigsa_lvlshift.sp
+.include spice/wigsa_input_opamp.sp
 .include spice/wigsa_stage1.sp
 .include spice/wigsa_diffamp.sp
 .include spice/wigsa_bias.sp
@@ -60,7 +61,7 @@ rref ref_src ref 1k
 * load
 cout out 0 5p
 
-xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok wigsa_amp
+xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 wigsa_amp
 
 * sequencer output stage on DVDD
 * The logic's own drivers sit on DVDD, so BIAS_EN and CLAMP read 0 V while DVDD is

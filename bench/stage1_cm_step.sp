@@ -3,6 +3,7 @@ WIGSA first-stage common-mode step
 .include spice/wigsa_opamp.sp
 .include spice/wigsa_lvlshift.sp
 .include spice/wigsa_bias.sp
+.include spice/wigsa_input_opamp.sp
 .include spice/wigsa_stage1.sp
 .include spice/wigsa_diffamp.sp
 
@@ -25,15 +26,18 @@ vibias ibias_supply 0 {vdd}
 ibias ibias_supply ibias 10u
 ribias ibias_supply ibias 10Meg
 
-* sequencer levels held awake
+* sequencer levels held awake at code 00
 rbias_en dvdd bias_en 1k
 rclamp clamp 0 1k
+rgain_sel1 gain_sel1 0 1k
+rgain_sel0 gain_sel0 0 1k
 
 * first stage strapped as in the macro, loaded by the difference stage
-xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 bias_down bias_down_n wigsa_stage1
+xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 bias_down bias_down_n tap_equal tap_differ tap25 tap26 tap_equal wigsa_stage1
 xdiff vdda 0 v1 v2 refb out out ib3 clamp_on clamp_on_n wigsa_diffamp
 xref vdda 0 ref refb refb ib4 bias_down bias_down_n wigsa_opamp
-xbias vdda 0 dvdd ibias bias_en clamp ref refb out ib1 ib2 ib3 ib4 bias_down bias_down_n clamp_on clamp_on_n vdda_ok wigsa_bias
+xbias vdda 0 dvdd ibias bias_en clamp gain_sel1 gain_sel0 ref refb out ib1 ib2 ib3 ib4 bias_down bias_down_n clamp_on clamp_on_n vdda_ok
++ tap_equal tap_differ tap25 tap26 wigsa_bias
 
 * wire loads of wigsa_amp
 cwire_out out 0 100f

@@ -2,6 +2,7 @@
 
 .include spice/wigsa_opamp.sp
 .include spice/wigsa_lvlshift.sp
+.include spice/wigsa_input_opamp.sp
 .include spice/wigsa_stage1.sp
 .include spice/wigsa_diffamp.sp
 .include spice/wigsa_bias.sp
@@ -48,7 +49,7 @@ rinn inn_src inn 100
 * load
 cout out 0 5p
 
-xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok wigsa_amp
+xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 wigsa_amp
 
 * sequencer RTL in Icarus
 .model seq_in adc_bridge in_low={dvdd / 2} in_high={dvdd / 2}

@@ -1,12 +1,33 @@
 * WIGSA bias distributor
 
-.subckt wigsa_bias VDDA VSS DVDD IBIAS BIAS_EN CLAMP REF REFB OUT IB1 IB2 IB3 IB4 BIAS_DOWN BIAS_DOWN_N CLAMP_ON CLAMP_ON_N VDDA_OK
+.subckt wigsa_bias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 REF REFB OUT IB1 IB2 IB3 IB4 BIAS_DOWN BIAS_DOWN_N CLAMP_ON CLAMP_ON_N VDDA_OK
++ TAP_EQUAL TAP_DIFFER TAP25 TAP26
 
 * level shifters
-* BIAS_DOWN is high in power-down, CLAMP_ON is high while OUT is clamped.
-* dvdd_down forces both into their OFF state while DVDD is absent.
+* BIAS_DOWN is high in power-down, CLAMP_ON is high while OUT is clamped. dvdd_down
+* forces every shifter into its OFF state while DVDD is absent, code 00 for the gain.
 xshiftbias VDDA VSS DVDD BIAS_EN BIAS_DOWN_N BIAS_DOWN dvdd_down VSS wigsa_lvlshift
 xshiftclamp VDDA VSS DVDD CLAMP CLAMP_ON CLAMP_ON_N VSS dvdd_down wigsa_lvlshift
+xshiftgain1 VDDA VSS DVDD GAIN_SEL1 gain1 gain1_n dvdd_down VSS wigsa_lvlshift
+xshiftgain0 VDDA VSS DVDD GAIN_SEL0 gain0 gain0_n dvdd_down VSS wigsa_lvlshift
+
+* gain decoder on VDDA
+* TAP26 is code 01, TAP25 code 10, and TAP_EQUAL (taps 22 and 27) codes 00 and 11.
+* Every device sits off between VDDA and VSS in one state, so all are L 1 um.
+xtap26_p1 tap26_mid gain1 VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ series pair of a NOR, L 1 um against leakage
+xtap26_p2 TAP26 gain0_n tap26_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second of the series pair
+xtap26_n1 TAP26 gain1 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xtap26_n2 TAP26 gain0_n VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xtap25_p1 tap25_mid gain1_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xtap26_p1
+xtap25_p2 TAP25 gain0 tap25_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xtap26_p2
+xtap25_n1 TAP25 gain1_n VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xtap26_n1
+xtap25_n2 TAP25 gain0 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xtap26_n2
+xequal_p1 equal_mid TAP25 VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xtap26_p1
+xequal_p2 TAP_EQUAL TAP26 equal_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xtap26_p2
+xequal_n1 TAP_EQUAL TAP25 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xtap26_n1
+xequal_n2 TAP_EQUAL TAP26 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xtap26_n2
+xdiffer_p TAP_DIFFER TAP_EQUAL VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ inverter, L 1 um against leakage
+xdiffer_n TAP_DIFFER TAP_EQUAL VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xdiffer_p
 
 * DVDD detector on VDDA
 * The sense node is a ratioed inverter with DVDD as its input. Its load takes DVDD as
@@ -53,9 +74,23 @@ xsink4 IB4 IBIAS VSS VSS sg13_hv_nmos w=8u l=8u ng=1 $ unit of xdiode
 * current is removed and would otherwise leave the sinks half on.
 xgateoff IBIAS BIAS_DOWN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ L of 1 um for low leakage, speed is not needed
 
+* clamp release delay
+* Open the clamp about 50 ns after CLAMP_ON falls, because A3 takes its power-down
+* from CLAMP_ON and its load needs about 30 ns to come up. Until then the R1-R2 string
+* would pull OUT below REF. A unit of the reference mirror discharges a MIM, so the
+* delay holds over the corners, and the closing edge stays fast.
+xdelay_p delay_ramp CLAMP_ON_N VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 $ fast charge closes the clamp at once
+xdelay_switch delay_ramp CLAMP_ON_N delay_sink VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ switch only, the sink sets the slope
+xdelay_sink delay_sink IBIAS VSS VSS sg13_hv_nmos w=8u l=8u ng=1 $ unit of xdiode, 10 uA
+xdelay_c delay_ramp VSS cap_cmim w=14u l=14u $ about 0.3 pF, 50 ns to half VDDA at 10 uA
+xslow_p clamp_gate_p delay_ramp VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ drives the clamp PMOS gate, low while clamped
+xslow_n clamp_gate_p delay_ramp VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ pairs with xslow_p
+xgate_p clamp_gate clamp_gate_p VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ drives the clamp NMOS gate, high while clamped
+xgate_n clamp_gate clamp_gate_p VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ pairs with xgate_p
+
 * OUT to REF while CLAMP is high
-xclampn OUT CLAMP_ON REF VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ body effect leaves it little overdrive at 1.65 V, helps toward VSS
-xclampp OUT CLAMP_ON_N REF VDDA sg13_hv_pmos w=40u l=0.4u ng=4 $ about 200 Ohm with xclampn at 1.65 V, ss -40 C, 3.0 V
+xclampn OUT clamp_gate REF VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ body effect leaves it little overdrive at 1.65 V, helps toward VSS
+xclampp OUT clamp_gate_p REF VDDA sg13_hv_pmos w=40u l=0.4u ng=4 $ about 200 Ohm with xclampn at 1.65 V, ss -40 C, 3.0 V
 
 * REFB to REF while BIAS_EN is low
 xrefn REFB BIAS_DOWN REF VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ no current in power-down, minimum useful width
@@ -67,5 +102,9 @@ cwire_bias_down_n BIAS_DOWN_N VSS 0.1p
 cwire_clamp_on CLAMP_ON VSS 0.1p
 cwire_clamp_on_n CLAMP_ON_N VSS 0.1p
 cwire_dvdd_down dvdd_down VSS 0.05p
+cwire_tap_equal TAP_EQUAL VSS 0.1p
+cwire_tap_differ TAP_DIFFER VSS 0.1p
+cwire_tap25 TAP25 VSS 0.1p
+cwire_tap26 TAP26 VSS 0.1p
 
 .ends wigsa_bias

@@ -2,9 +2,8 @@
 
 source [file join [file dirname [info script]] meas.tcl]
 
-set nominal_gain 20.0
 set span_v 2.0
-set range_v 0.05
+set output_full_scale_v 1.0
 set step_v 0.1
 
 # Compute gain error, nonlinearity and stage-1 gain at one common mode
@@ -28,6 +27,13 @@ proc diff_figures {path} {
 if {[catch {
     set dir [expr {$argc > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
     puts "dc: reading $dir"
+
+    # Take the gain code's full scale from the deck
+    set range_v [dict get [meas::read_echoes [file join $dir run.log] setting full_scale] full_scale]
+    if {$range_v <= 0} {
+        error "full scale $range_v V is not positive"
+    }
+    set nominal_gain [expr {$output_full_scale_v / $range_v}]
 
     # Sweep the difference at both common-mode ends
     lassign [diff_figures [file join $dir dc_diff_low.txt]] gain_low error_low nonlin_low stage1_low offset_low

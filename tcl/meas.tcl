@@ -13,6 +13,25 @@ proc meas::read_file {path {what file}} {
     return $text
 }
 
+# Read the TAG NAME VALUE lines that a deck echoes into its log
+# Every name in names must be there with a number.
+proc meas::read_echoes {path tag names} {
+    set text [meas::read_file $path "run log"]
+    set values [dict create]
+    foreach {line name value} [regexp -all -inline -line "^$tag (\\w+) (\\S+)\\s*\$" $text] {
+        if {![string is double -strict $value]} {
+            error "$path: $tag $name is '$value', not a number"
+        }
+        dict set values $name $value
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$path holds no $tag line for $name"
+        }
+    }
+    return $values
+}
+
 # Read a table written by wrdata with wr_singlescale and wr_vecnames
 proc meas::read_table {path} {
     set text [meas::read_file $path "data file"]
