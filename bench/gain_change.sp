@@ -2,6 +2,7 @@
 
 .include spice/wigsa_opamp.sp
 .include spice/wigsa_lvlshift.sp
+.include spice/wigsa_input_opamp.sp
 .include spice/wigsa_stage1.sp
 .include spice/wigsa_diffamp.sp
 .include spice/wigsa_bias.sp

@@ -10,10 +10,12 @@
 
 * timing
 * The control block echoes these times into run.log, where tcl/wake.tcl reads them.
+* READY rises about 11.3 us after PD release with a SETTLE count of 80 cycles, so the
+* first plateau runs to 18 us.
 .param t_clock=100n
 .param t_release=4u
-.param t_move=14u
-.param t_stop=20u
+.param t_move=18u
+.param t_stop=24u
 .param t_edge=20n
 .csparam t_clock={t_clock}
 .csparam t_release={t_release}
