@@ -14,10 +14,10 @@ set sizes {
     switch  {sg13_hv_nmos 1 1 1}
     degen   {rppd 2 50}
     zero    {rppd 2 30}
-    miller  {cap_cmim 45 45}
+    miller  {cap_cmim 55 55}
     string  {rppd 4 16}
     tap     {sg13_hv_nmos 4 0.45 2}
-    lead    {cap_cmim 40 40}
+    lead    {cap_cmim 42 42}
 }
 
 # Gain string, units from V1, and the last unit of Rb1 and of Ra in each code

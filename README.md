@@ -156,7 +156,12 @@ clamp_hold is the largest distance of OUT from the REF pin while CLAMP is high, 
 bench. shifter_rails is the largest distance of a level-shifter latch or output from its rail in every
 sequencer state, read by the bias bench at 3.0 and 3.6 V. The dvdd_absent rows ramp VDDA with DVDD at
 0 V and then wake the macro (bench power_up), and the vdda_late rows raise VDDA 20 us after DVDD with
-PD already low (bench vdda_late).
+PD already low (bench vdda_late). release_excursion is the largest distance of OUT outside the span
+from the REF pin (sample by sample) to OUT's final value on the wake bench's first plateau, from the
+fall of CLAMP to the end of that plateau. gain_change is the largest difference between OUT at the
+READY edge and OUT at the end of the plateau, as a share of 2 V, after GAIN steps from 00 to 10 with
+the input at +9 mV and back to 00 with +45 mV, at a common mode of 1.1 V (bench gain_change). The
+macro wakes at -45 mV there, so the first change swings OUT by 1.8 V.
 
 In the CI run of commit 33e1e65 the REF pin current at the end of WAKE was 12.5 uA at worst (ff_hot),
 its peak after PD release 43.2 uA (ss_cold, 3.6 V), and the wiring capacitance of the drawn first
@@ -185,7 +190,8 @@ make test
 `make` compiles the sequencer for d_cosim and draws the first stage into build/layout/wigsa_stage1.gds.
 `make test` runs the project's own tests (`tclsh tests/all.tcl`), Verilator's lint of the model and
 the sequencer (`make lint`), the wide-line spacing check on the drawn first stage (`make
-wide-spacing`), then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+wide-spacing`), then `signoff run` on each configuration in `signoff/` but the crossings, and prints
+`signoff/pending`.
 The sign-off runs the model bench at every corner, the sequencer bench and its reset test, and the
 sequencer's OpenROAD flow (about a minute). `tclsh tcl/seq_bench.tcl` and `tclsh flow/run.tcl` run the
 last two by hand into build/seq_bench and build/flow. `make sim` runs the wake-up bench at typical and prints its figures, and
@@ -194,9 +200,11 @@ last two by hand into build/seq_bench and build/flow. `make sim` runs the wake-u
 After a whole sign-off run, `make tables` rewrites doc/electrical.rst and the results above, and
 `make plots` draws the datasheet's curves into doc/ (it installs gnuplot-nox when it is missing). CI
 runs both on its own sign-off run. Two more targets are run by hand and their output is committed.
-`make layout-png` renders doc/wigsa_stage1_layout.png. `make crossings` runs every bench of
-`signoff/wigsa.toml` once at the crossings of the specification's ranges (about 7 minutes) and
-rewrites doc/crossings.rst.
+`make layout-png` renders doc/wigsa_stage1_layout.png. `make crossings` runs the spec check of
+`signoff/crossings.toml`, which includes `signoff/wigsa.toml` and adds five crossings of the
+specification's ranges to its corners, into build/signoff/crossings, and rewrites doc/crossings.rst
+from that run's report. The include brings the mismatch rows and command benches along, so the run
+repeats every row of the sign-off at five more corners, and CI leaves it out.
 
 ## Model and sequencer
 
@@ -259,7 +267,7 @@ sign-off configurations, and each run checks that they are caught.
 | flow/ | the sequencer's OpenROAD flow script and its settings |
 | layout/ | the Magic script of the first stage, its EXTBlock step, the wide-line check and the PNG renderer |
 | bench/ | ngspice testbenches, one deck each, and the SystemVerilog benches of the model and sequencer |
-| tcl/ | measurement procedures, post-processing, the command benches, the tables and the crossings run |
+| tcl/ | measurement procedures, post-processing, the command benches and the tables |
 | tests/ | tcltest cases for the measurement code and checks, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its plots (scripts in doc/plots/), design review, design notes, crossings |
