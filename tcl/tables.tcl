@@ -221,35 +221,46 @@ proc tables::offsets {spec_dir} {
     }
     set values [dict create]
     foreach folder $folders {
-        set corner [regsub {_sample_\d+$} [file tail $folder] ""]
-        dict lappend values $corner [tables::figure_of [file join $folder post.log] offset_uv]
+        if {![regexp {^(.+?)(?:_gain_code_(\d+)(?:\.0*)?)?_sample_\d+$} [file tail $folder] -> corner code]} {
+            error "cannot read the corner of $folder"
+        }
+        if {$code eq ""} {
+            set code 0
+        }
+        dict lappend values [list $corner $code] [tables::figure_of [file join $folder post.log] offset_uv]
     }
 
-    # Give mean and sample sigma for each corner, typical, slow, fast, then others
+    # Give mean and sample sigma for each code and corner, typical, slow, fast, then others
     set ranked {}
-    foreach corner [dict keys $values] {
+    foreach key [dict keys $values] {
+        lassign $key corner code
         set rank [lsearch -exact {tt ss ff} [lindex [split $corner _] 0]]
-        lappend ranked [list [expr {$rank < 0 ? 3 : $rank}] $corner]
-    }
-    set corners {}
-    foreach entry [lsort -integer -index 0 [lsort -index 1 $ranked]] {
-        lappend corners [lindex $entry 1]
+        lappend ranked [list $code [expr {$rank < 0 ? 3 : $rank}] $corner]
     }
     set result {}
-    foreach corner $corners {
-        set list [dict get $values $corner]
+    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 [lsort -index 2 $ranked]]] {
+        lassign $entry code rank corner
+        set list [dict get $values [list $corner $code]]
         set count [llength $list]
         if {$count < 2} {
-            error "corner $corner has one dc sample, sigma needs two"
+            error "corner $corner at code $code has one dc sample, sigma needs two"
         }
         set mean [expr {[tcl::mathop::+ {*}$list] / double($count)}]
         set sum 0.0
         foreach value $list {
             set sum [expr {$sum + ($value - $mean) ** 2}]
         }
-        lappend result [list $corner $count $mean [expr {sqrt($sum / ($count - 1))}]]
+        lappend result [list $corner [tables::code_label $code] $count $mean [expr {sqrt($sum / ($count - 1))}]]
     }
     return $result
+}
+
+# Name a gain code by its two bits
+proc tables::code_label {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 3} {
+        error "gain code '$code' is not 0 to 3"
+    }
+    return [format %d%d [expr {$code >> 1}] [expr {$code & 1}]]
 }
 
 # Read the unsampled figures of each corner
@@ -376,6 +387,9 @@ proc tables::where_text {where} {
     set words [split $where " "]
     set rest [lrange $words 1 end]
     set rest [regsub -all {vdd=(\S+)} [join $rest " "] {VDDA \1 V}]
+
+    # Leave the gain code to the row's name
+    set rest [string trim [regsub -all {gain_code=\S+\s*} $rest ""]]
     if {$rest eq ""} {
         return [lindex $words 0]
     }
@@ -411,8 +425,15 @@ proc tables::rst_escape {text} {
 # Build the table of figures at each corner, offsets last
 proc tables::corner_table {spec_dir offsets} {
     set corners {}
+    set codes {}
     foreach entry $offsets {
-        lappend corners [lindex $entry 0]
+        lassign $entry corner code
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+        if {$code ni $codes} {
+            lappend codes $code
+        }
     }
     set rows [list [concat [list Figure] $corners]]
     foreach entry [tables::corner_figures $spec_dir $corners] {
@@ -423,14 +444,24 @@ proc tables::corner_table {spec_dir offsets} {
         }
         lappend rows $cells
     }
-    set means [list "Input offset, mean of the samples"]
-    set sigmas [list "Input offset, sigma of the samples"]
-    foreach entry $offsets {
-        lassign $entry corner count mean sigma
-        lappend means "[format %.0f $mean] uV ($count)"
-        lappend sigmas "[format %.0f $sigma] uV"
+
+    # Add the offset rows of each gain code
+    foreach code $codes {
+        set means [list "Input offset at code $code, mean of the samples"]
+        set sigmas [list "Input offset at code $code, sigma of the samples"]
+        foreach corner $corners {
+            set found [lsearch -inline -exact -index 0 [lsearch -all -inline -exact -index 1 $offsets $code] $corner]
+            if {$found eq ""} {
+                lappend means "not run"
+                lappend sigmas "not run"
+                continue
+            }
+            lassign $found corner code count mean sigma
+            lappend means "[format %.0f $mean] uV ($count)"
+            lappend sigmas "[format %.0f $sigma] uV"
+        }
+        lappend rows $means $sigmas
     }
-    lappend rows $means $sigmas
     return $rows
 }
 
