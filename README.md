@@ -2,31 +2,34 @@
 
 WIGSA is a current-sense instrumentation amplifier hard macro on IHP SG13G2 for a power-management chip.
 It reads the drop across a rail sense resistor (+-50 mV at a common mode of 0.8 to 1.4 V) and gives the
-monitor ADC a single-ended output of gain 20 V/V about the 1.65 V REF pin. It runs from 3.0 to 3.6 V on
+monitor ADC a single-ended output of gain 20 V/V about the 1.65 V REF pin. Two more gain codes give 50
+and 100 V/V for smaller drops. It runs from 3.0 to 3.6 V on
 sg13_hv devices over -40 to 125 C, and a sequencer in the 1.2 V logic domain wakes it up.
 
 The amplifier is the three-op-amp instrumentation amplifier. The gain resistor Ra floats between the two
-input buffers, so the first stage passes common mode at unity gain whatever Ra is. The first stage gives
-10 V/V and the difference stage 2 V/V, so the difference stage's resistor mismatch is divided by 10 when
-it is referred to the input.
+input buffers, so the first stage passes common mode at unity gain whatever Ra is. Ra, Rb1 and Rb2 are
+one string of 50 equal rppd units from V1 to V2, and switches join each buffer's inverting input to the
+tap of the selected code. The first stage gives 10, 25 or 50 V/V and the difference stage 2 V/V, so the
+difference stage's resistor mismatch is divided by at least 10 when it is referred to the input.
 
 ```
-            wigsa_stage1                               wigsa_diffamp
-      +-------------------------------+         +------------------------------+
-INP --|+ A1 ------------------+-- V1 -|-- R3 ---|-- P --+-- R4 -- REFB         |
-      |- N1 -- Rb1 || Cl1 ----+       |         |      + A3 ---+--------------|-- OUT (5 pF)
-      |   |                           |         |      - M ----+-- R2 --+     |
-      |   Ra                          |         |        |              |     |
-      |   |                           |         |        +--------------+     |
-      |- N2 -- Rb2 || Cl2 ----+       |         |        R1                   |
-INN --|+ A2 ------------------+-- V2 -|---------|--------+                    |
-      +-------------------------------+         +------------------------------+
+            wigsa_stage1                                   wigsa_diffamp
+      +-----------------------------------+         +------------------------------+
+INP --|+ A1 ----------------------+-- V1 -|-- R3 ---|-- P --+-- R4 -- REFB         |
+      |- N1 --+-- Cl1 to V1       |       |         |      + A3 ---+--------------|-- OUT (5 pF)
+      |       switch to tap 22/24 |       |         |      - M ----+-- R2 --+     |
+      |            50-unit string, V1 to V2         |        |              |     |
+      |       switch to tap 27/26/25      |         |        +--------------+     |
+      |- N2 --+-- Cl2 to V2       |       |         |        R1                   |
+INN --|+ A2 ----------------------+-- V2 -|---------|--------+                    |
+      +-----------------------------------+         +------------------------------+
 REF ---+ A4 (unity) --- REFB
-IBIAS --- wigsa_bias: mirrors IB1..IB4, power-down, clamp gates, level shifters
-CLK, RST_N, PD --- wigsa_seq (1.2 V) --- BIAS_EN, CLAMP, READY
+IBIAS --- wigsa_bias: mirrors IB1..IB4, power-down, clamp gates, level shifters, gain decoder
+CLK, RST_N, PD, GAIN --- wigsa_seq (1.2 V) --- BIAS_EN, CLAMP, GAIN_SEL, READY
 ```
 
-OUT = REF + 2 (V1 - V2) = REF + 20 (INP - INN). While CLAMP is high, OUT is held at the REF pin and A3 is
+OUT = REF + 2 (V1 - V2) = REF + 2 (50/n) (INP - INN), where n is the number of string units between
+the two selected taps (5, 2 or 1). While CLAMP is high, OUT is held at the REF pin and A3 is
 off. REFB is tied to REF only while the bias is off.
 
 ## Pins
@@ -43,13 +46,33 @@ domain and drives its BIAS_EN and CLAMP inputs.
 | REF | wigsa_amp | input | analog | 1.65 V | output reference, see below |
 | OUT | wigsa_amp | output | analog | 0.65 to 2.65 V | to the monitor ADC, up to 5 pF |
 | IBIAS | wigsa_amp | input | analog | 10 uA into the pin | reference current |
+| GAIN_SEL1, GAIN_SEL0 | wigsa_amp | input | logic | DVDD | from wigsa_seq, the synchronised gain code |
 | BIAS_EN | wigsa_amp | input | logic | DVDD | from wigsa_seq, high wakes the bias |
 | CLAMP | wigsa_amp | input | logic | DVDD | from wigsa_seq, high holds OUT at REF and A3 off |
 | VDDA_OK | wigsa_amp | output | logic | DVDD | to wigsa_seq, high once VDDA is up |
 | CLK | wigsa_seq | input | logic | DVDD | 10 MHz |
 | RST_N | wigsa_seq | input | logic | DVDD | asynchronous reset, active low |
 | PD | wigsa_seq | input | logic | DVDD | power-down request, active high |
+| GAIN[1:0] | wigsa_seq | input | logic | DVDD | gain code, see below |
 | READY | wigsa_seq | output | logic | DVDD | high when OUT is valid |
+
+### Gain codes
+
+| GAIN | Gain | First stage | Rb1, Ra, Rb2 (units) | N1 tap | N2 tap | Full scale at the input |
+|---|---|---|---|---|---|---|
+| 00 (and 11) | 20 V/V | 10 | 22, 5, 23 | 22 | 27 | +-50 mV |
+| 01 | 50 V/V | 25 | 24, 2, 24 | 24 | 26 | +-20 mV |
+| 10 | 100 V/V | 50 | 24, 1, 25 | 24 | 25 | +-10 mV |
+
+Every code gives 1 V at OUT, about REF, for a full-scale input. GAIN passes its own synchroniser in
+wigsa_seq. In OFF and WAKE a new code is taken at once. In SETTLE or ON a new code drops READY, moves
+GAIN_SEL on the same clock edge and starts the SETTLE count again, so READY is low before any switch
+moves and rises only when OUT has settled at the new gain. While DVDD is absent the macro falls back
+to code 00.
+
+The input offset is multiplied by the gain. Its worst sample in the sign-off run is in the results
+below. At code 10 the offset of a 3 sigma sample moves OUT by about 0.13 V, so a full-scale reading
+can reach 0.52 or 2.78 V. Leave your ADC that range.
 
 ### The REF pin
 
