@@ -4,8 +4,9 @@
 
 module model_tb;
 
-  // Model parameters and wake timing, generated at the corner
+  // Model parameters and wake timing, generated at the corner and code
   `include "model_params.svh"
+  `include "model_wake.svh"
 
   localparam real NS = 1.0e9;
 
@@ -16,38 +17,52 @@ module model_tb;
   logic bias_en;
   logic clamp;
   logic ready;
+  logic [1:0] gain_sel;
   real  inp;
   real  inn;
   real  ref_level = REF;
   real  out;
 
+  // The sequencer passes the code to the model through its own GAIN_SEL
   wigsa_seq sequencer (
     .clk     (clk),
     .rst_n   (rst_n),
     .pd      (pd),
-    .vdda_ok (1'b1),
-    .bias_en (bias_en),
-    .clamp   (clamp),
-    .ready   (ready)
+    .vdda_ok  (1'b1),
+    .gain     (2'(GAIN_CODE)),
+    .bias_en  (bias_en),
+    .clamp    (clamp),
+    .ready    (ready),
+    .gain_sel (gain_sel)
   );
 
+  // The codes not under test get no gain, so that a wrong decode shows as a
+  // gross gain error.
   wigsa_model #(
-    .STAGE1_GAIN  (STAGE1_GAIN),
-    .DIFF_GAIN    (DIFF_GAIN),
-    .OFFSET_V     (OFFSET_V),
-    .POLE_HZ      (POLE_HZ),
-    .NOISE_V_RTHZ (NOISE_V_RTHZ),
-    .WAKE_S       (WAKE_S),
-    .STEP_S       (STEP_S),
-    .SEED         (SEED)
+    .STAGE1_GAIN_CODE0    ((GAIN_CODE == 0) ? STAGE1_GAIN : 0.0),
+    .STAGE1_GAIN_CODE1    ((GAIN_CODE == 1) ? STAGE1_GAIN : 0.0),
+    .STAGE1_GAIN_CODE2    ((GAIN_CODE == 2) ? STAGE1_GAIN : 0.0),
+    .POLE_HZ_CODE0        (POLE_HZ),
+    .POLE_HZ_CODE1        (POLE_HZ),
+    .POLE_HZ_CODE2        (POLE_HZ),
+    .SECOND_POLE_HZ_CODE0 (SECOND_POLE_HZ),
+    .SECOND_POLE_HZ_CODE1 (SECOND_POLE_HZ),
+    .SECOND_POLE_HZ_CODE2 (SECOND_POLE_HZ),
+    .DIFF_GAIN            (DIFF_GAIN),
+    .OFFSET_V             (OFFSET_V),
+    .NOISE_V_RTHZ         (NOISE_V_RTHZ),
+    .WAKE_S               (WAKE_S),
+    .STEP_S               (STEP_S),
+    .SEED                 (SEED)
   ) model (
-    .CLK     (model_clk),
-    .INP     (inp),
-    .INN     (inn),
-    .REF     (ref_level),
-    .BIAS_EN (bias_en),
-    .CLAMP   (clamp),
-    .OUT     (out)
+    .CLK      (model_clk),
+    .INP      (inp),
+    .INN      (inn),
+    .REF      (ref_level),
+    .BIAS_EN  (bias_en),
+    .CLAMP    (clamp),
+    .GAIN_SEL (gain_sel),
+    .OUT      (out)
   );
 
   // Clocks

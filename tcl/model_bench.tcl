@@ -6,6 +6,8 @@ namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable wake_deck bench/wake.sp
     variable testbench bench/model_tb.sv
+    variable tone_testbench bench/model_tone_tb.sv
+    variable fixture bench/awake_fixture.inc
     variable higher_cells {wigsa_diffamp wigsa_bias wigsa_amp}
     variable needed_cells {wigsa_opamp wigsa_stage1}
     variable wake_names {t_clock t_release t_move t_stop t_edge vcm1 vd1 vcm2 vd2}
@@ -14,6 +16,10 @@ namespace eval model {
     variable seed 1
     variable noise_band {10.0 100e3}
     variable unit_string {w=4u l=40u}
+    variable tap_names {tap22 tap24 tap25 tap26 tap27}
+    variable tap_levels {0 {1 0 0 0 1} 1 {0 1 0 1 0} 2 {0 1 1 0 0}}
+    variable tone_span 30.0
+    variable ratio_grid {1.02 1000.0 240}
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
@@ -35,41 +41,73 @@ proc model::spice_number {text} {
     error "'$text' has an unknown scale suffix"
 }
 
-# Collect the .param assignments of a deck, as text
-proc model::read_params {text} {
-    set params [dict create]
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
-            continue
-        }
-        foreach {pair name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $body] {
-            dict set params [string tolower $name] $value
-        }
+# Read the gain code that signoff sets, 0 when it sets none
+proc model::gain_code {value} {
+    if {$value eq ""} {
+        return 0
     }
-    return $params
+    if {$value ni {0 1 2}} {
+        error "SIGNOFF_GAIN_CODE is '$value', not 0, 1 or 2"
+    }
+    return $value
 }
 
-# Pick the named parameters of a deck as numbers
-proc model::wake_numbers {text} {
-    variable wake_names
-    set params [read_params $text]
-    set numbers [dict create]
-    foreach name $wake_names {
-        if {![dict exists $params $name]} {
-            error "the wake deck has no .param $name"
-        }
-        if {[catch {spice_number [dict get $params $name]} value]} {
-            error "the wake deck's .param $name: $value"
-        }
-        dict set numbers $name $value
+# Set the deck's gain code
+proc model::with_gain_code {text code what} {
+    set count [regsub -all -line -nocase {^(\s*\.param\s+gain_code\s*=\s*)\S+} $text "\\1$code" text]
+    if {$count != 1} {
+        error "$what has $count .param gain_code lines, not one"
     }
+    return $text
+}
 
-    # Take the REF level from its source line
+# Type out a deck that has ngspice evaluate the named parameters
+# Only the .param lines of the deck are kept, so that every expression, the gain
+# code's included, is read as the bench reads it.
+proc model::probe_deck {text header names} {
+    set lines [list "* WIGSA parameter probe"]
+    if {$header ne ""} {
+        lappend lines ".include $header"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            lappend lines $line
+        }
+    }
+    foreach name $names {
+        lappend lines ".csparam probe_$name=\{$name\}"
+    }
+    lappend lines .control
+    foreach name $names {
+        lappend lines "echo \"probe $name \$&probe_$name\""
+    }
+    lappend lines .endc .end
+    return [join $lines \n]
+}
+
+# Read the probe's "probe NAME VALUE" lines
+proc model::read_probe {text names} {
+    set numbers [dict create]
+    foreach {line name value} [regexp -all -inline -line {^probe (\w+) (\S+)\s*$} $text] {
+        if {![string is double -strict $value]} {
+            error "the probe gives $name as '$value', not a number"
+        }
+        dict set numbers $name [expr {double($value)}]
+    }
+    foreach name $names {
+        if {![dict exists $numbers $name]} {
+            error "the probe gives no value for $name"
+        }
+    }
+    return $numbers
+}
+
+# Take the REF level from the deck's source line
+proc model::ref_level {text} {
     if {![regexp -line -nocase {^\s*vref\s+\S+\s+0\s+(?:dc\s+)?(\S+)\s*$} $text -> level]} {
         error "the wake deck has no plain vref source"
     }
-    dict set numbers ref [spice_number $level]
-    return $numbers
+    return [spice_number $level]
 }
 
 # List the subcircuits that a netlist defines
@@ -81,11 +119,12 @@ proc model::defined_cells {text} {
     return $names
 }
 
-# Build the wake deck from its bench
+# Build the wake deck from its bench at a gain code
 # The listed cells come from the sign-off netlist, so their own includes go. The
 # other includes get absolute paths, and d_cosim gets its own compiled sequencer.
-proc model::wake_deck {text listed header netlist vvp} {
+proc model::wake_deck {text listed header netlist vvp code} {
     variable root
+    set text [with_gain_code $text $code "the wake deck"]
     set lines {}
     set dropped {}
     set placed 0
@@ -255,18 +294,52 @@ proc model::read_figures {text names} {
     return $figures
 }
 
-# Write the model parameters and the wake timing as SystemVerilog
-proc model::write_params {path params wake corner} {
+# Write one generated SystemVerilog header
+proc model::write_header {path corner code lines} {
     set channel [open $path w]
-    puts $channel "// Generated by tcl/model_bench.tcl at corner $corner, do not edit"
-    foreach name {STAGE1_GAIN DIFF_GAIN OFFSET_V POLE_HZ NOISE_V_RTHZ WAKE_S STEP_S} {
-        puts $channel [format "localparam real %s = %.9e;" $name [dict get $params $name]]
-    }
-    puts $channel [format "localparam int SEED = %d;" [dict get $params SEED]]
-    foreach name {t_clock t_release t_move t_stop t_edge vcm1 vd1 vcm2 vd2 ref} {
-        puts $channel [format "localparam real %s = %.9e;" [string toupper $name] [dict get $wake $name]]
-    }
+    puts $channel "// Generated by tcl/model_bench.tcl at corner $corner, gain code $code, do not edit"
+    puts $channel [join $lines \n]
     close $channel
+}
+
+# Write the model parameters, the wake timing and the tones as SystemVerilog
+proc model::write_params {dir params wake tones corner code} {
+    set lines {}
+    foreach name {STAGE1_GAIN DIFF_GAIN OFFSET_V POLE_HZ SECOND_POLE_HZ NOISE_V_RTHZ WAKE_S STEP_S} {
+        lappend lines [format "localparam real %s = %.9e;" $name [dict get $params $name]]
+    }
+    lappend lines [format "localparam int SEED = %d;" [dict get $params SEED]]
+    lappend lines [format "localparam int GAIN_CODE = %d;" $code]
+    write_header [file join $dir model_params.svh] $corner $code $lines
+
+    set lines {}
+    foreach name {t_clock t_release t_move t_stop t_edge vcm1 vd1 vcm2 vd2 ref} {
+        lappend lines [format "localparam real %s = %.9e;" [string toupper $name] [dict get $wake $name]]
+    }
+    write_header [file join $dir model_wake.svh] $corner $code $lines
+
+    if {[llength $tones] == 0} {
+        error "no tones for the frequency run"
+    }
+    set values [lmap f $tones {format %.9e $f}]
+    write_header [file join $dir model_tones.svh] $corner $code [list \
+        "localparam int TONE_COUNT = [llength $tones];" \
+        "localparam real TONE_HZ \[TONE_COUNT\] = '\{[join $values {, }]\};"]
+}
+
+# Build a testbench with the model in Verilator and run it
+proc model::verilate {dir top sources} {
+    set objects [file join $dir ${top}_obj]
+    file delete -force $objects
+    puts "model: verilator $top"
+    if {[catch {exec verilator --binary --timing -Wall --build-jobs 1 -Mdir $objects -I$dir \
+            --top-module $top -o $top {*}$sources >& [file join $dir $top.verilator.log]} message]} {
+        error "verilator failed on $top: $message (see $top.verilator.log)"
+    }
+    if {[catch {exec [file join $objects $top] 2>@1} output]} {
+        error "the testbench $top failed: $output"
+    }
+    return $output
 }
 
 # Run one ngspice deck in the run folder
@@ -328,17 +401,33 @@ proc model::sweep_control {name source span step high x y} {
     return [join $lines \n]
 }
 
+# Drive the tap switches of a gain code at VDDA level
+proc model::tap_sources {code} {
+    variable tap_names
+    variable tap_levels
+    if {![dict exists $tap_levels $code]} {
+        error "no tap levels for gain code $code"
+    }
+    set lines {}
+    foreach name $tap_names level [dict get $tap_levels $code] {
+        lappend lines "v$name $name 0 [expr {$level ? "{vdd}" : 0}]"
+    }
+    return [join $lines \n]
+}
+
 # Deck of the first stage alone
 # The sinks deliver what the bias cell's unit mirrors of the 10 uA reference do.
 # V1 drives R3 and R4 to REFB and V2 drives R1 into M, which A3 holds at P.
-proc model::stage1_deck {header netlist wake span} {
+proc model::stage1_deck {header netlist wake span code} {
     variable bias_current
+    variable tap_names
     set ref [dict get $wake ref]
     set low [dict get $wake vcm1]
     set high [dict get $wake vcm2]
     set step [expr {$span / 10.0}]
     return [string map [list @HEAD@ [deck_head "WIGSA stage 1 alone at the difference-stage load" $header $netlist {}] \
         @BIAS@ $bias_current @REF@ $ref @LOW@ $low \
+        @TAPS@ [tap_sources $code] @TAP_PORTS@ [join $tap_names] \
         @R3@ [unit_string r3 v1 p 12] @R4@ [unit_string r4 p refb 24] @R1@ [unit_string r1 v2 m 12] \
         @CONTROL@ [sweep_control stage1 vd $span $step $high {vdin {v(inp) - v(inn)}} {vstage {v(v1) - v(v2)}}]] {@HEAD@
 .option reltol=1e-6 vntol=1e-9
@@ -350,13 +439,16 @@ vpd_n pd_n 0 {vdd}
 iib1 ib1 0 @BIAS@
 iib2 ib2 0 @BIAS@
 
+* tap switches of the gain code
+@TAPS@
+
 * inputs
 vcm cm 0 @LOW@
 vd vd 0 0
 einp inp cm vd 0 0.5
 einn inn cm vd 0 -0.5
 
-xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 pd pd_n wigsa_stage1
+xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 pd pd_n @TAP_PORTS@ wigsa_stage1
 
 * difference-stage load
 vrefb refb 0 @REF@
@@ -405,14 +497,14 @@ cout out 0 5p
 }
 
 # Deck of the whole amplifier awake: AC and noise at both common modes
+# The fixture comes from the run folder, where it was written at the gain code.
 # Each noise run adds two plots, so the second run's spectrum is noise3.
-proc model::awake_deck {header netlist wake} {
+proc model::awake_deck {header netlist wake fixture} {
     variable higher_cells
-    variable root
     variable noise_band
     lassign $noise_band low high
     return [string map [list @HEAD@ [deck_head "WIGSA whole amplifier, AC and noise" $header $netlist $higher_cells] \
-        @FIXTURE@ [file join $root bench awake_fixture.inc] @LOW@ [dict get $wake vcm1] @HIGH@ [dict get $wake vcm2] \
+        @FIXTURE@ $fixture @LOW@ [dict get $wake vcm1] @HIGH@ [dict get $wake vcm2] \
         @FLOW@ $low @FHIGH@ $high] {@HEAD@
 .include @FIXTURE@
 
@@ -422,16 +514,20 @@ set wr_singlescale
 set wr_vecnames
 alter vcm dc = @LOW@
 ac dec 20 100 10Meg
-let ad = mag((v(out) - v(ref)) / (v(inp) - v(inn)))
-wrdata ac_low.txt ad
+let response = (v(out) - v(ref)) / (v(inp) - v(inn))
+let adre = real(response)
+let adim = imag(response)
+wrdata ac_low.txt adre adim
 noise v(out) vd dec 20 @FLOW@ @FHIGH@
 setplot noise1
 wrdata noise_low.txt inoise_spectrum
 
 alter vcm dc = @HIGH@
 ac dec 20 100 10Meg
-let ad = mag((v(out) - v(ref)) / (v(inp) - v(inn)))
-wrdata ac_high.txt ad
+let response = (v(out) - v(ref)) / (v(inp) - v(inn))
+let adre = real(response)
+let adim = imag(response)
+wrdata ac_high.txt adre adim
 noise v(out) vd dec 20 @FLOW@ @FHIGH@
 setplot noise3
 wrdata noise_high.txt inoise_spectrum
@@ -439,6 +535,172 @@ wrdata noise_high.txt inoise_spectrum
 
 .end
 }]
+}
+
+# Turn a complex response into magnitudes and phase lags in degrees
+# The lag is unwrapped from the first point, which must lie within 45 degrees of
+# zero, so that a response of the wrong sign fails.
+proc model::response {reals imaginaries} {
+    if {[llength $reals] < 2 || [llength $reals] != [llength $imaginaries]} {
+        error "a response needs two or more real, imaginary pairs"
+    }
+    set pi [expr {acos(-1.0)}]
+    set magnitudes {}
+    set lags {}
+    set previous {}
+    foreach re $reals im $imaginaries {
+        lappend magnitudes [expr {hypot($re, $im)}]
+        set lag [expr {-180.0 / $pi * atan2($im, $re)}]
+        if {$previous eq ""} {
+            if {abs($lag) > 45.0} {
+                error "the response starts [format %.1f $lag] degrees from zero"
+            }
+        } else {
+            set lag [expr {$lag - 360.0 * round(($lag - $previous) / 360.0)}]
+        }
+        lappend lags $lag
+        set previous $lag
+    }
+    return [list $magnitudes $lags]
+}
+
+# Find the model's magnitude and phase lag at one frequency
+# The model's two poles are one-step updates, y += share (x - y), and OUT holds for
+# a step, which adds half a step of delay.
+proc model::model_response {f first second step} {
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2.0 * $pi * $f * $step}]
+    set magnitude 1.0
+    set lag [expr {0.5 * $omega}]
+    foreach pole [list $first $second] {
+        set keep [expr {exp(-2.0 * $pi * $pole * $step)}]
+        set re [expr {1.0 - $keep * cos($omega)}]
+        set im [expr {$keep * sin($omega)}]
+        set magnitude [expr {$magnitude * (1.0 - $keep) / hypot($re, $im)}]
+        set lag [expr {$lag + atan2($im, $re)}]
+    }
+    return [list $magnitude [expr {180.0 / $pi * $lag}]]
+}
+
+# Find the first pole that puts the model's -3 dB point at f3 beside a second pole
+# The magnitude at f3 rises with the first pole, so it is bisected on a log scale.
+# Returns nothing when the second pole alone already falls 3 dB at f3.
+proc model::first_pole {f3 second step} {
+    set level [expr {sqrt(0.5)}]
+    set low [expr {0.1 * $f3}]
+    set high [expr {1e4 * $f3}]
+    if {[lindex [model_response $f3 $high $second $step] 0] <= $level} {
+        return {}
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[lindex [model_response $f3 $middle $second $step] 0] > $level} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# Worst phase gap between the model and a response up to f3
+proc model::worst_phase_gap {freqs lags f3 first second step} {
+    set worst {}
+    foreach f $freqs lag $lags {
+        if {$f > $f3 * (1 + 1e-9)} {
+            continue
+        }
+        set gap [expr {abs([lindex [model_response $f $first $second $step] 1] - $lag)}]
+        if {$worst eq "" || $gap > $worst} {
+            set worst $gap
+        }
+    }
+    if {$worst eq ""} {
+        error "no response point at or below $f3 Hz"
+    }
+    return $worst
+}
+
+# Fit the two poles to a response
+# The -3 dB point stays at f3, and the second pole is chosen over a log grid of its
+# ratio to f3 so that the worst phase gap up to f3 is least.
+proc model::fit_poles {freqs lags f3 step} {
+    variable ratio_grid
+    lassign $ratio_grid lowest highest count
+    set best {}
+    for {set i 0} {$i < $count} {incr i} {
+        set second [expr {$f3 * $lowest * ($highest / $lowest) ** (double($i) / ($count - 1))}]
+        set first [first_pole $f3 $second $step]
+        if {$first eq ""} {
+            continue
+        }
+        set gap [worst_phase_gap $freqs $lags $f3 $first $second $step]
+        if {$best eq "" || $gap < [lindex $best 2]} {
+            set best [list $first $second $gap]
+        }
+    }
+    if {$best eq ""} {
+        error "no pair of poles puts the -3 dB point at $f3 Hz"
+    }
+    return $best
+}
+
+# Choose the tones of the model's frequency run
+# They are the response's own frequencies from f3 / tone_span up to f3, and f3.
+proc model::tones {freqs f3} {
+    variable tone_span
+    set tones {}
+    foreach f $freqs {
+        if {$f >= $f3 / $tone_span && $f < $f3 * (1 - 1e-6)} {
+            lappend tones $f
+        }
+    }
+    lappend tones $f3
+    return $tones
+}
+
+# Read the tone lines of the model's frequency run
+proc model::read_tones {text count} {
+    set tones {}
+    foreach line [split $text \n] {
+        if {![regexp {^tone\s} $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            error "garbled tone line '[string trim $line]'"
+        }
+        foreach value [lrange $fields 1 end] {
+            meas::check_finite tone $value
+        }
+        lappend tones [lrange $fields 1 end]
+    }
+    if {[llength $tones] != $count} {
+        error "the frequency run printed [llength $tones] tones, not $count"
+    }
+    return $tones
+}
+
+# Worst phase gap between the model's tones and the transistor responses
+# Each response is a frequency list and a lag list, and is interpolated against
+# log frequency at each tone.
+proc model::phase_diff {tones responses} {
+    set worst {}
+    foreach tone $tones {
+        lassign $tone f gain lag
+        foreach response $responses {
+            lassign $response freqs lags
+            set logs [lmap value $freqs {expr {log($value)}}]
+            set gap [expr {abs($lag - [meas::value_at $logs $lags [expr {log($f)}]])}]
+            if {$worst eq "" || $gap > $worst} {
+                set worst $gap
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "no tones to compare"
+    }
+    return $worst
 }
 
 # Fit gain and offset at both common modes of one block
@@ -467,7 +729,10 @@ proc model::need_env {name} {
 proc model::main {} {
     variable root
     variable wake_deck
+    variable wake_names
     variable testbench
+    variable tone_testbench
+    variable fixture
     variable needed_cells
     variable higher_cells
     variable noise_band
@@ -480,11 +745,10 @@ proc model::main {} {
     set netlist [need_env SIGNOFF_NETLIST]
     set corner [need_env SIGNOFF_CORNER]
     set pdk_root [need_env PDK_ROOT]
+    set code [gain_code [expr {[info exists env(SIGNOFF_GAIN_CODE)] ? $env(SIGNOFF_GAIN_CODE) : ""}]]
     cd $root
 
-    # Read the stimulus and the sign-off cells
-    set wake_text [meas::read_file $wake_deck "wake deck"]
-    set wake [wake_numbers $wake_text]
+    # Read the sign-off cells
     set listed [defined_cells [meas::read_file $netlist "sign-off netlist"]]
     foreach cell $needed_cells {
         if {$cell ni $listed} {
@@ -499,7 +763,7 @@ proc model::main {} {
             }
         }
     }
-    puts "model: corner $corner, sign-off cells $listed"
+    puts "model: corner $corner, gain code $code, sign-off cells $listed"
 
     # Prepare the run folder
     # The kit's start-up file loads the OSDI device models, and the header does not.
@@ -509,9 +773,18 @@ proc model::main {} {
     file delete -force $vvp
     exec iverilog -g2012 -o $vvp [file join $root rtl wigsa_seq.sv] 2>@1
 
+    # Read the stimulus at the gain code
+    set wake_text [with_gain_code [meas::read_file $wake_deck "wake deck"] $code "the wake deck"]
+    write_file [file join $dir probe.sp] [probe_deck $wake_text $header $wake_names]
+    set wake [read_probe [ngspice $dir probe.sp {}] $wake_names]
+    dict set wake ref [ref_level $wake_text]
+    dict for {name value} $wake {
+        puts "model: wake deck $name $value"
+    }
+
     # Run stage 1 over the plateaus' difference range
     set range [expr {max(abs([dict get $wake vd1]), abs([dict get $wake vd2]))}]
-    write_file [file join $dir stage1.sp] [stage1_deck $header $netlist $wake $range]
+    write_file [file join $dir stage1.sp] [stage1_deck $header $netlist $wake $range $code]
     ngspice $dir stage1.sp {stage1_low.txt stage1_high.txt}
     lassign [block_fit $dir stage1 vdin vstage $range] stage1_gain stage1_offset
 
@@ -521,24 +794,38 @@ proc model::main {} {
     ngspice $dir diffamp.sp {diffamp_low.txt diffamp_high.txt}
     lassign [block_fit $dir diffamp vstage vout $span] diff_gain diff_offset
 
-    # Take the pole and the noise of the whole amplifier, the worse common mode of each
+    # Take the response and the noise of the whole amplifier at both common modes
     # The model's white density is the one that gives the same input noise from 10 Hz
     # to 100 kHz as .noise does, flicker included.
-    write_file [file join $dir awake.sp] [awake_deck $header $netlist $wake]
+    set fixture_path [file join $dir awake_fixture.inc]
+    write_file $fixture_path [with_gain_code [meas::read_file [file join $root $fixture] "awake fixture"] $code "the awake fixture"]
+    write_file [file join $dir awake.sp] [awake_deck $header $netlist $wake $fixture_path]
     ngspice $dir awake.sp {ac_low.txt ac_high.txt noise_low.txt noise_high.txt}
-    set poles {}
+    set responses {}
+    set bandwidths {}
     set noises {}
     foreach end {low high} {
         set table [meas::read_table [file join $dir ac_$end.txt]]
-        lappend poles [corner_frequency [meas::column $table frequency] [meas::column $table ad]]
+        set freqs [meas::column $table frequency]
+        lassign [response [meas::column $table adre] [meas::column $table adim]] magnitudes lags
+        lappend responses [list $freqs $lags]
+        lappend bandwidths [corner_frequency $freqs $magnitudes]
         set table [meas::read_table [file join $dir noise_$end.txt]]
         lappend noises [band_density [meas::column $table frequency] [meas::column $table inoise_spectrum] {*}$noise_band]
     }
-    set pole [tcl::mathfunc::min {*}$poles]
     set noise [tcl::mathfunc::max {*}$noises]
 
+    # Fit the poles to the common mode of the lower bandwidth
+    set narrow [expr {[lindex $bandwidths 0] <= [lindex $bandwidths 1] ? 0 : 1}]
+    set bandwidth [lindex $bandwidths $narrow]
+    lassign [lindex $responses $narrow] freqs lags
+    lassign [fit_poles $freqs $lags $bandwidth $step_s] first_pole second_pole fit_gap
+    set one_pole_gap [worst_phase_gap $freqs $lags $bandwidth [first_pole $bandwidth 1e15 $step_s] 1e15 $step_s]
+    puts [format "model: poles %.4g and %.4g Hz, worst fitted phase gap %.3f deg, %.3f deg with one pole" \
+        $first_pole $second_pole $fit_gap $one_pole_gap]
+
     # Run the whole amplifier through its wake-up
-    write_file [file join $dir wake.sp] [wake_deck $wake_text $listed $header $netlist $vvp]
+    write_file [file join $dir wake.sp] [wake_deck [meas::read_file $wake_deck "wake deck"] $listed $header $netlist $vvp $code]
     ngspice $dir wake.sp wake.txt
     set timing [wake::read_timing [file join $dir wake.log]]
     set reads [transistor_reads [meas::read_table [file join $dir wake.txt]] $timing]
@@ -548,26 +835,18 @@ proc model::main {} {
         STAGE1_GAIN $stage1_gain \
         DIFF_GAIN $diff_gain \
         OFFSET_V [expr {$stage1_offset + $diff_offset / $stage1_gain}] \
-        POLE_HZ $pole \
+        POLE_HZ $first_pole \
+        SECOND_POLE_HZ $second_pole \
         NOISE_V_RTHZ $noise \
         WAKE_S [dict get $reads wake_s] \
         STEP_S $step_s \
         SEED $seed]
-    write_params [file join $dir model_params.svh] $params $wake $corner
+    set tones [tones $freqs $bandwidth]
+    write_params $dir $params $wake $tones $corner $code
 
-    # Build and run the model testbench
-    set objects [file join $dir model_obj]
-    file delete -force $objects
-    puts "model: verilator"
-    if {[catch {exec verilator --binary --timing -Wall --build-jobs 1 -Mdir $objects -I$dir \
-            --top-module model_tb -o model_tb \
-            [file join $root $testbench] [file join $root rtl wigsa_seq.sv] [file join $root model wigsa_model.sv] \
-            >& [file join $dir verilator.log]} message]} {
-        error "verilator failed: $message (see verilator.log)"
-    }
-    if {[catch {exec [file join $objects model_tb] 2>@1} output]} {
-        error "the model testbench failed: $output"
-    }
+    # Run the model through the wake-up
+    set sources [list [file join $root rtl wigsa_seq.sv] [file join $root model wigsa_model.sv]]
+    set output [verilate $dir model_tb [linsert $sources 0 [file join $root $testbench]]]
     set figures [read_figures $output {ready_s out_ready vd_ready out_end vd_end}]
     dict for {name value} $figures {
         puts "model: testbench $name $value"
@@ -575,15 +854,27 @@ proc model::main {} {
     dict with figures {}
     set model_gain [wake::plateau_gain $out_ready $vd_ready $out_end $vd_end]
 
+    # Run the model over the tones
+    set output [verilate $dir model_tone_tb [list [file join $root $tone_testbench] [file join $root model wigsa_model.sv]]]
+    set measured [read_tones $output [llength $tones]]
+    foreach tone $measured {
+        puts [format "model: tone %.4g Hz, gain %.5g, lag %.3f deg" {*}$tone]
+    }
+
     # Print the figures
     meas::figure gain_diff_pct [gain_diff $model_gain [dict get $reads gain]]
+    meas::figure phase_diff_deg [phase_diff $measured $responses]
+    meas::figure gain_code $code
     meas::figure model_gain $model_gain
     meas::figure transistor_gain [dict get $reads gain]
     meas::figure block_gain [expr {$stage1_gain * $diff_gain}]
     meas::figure stage1_gain $stage1_gain
     meas::figure diff_gain $diff_gain
     meas::figure offset_uv [expr {1e6 * [dict get $params OFFSET_V]}]
-    meas::figure pole_khz [expr {1e-3 * $pole}]
+    meas::figure bandwidth_khz [expr {1e-3 * $bandwidth}]
+    meas::figure pole_khz [expr {1e-3 * $first_pole}]
+    meas::figure second_pole_khz [expr {1e-3 * $second_pole}]
+    meas::figure one_pole_phase_diff_deg $one_pole_gap
     meas::figure noise_nv_rthz [expr {1e9 * $noise}]
     meas::figure wake_us [expr {1e6 * [dict get $reads wake_s]}]
 }

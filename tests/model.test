@@ -82,27 +82,77 @@ test number-unknown-suffix {a letter O for a zero fails} -body {
     model::spice_number 5O
 } -returnCodes error -match glob -result {*unknown scale suffix}
 
-test wake-numbers {plateaus, timing and REF come from the deck} -body {
-    set numbers [model::wake_numbers [slurp [file join $cases model_wake.sp]]]
-    lmap name {t_clock t_release t_move t_stop t_edge vcm1 vd1 vcm2 vd2 ref} {format %.4g [dict get $numbers $name]}
-} -result {1e-07 4e-06 1.4e-05 2e-05 2e-08 0.8 0.05 1.4 -0.05 1.65}
+# Run the parameter probe of a deck at a gain code in the scratch folder
+proc probe {path code} {
+    global scratch
+    set text [model::with_gain_code [slurp $path] $code "the case deck"]
+    set deck [file join $scratch probe.sp]
+    set channel [open $deck w]
+    puts $channel [model::probe_deck $text "" $model::wake_names]
+    close $channel
+    catch {exec ngspice -b $deck 2>@1} output
+    return [model::read_probe $output $model::wake_names]
+}
 
-test wake-numbers-bench {the wake bench itself gives every number} -body {
-    dict size [model::wake_numbers [slurp [file join $root bench wake.sp]]]
-} -result 10
+test gain-code {no code reads 0, and 0, 1 and 2 pass} -body {
+    list [model::gain_code ""] [model::gain_code 0] [model::gain_code 1] [model::gain_code 2]
+} -result {0 0 1 2}
 
-test wake-numbers-garbled {a garbled plateau fails} -body {
-    model::wake_numbers [slurp [file join $cases model_wake_garbled.sp]]
-} -returnCodes error -match glob -result {*vd1*not a SPICE number}
+test gain-code-other {code 3 and a letter fail} -body {
+    list [catch {model::gain_code 3} first] [catch {model::gain_code x} second] $second
+} -result {1 1 {SIGNOFF_GAIN_CODE is 'x', not 0, 1 or 2}}
 
-test wake-numbers-missing {a missing plateau fails} -body {
-    model::wake_numbers [slurp [file join $cases model_wake_short.sp]]
-} -returnCodes error -match glob -result {*no .param vcm2}
+test with-gain-code {the code replaces the deck's own} -body {
+    regexp -inline -line {^\.param gain_code=.*$} [model::with_gain_code ".param t=1\n.param gain_code=0\n" 2 deck]
+} -result {{.param gain_code=2}}
+
+test with-gain-code-missing {a deck without the parameter fails} -body {
+    model::with_gain_code ".param t=1\n" 1 "the case deck"
+} -returnCodes error -result {the case deck has 0 .param gain_code lines, not one}
+
+test with-gain-code-twice {a deck with two of them fails} -body {
+    model::with_gain_code ".param gain_code=0\n.param gain_code=1\n" 1 "the case deck"
+} -returnCodes error -match glob -result {*has 2 .param gain_code lines*}
+
+test probe-numbers {plateaus and timing come from the deck through ngspice} -body {
+    set numbers [probe [file join $cases model_wake.sp] 0]
+    lmap name $model::wake_names {format %.4g [dict get $numbers $name]}
+} -result {1e-07 4e-06 1.4e-05 2e-05 2e-08 0.8 0.05 1.4 -0.05}
+
+test probe-code {plateaus that follow the code read at codes 0 and 2} -body {
+    set first [probe [file join $cases model_wake_code.sp] 0]
+    set second [probe [file join $cases model_wake_code.sp] 2]
+    lmap numbers [list $first $second] {list [format %.4g [dict get $numbers vd1]] [format %.4g [dict get $numbers vd2]]}
+} -result {{0.05 -0.045} {0.01 -0.009}}
+
+test probe-bench {the wake bench itself gives every number} -body {
+    dict size [probe [file join $root bench wake.sp] 1]
+} -result 9
+
+test probe-garbled {a garbled plateau fails} -body {
+    probe [file join $cases model_wake_garbled.sp] 0
+} -returnCodes error -match glob -result {the probe gives no value for *}
+
+test probe-missing {a missing plateau fails} -body {
+    probe [file join $cases model_wake_short.sp] 0
+} -returnCodes error -match glob -result {the probe gives no value for *}
+
+test probe-not-number {a probe line that is no number fails} -body {
+    model::read_probe "probe vd1 abc\n" {vd1}
+} -returnCodes error -result {the probe gives vd1 as 'abc', not a number}
+
+test ref-level {REF comes from its source line} -body {
+    format %.4g [model::ref_level [slurp [file join $cases model_wake.sp]]]
+} -result 1.65
+
+test ref-level-missing {a deck without a plain vref fails} -body {
+    model::ref_level "vref ref_src 0 pwl(0 0 1u 1.65)\n"
+} -returnCodes error -match glob -result {*no plain vref source}
 
 puts "model: wake deck from the bench"
 
 set derived [model::wake_deck [slurp [file join $cases model_wake.sp]] \
-    {wigsa_stage1 wigsa_opamp wigsa_lvlshift} /run/header.spice /run/cells.spice /run/wigsa_seq.vvp]
+    {wigsa_stage1 wigsa_opamp wigsa_lvlshift} /run/header.spice /run/cells.spice /run/wigsa_seq.vvp 2]
 
 test derive-includes {listed cells go, the header and netlist come first, the rest is absolute} -body {
     regexp -all -inline -line {^\.include .*$} $derived
@@ -118,17 +168,25 @@ test derive-stimulus {the stimulus lines are kept} -body {
     expr {[string first {.param vcm2=1.4 vd2=-50m} $derived] >= 0 && [string first {vref ref_src 0 1.65} $derived] >= 0}
 } -result 1
 
+test derive-code {the derived deck runs at the gain code} -body {
+    regexp -all -inline -line {^\.param gain_code=.*$} $derived
+} -result {{.param gain_code=2}}
+
 test derive-unlisted {a listed cell that the deck does not include fails} -body {
-    model::wake_deck [slurp [file join $cases model_wake.sp]] {wigsa_stage1 wigsa_other} /h /n /v
+    model::wake_deck [slurp [file join $cases model_wake.sp]] {wigsa_stage1 wigsa_other} /h /n /v 0
 } -returnCodes error -match glob -result {*does not include the listed cell wigsa_other}
 
 test derive-no-cosim {a deck without d_cosim fails} -body {
-    model::wake_deck ".include spice/wigsa_stage1.sp\n.end" {wigsa_stage1} /h /n /v
+    model::wake_deck ".param gain_code=0\n.include spice/wigsa_stage1.sp\n.end" {wigsa_stage1} /h /n /v 0
 } -returnCodes error -match glob -result {*0 d_cosim sim_args*}
 
 test derive-missing-include {an include that cannot be read fails} -body {
-    model::wake_deck ".include spice/no_such_cell.sp\n.end" {} /h /n /v
+    model::wake_deck ".param gain_code=0\n.include spice/no_such_cell.sp\n.end" {} /h /n /v 0
 } -returnCodes error -match glob -result {*cannot be read}
+
+test derive-no-code {a deck without a gain code fails} -body {
+    model::wake_deck ".include spice/wigsa_stage1.sp\n.end" {wigsa_stage1} /h /n /v 1
+} -returnCodes error -match glob -result {the wake deck has 0 .param gain_code lines*}
 
 test defined-cells {subcircuit names are listed in lower case} -body {
     model::defined_cells ".SUBCKT wigsa_Stage1 a b\n.ends\n  .subckt wigsa_opamp x\n* .subckt not_this"
@@ -189,6 +247,156 @@ test pole-zero-start {a response that starts at zero fails} -body {
 test pole-lengths {unequal lists fail} -body {
     model::corner_frequency {100 1000 10000} {1 0.1}
 } -returnCodes error -match glob -result {*two or more*}
+
+puts "model: tap switches"
+
+test taps-code0 {code 00 closes taps 22 and 27} -body {
+    model::tap_sources 0
+} -result "vtap22 tap22 0 {vdd}\nvtap24 tap24 0 0\nvtap25 tap25 0 0\nvtap26 tap26 0 0\nvtap27 tap27 0 {vdd}"
+
+test taps-codes {code 01 closes 24 and 26, code 10 closes 24 and 25} -body {
+    lmap code {1 2} {regexp -all -inline {tap\d\d 0 \{vdd\}} [model::tap_sources $code]}
+} -result {{{tap24 0 {vdd}} {tap26 0 {vdd}}} {{tap24 0 {vdd}} {tap25 0 {vdd}}}}
+
+test taps-other {code 3 has no taps} -body {
+    model::tap_sources 3
+} -returnCodes error -result {no tap levels for gain code 3}
+
+test stage1-deck-ports {the first stage gets its tap ports in order} -body {
+    set deck [model::stage1_deck /h /n [dict create ref 1.65 vcm1 0.8 vcm2 1.4] 0.01 2]
+    list [regexp -inline -line {^xstage1 .*$} $deck] [regexp -inline -line {^vtap25 .*$} $deck]
+} -result {{{xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 pd pd_n tap22 tap24 tap25 tap26 tap27 wigsa_stage1}} {{vtap25 tap25 0 {vdd}}}}
+
+puts "model: response and poles"
+
+# Sample a response given as a Tcl expression of s = j 2 pi f, as real and imaginary parts
+proc complex_response {low high poles} {
+    set fs {}
+    set reals {}
+    set imaginaries {}
+    set points [expr {round(20 * log10($high / $low))}]
+    for {set i 0} {$i <= $points} {incr i} {
+        set f [expr {$low * 10 ** ($i / 20.0)}]
+        set re 1.0
+        set im 0.0
+        foreach pole $poles {
+            # Divide by 1 + j f / pole
+            set x [expr {$f / $pole}]
+            set denominator [expr {1.0 + $x * $x}]
+            lassign [list [expr {($re + $im * $x) / $denominator}] [expr {($im - $re * $x) / $denominator}]] re im
+        }
+        lappend fs $f
+        lappend reals $re
+        lappend imaginaries $im
+    }
+    return [list $fs $reals $imaginaries]
+}
+
+test response-one-pole {one pole at 100 kHz lags 45 degrees there, at 0.7071} -body {
+    lassign [complex_response 100 10e6 {100e3}] fs reals imaginaries
+    lassign [model::response $reals $imaginaries] magnitudes lags
+    set at [lsearch -real -sorted -bisect $fs 1.00001e5]
+    list [format %.4f [lindex $magnitudes $at]] [format %.3f [lindex $lags $at]]
+} -result {0.7071 45.000}
+
+test response-unwrap {three poles at 100 kHz lag past 180 degrees without a jump} -body {
+    lassign [complex_response 100 10e6 {100e3 100e3 100e3}] fs reals imaginaries
+    lassign [model::response $reals $imaginaries] magnitudes lags
+    set at [lsearch -real -sorted -bisect $fs 1.00001e6]
+    format %.2f [lindex $lags $at]
+} -result [format %.2f [expr {3 * 180.0 / acos(-1.0) * atan(10.0)}]]
+
+test response-inverted {a response of the wrong sign fails} -body {
+    lassign [complex_response 100 10e6 {100e3}] fs reals imaginaries
+    model::response [lmap value $reals {expr {-$value}}] [lmap value $imaginaries {expr {-$value}}]
+} -returnCodes error -match glob -result {the response starts * degrees from zero}
+
+test response-lengths {unequal lists fail} -body {
+    model::response {1 0.5} {0}
+} -returnCodes error -match glob -result {*two or more*}
+
+test model-response-continuous {with a tiny step, one pole at 1 MHz gives 0.7071 and 45 degrees} -body {
+    lmap value [model::model_response 1e6 1e6 1e15 1e-12] {format %.4f $value}
+} -result {0.7071 45.0000}
+
+test model-response-step {a 10 ns step adds half a step of delay to the pole's lag} -body {
+    lassign [model::model_response 1e5 1e15 1e15 10e-9] magnitude lag
+    list [format %.4f $magnitude] [format %.4f $lag]
+} -result [list 1.0000 [format %.4f [expr {180.0 * 1e5 * 10e-9}]]]
+
+test first-pole-alone {with the second pole far off, the first pole is f3} -body {
+    format %.0f [model::first_pole 500e3 1e15 1e-12]
+} -result 500000
+
+test first-pole-pair {beside a second pole at 2 f3, the pair falls 3 dB at f3} -body {
+    set first [model::first_pole 500e3 1e6 1e-12]
+    list [expr {$first > 500e3}] [format %.4f [lindex [model::model_response 500e3 $first 1e6 1e-12] 0]]
+} -result {1 0.7071}
+
+test first-pole-none {a second pole below f3 leaves no first pole} -body {
+    model::first_pole 500e3 400e3 1e-12
+} -result {}
+
+# Transistor-like response: poles at 1 MHz and 3 MHz, f3 from its magnitude
+lassign [complex_response 1e3 10e6 {1e6 3e6}] pair_fs pair_reals pair_imaginaries
+lassign [model::response $pair_reals $pair_imaginaries] pair_magnitudes pair_lags
+set pair_f3 [model::corner_frequency $pair_fs $pair_magnitudes]
+
+test fit-poles-pair {the fit finds the second pole at 3 MHz within 3% and the phase within 0.2 degrees} -body {
+    lassign [model::fit_poles $pair_fs $pair_lags $pair_f3 1e-12] first second gap
+    list [expr {abs($second / 3e6 - 1) < 0.03}] [expr {abs($first / 1e6 - 1) < 0.03}] [expr {$gap < 0.2}]
+} -result {1 1 1}
+
+test fit-poles-step {at a 10 ns step the fit still holds the phase within 0.5 degrees} -body {
+    lassign [model::fit_poles $pair_fs $pair_lags $pair_f3 10e-9] first second gap
+    expr {$gap < 0.5}
+} -result 1
+
+test fit-one-pole-gap {one pole alone misses the pair by about 14 degrees just below f3} -body {
+    set first [model::first_pole $pair_f3 1e15 1e-12]
+    format %.0f [model::worst_phase_gap $pair_fs $pair_lags $pair_f3 $first 1e15 1e-12]
+} -result 14
+
+test fit-poles-empty {a response with no point below f3 fails} -body {
+    model::fit_poles {2e6 3e6} {10 20} 1e6 1e-12
+} -returnCodes error -match glob -result {no response point at or below*}
+
+test tones-list {the tones run from f3 / 30 to f3, f3 last} -body {
+    set list [model::tones $pair_fs $pair_f3]
+    list [expr {[lindex $list 0] >= $pair_f3 / 30}] [expr {[lindex $list 0] < $pair_f3 / 30 * 1.13}] \
+        [expr {[lindex $list end] == $pair_f3}] [llength $list]
+} -result {1 1 1 31}
+
+test read-tones {tone lines are read as frequency, gain and lag} -body {
+    model::read_tones "model: start\ntone 1.0e5 20.0 5.5\ntone 2.0e5 19.9 11.0\n" 2
+} -result {{1.0e5 20.0 5.5} {2.0e5 19.9 11.0}}
+
+test read-tones-count {a run that printed fewer tones fails} -body {
+    model::read_tones "tone 1.0e5 20.0 5.5\n" 2
+} -returnCodes error -result {the frequency run printed 1 tones, not 2}
+
+test read-tones-garbled {a tone line with a nan fails} -body {
+    model::read_tones "tone 1.0e5 nan 5.5\n" 1
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test read-tones-short {a tone line with a field missing fails} -body {
+    model::read_tones "tone 1.0e5 20.0\n" 1
+} -returnCodes error -result {garbled tone line 'tone 1.0e5 20.0'}
+
+test phase-diff-orders {the worst gap over two responses, in both orders} -body {
+    set tones {{1e5 20 10.0} {2e5 20 20.0}}
+    set near [list {1e4 1e5 2e5 1e6} {1.0 9.0 19.5 40.0}]
+    set far [list {1e4 1e5 2e5 1e6} {1.0 13.0 20.0 40.0}]
+    list [model::phase_diff $tones [list $near $far]] [model::phase_diff $tones [list $far $near]]
+} -result {3.0 3.0}
+
+test phase-diff-interpolated {a tone between two points reads against log frequency} -body {
+    format %.3f [model::phase_diff {{3.1622776601683795e5 20 15.0}} [list {{1e5 1e6} {10.0 30.0}}]]
+} -result 5.000
+
+test phase-diff-outside {a tone beyond the response fails} -body {
+    model::phase_diff {{2e6 20 15.0}} [list {{1e5 1e6} {10.0 30.0}}]
+} -returnCodes error -match glob -result {*outside*}
 
 puts "model: noise sizing"
 
@@ -274,19 +482,31 @@ test figures-garbled {a nan read fails} -body {
     model::read_figures [slurp [file join $cases model_tb_garbled.txt]] {ready_s out_ready vd_ready out_end vd_end}
 } -returnCodes error -match glob -result {*out_end is not a finite number*}
 
-test params-file {the parameter file holds every name once} -body {
-    set path [file join $scratch params.svh]
-    model::write_params $path \
-        [dict create STAGE1_GAIN 10 DIFF_GAIN 2 OFFSET_V -5e-5 POLE_HZ 9e5 NOISE_V_RTHZ 3e-8 WAKE_S 2e-7 STEP_S 1e-8 SEED 1] \
-        [dict create t_clock 1e-7 t_release 4e-6 t_move 1.4e-5 t_stop 2e-5 t_edge 2e-8 vcm1 0.8 vd1 0.05 vcm2 1.4 vd2 -0.05 ref 1.65] tt
-    set text [slurp $path]
-    list [llength [regexp -all -inline -line {^localparam} $text]] \
-        [regexp -inline -line {^localparam real OFFSET_V .*$} $text] [regexp -inline -line {^localparam int SEED .*$} $text]
-} -result {18 {{localparam real OFFSET_V = -5.000000000e-05;}} {{localparam int SEED = 1;}}}
+set sample_params [dict create STAGE1_GAIN 10 DIFF_GAIN 2 OFFSET_V -5e-5 POLE_HZ 9e5 SECOND_POLE_HZ 2.5e6 \
+    NOISE_V_RTHZ 3e-8 WAKE_S 2e-7 STEP_S 1e-8 SEED 1]
+set sample_wake [dict create t_clock 1e-7 t_release 4e-6 t_move 1.4e-5 t_stop 2e-5 t_edge 2e-8 \
+    vcm1 0.8 vd1 0.05 vcm2 1.4 vd2 -0.05 ref 1.65]
+
+test params-file {the three headers hold every name once} -body {
+    set dir [file join $scratch params]
+    file mkdir $dir
+    model::write_params $dir $sample_params $sample_wake {1e5 2e5} tt 2
+    set counts {}
+    foreach name {model_params model_wake model_tones} {
+        lappend counts [llength [regexp -all -inline -line {^localparam} [slurp [file join $dir $name.svh]]]]
+    }
+    set text [slurp [file join $dir model_params.svh]]
+    list $counts [regexp -inline -line {^localparam int GAIN_CODE .*$} $text] \
+        [regexp -inline -line {^localparam real TONE_HZ .*$} [slurp [file join $dir model_tones.svh]]]
+} -result {{10 10 2} {{localparam int GAIN_CODE = 2;}} {{localparam real TONE_HZ [TONE_COUNT] = '{1.000000000e+05, 2.000000000e+05};}}}
 
 test params-missing {a missing parameter fails} -body {
-    model::write_params [file join $scratch params.svh] [dict create STAGE1_GAIN 10] {} tt
+    model::write_params $scratch [dict create STAGE1_GAIN 10] {} {1e5} tt 0
 } -returnCodes error -match glob -result {*DIFF_GAIN*}
+
+test params-no-tones {a run without tones fails} -body {
+    model::write_params $scratch $sample_params $sample_wake {} tt 0
+} -returnCodes error -result {no tones for the frequency run}
 
 puts "model: the command outside signoff"
 
@@ -328,6 +548,7 @@ if {!$build_code} {
         set check [model::read_figures $run_output {off_dev clamped_dev wake_half_share wake_full_share
             settled_dev pole_share swapped_dev reclamped_dev off_unclamped_dev noise_mean noise_sigma twin_gap
             other_correlation}]
+        regexp -line {^code_dev = (.*)$} $run_output -> code_devs
     }
 }
 
@@ -366,5 +587,41 @@ test model-noise {20 nV/rtHz at gain 20 behind a 1 MHz pole gives 0.50 mV rms wi
 test model-seed {one seed repeats exactly and another does not} -body {
     list [dict get $check twin_gap] [expr {abs([dict get $check other_correlation]) < 0.1}]
 } -result {0.000000000e+00 1}
+
+test model-codes {codes 00, 01, 10 and 11 give gains 20, 50, 100 and 20 at -50 mV} -body {
+    lmap value $code_devs {format %.4f $value}
+} -result {-1.0000 -2.5000 -5.0000 -1.0000}
+
+puts "model: Verilator runs of the bench testbenches"
+
+# Known parameters: stage 1 gain 25 at code 01, poles at 1 MHz and 3 MHz, no noise
+set known_params [dict create STAGE1_GAIN 25 DIFF_GAIN 2 OFFSET_V 0 POLE_HZ 1e6 SECOND_POLE_HZ 3e6 \
+    NOISE_V_RTHZ 0 WAKE_S 2e-7 STEP_S 1e-8 SEED 1]
+set known_wake [dict create t_clock 1e-7 t_release 4e-6 t_move 1.8e-5 t_stop 2.4e-5 t_edge 2e-8 \
+    vcm1 0.8 vd1 0.018 vcm2 1.4 vd2 -0.018 ref 1.65]
+set known_tones {1e5 5e5 1e6 2e6}
+set known_dir [file join $scratch known]
+file mkdir $known_dir
+model::write_params $known_dir $known_params $known_wake $known_tones tt 1
+
+test tone-run {the frequency run gives the model's gain and lag as the fit computes them} -body {
+    set output [model::verilate $known_dir model_tone_tb [list [file join $root bench model_tone_tb.sv] \
+        [file join $root model wigsa_model.sv]]]
+    set gaps {}
+    foreach tone [model::read_tones $output [llength $known_tones]] {
+        lassign $tone f gain lag
+        lassign [model::model_response $f 1e6 3e6 1e-8] magnitude expected
+        lappend gaps [expr {abs($gain / (50.0 * $magnitude) - 1) < 1e-3 && abs($lag - $expected) < 0.05}]
+    }
+    set gaps
+} -result {1 1 1 1}
+
+test wake-run {the wake testbench reads gain 50 at code 01 through the sequencer} -body {
+    set output [model::verilate $known_dir model_tb [list [file join $root bench model_tb.sv] \
+        [file join $root rtl wigsa_seq.sv] [file join $root model wigsa_model.sv]]]
+    set figures [model::read_figures $output {ready_s out_ready vd_ready out_end vd_end}]
+    dict with figures {}
+    format %.4f [wake::plateau_gain $out_ready $vd_ready $out_end $vd_end]
+} -result 50.0000
 
 cleanupTests

@@ -19,39 +19,58 @@ module model_check_tb;
   real  noisy_out;
   real  twin_out;
   real  other_out;
+  real  code_dev [4];
 
   // Gain 20, offset +1 mV, pole 1 MHz, wake 1 us, no noise
   wigsa_model #(
-    .STAGE1_GAIN (10.0), .DIFF_GAIN (2.0), .OFFSET_V (1.0e-3), .POLE_HZ (1.0e6),
+    .STAGE1_GAIN_CODE0 (10.0), .STAGE1_GAIN_CODE1 (0.0), .STAGE1_GAIN_CODE2 (0.0),
+    .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DIFF_GAIN (2.0), .OFFSET_V (1.0e-3),
     .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (1)
   ) quiet (
     .CLK (clk), .INP (inp), .INN (inn), .REF (ref_level),
-    .BIAS_EN (bias_en), .CLAMP (clamp), .OUT (out)
+    .BIAS_EN (bias_en), .CLAMP (clamp), .GAIN_SEL (2'b00), .OUT (out)
+  );
+
+  // Gains 20, 50 and 100 by code, no noise, no offset
+  logic [1:0] code;
+  real        coded_out;
+
+  wigsa_model #(
+    .STAGE1_GAIN_CODE0 (10.0), .STAGE1_GAIN_CODE1 (25.0), .STAGE1_GAIN_CODE2 (50.0),
+    .POLE_HZ_CODE0 (1.0e6), .POLE_HZ_CODE1 (1.0e6), .POLE_HZ_CODE2 (1.0e6),
+    .SECOND_POLE_HZ_CODE0 (3.0e6), .SECOND_POLE_HZ_CODE1 (3.0e6), .SECOND_POLE_HZ_CODE2 (3.0e6),
+    .DIFF_GAIN (2.0), .OFFSET_V (0.0), .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (1)
+  ) coded (
+    .CLK (clk), .INP (inp), .INN (inn), .REF (ref_level),
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (code), .OUT (coded_out)
   );
 
   // Same amplifier with 20 nV/rtHz, twice with one seed and once with another
   wigsa_model #(
-    .STAGE1_GAIN (10.0), .DIFF_GAIN (2.0), .OFFSET_V (0.0), .POLE_HZ (1.0e6),
+    .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15),
+    .DIFF_GAIN (2.0), .OFFSET_V (0.0),
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
   ) noisy (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
-    .BIAS_EN (1'b1), .CLAMP (1'b0), .OUT (noisy_out)
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .OUT (noisy_out)
   );
 
   wigsa_model #(
-    .STAGE1_GAIN (10.0), .DIFF_GAIN (2.0), .OFFSET_V (0.0), .POLE_HZ (1.0e6),
+    .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15),
+    .DIFF_GAIN (2.0), .OFFSET_V (0.0),
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
   ) twin (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
-    .BIAS_EN (1'b1), .CLAMP (1'b0), .OUT (twin_out)
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .OUT (twin_out)
   );
 
   wigsa_model #(
-    .STAGE1_GAIN (10.0), .DIFF_GAIN (2.0), .OFFSET_V (0.0), .POLE_HZ (1.0e6),
+    .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15),
+    .DIFF_GAIN (2.0), .OFFSET_V (0.0),
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (8)
   ) other (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
-    .BIAS_EN (1'b1), .CLAMP (1'b0), .OUT (other_out)
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .OUT (other_out)
   );
 
   // Model clock, rising at 5 ns and every 10 ns after
@@ -108,6 +127,19 @@ module model_check_tb;
     bias_en = 1'b0;
     #1000;
     $display("off_unclamped_dev = %.9e", out - REF_V);
+  end
+
+  // Step the code through 00, 01, 10 and 11, 4 us each
+  // The steps start at 8 us, when the input swaps to -50 mV.
+  initial begin
+    code = 2'b00;
+    #8000;
+    for (int i = 0; i < 4; i++) begin
+      code = 2'(i);
+      #4000;
+      code_dev[i] = coded_out - REF_V;
+    end
+    $display("code_dev = %.9e %.9e %.9e %.9e", code_dev[0], code_dev[1], code_dev[2], code_dev[3]);
   end
 
   // Collect the noise statistics after a 2 us start

@@ -11,6 +11,7 @@
 .param t_release=4u
 .param t_move=14u t_stop=20u
 .param t_edge=20n
+.param gain_code=0
 .csparam t_clock={t_clock}
 .param vcm1=0.8 vd1=50m
 .param vcm2=1.4 vd2=-50m

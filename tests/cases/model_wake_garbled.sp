@@ -4,6 +4,7 @@
 .param t_release=4u
 .param t_move=14u t_stop=20u
 .param t_edge=20n
+.param gain_code=0
 .param vcm1=0.8 vd1=0..05
 .param vcm2=1.4 vd2=-50m
 
