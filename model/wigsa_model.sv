@@ -11,8 +11,12 @@ module wigsa_model #(
   parameter real SECOND_POLE_HZ_CODE0 = 2.2e6,
   parameter real SECOND_POLE_HZ_CODE1 = 1.0e6,
   parameter real SECOND_POLE_HZ_CODE2 = 0.5e6,
+  parameter real DELAY_S_CODE0        = 0.0,
+  parameter real DELAY_S_CODE1        = 0.0,
+  parameter real DELAY_S_CODE2        = 0.0,
   parameter real DIFF_GAIN            = 2.0000,
   parameter real OFFSET_V             = -58.5e-6,
+  parameter real DIFF_OFFSET_V        = 0.0,
   parameter real NOISE_V_RTHZ         = 29.27e-9,
   parameter real WAKE_S               = 0.230e-6,
   parameter real STEP_S               = 10.0e-9,
@@ -29,6 +33,7 @@ module wigsa_model #(
 );
 
   localparam real PI = 3.14159265358979;
+  localparam int  DELAY_DEPTH = 64;
 
   // Share of the gap that a pole closes in one step
   function automatic real pole_share(input real pole_hz);
@@ -42,8 +47,15 @@ module wigsa_model #(
   real first_share [3];
   real second_share [3];
   real stage1_gain [3];
+  int  delay_steps [3];
+  real delay_share [3];
   real wake_decay;
   real noise_sigma;
+
+  // Split an excess delay into whole steps and a share of the next
+  function automatic int whole_steps(input real delay_s);
+    return $rtoi(delay_s / STEP_S);
+  endfunction
 
   initial begin
     stage1_gain[0]  = STAGE1_GAIN_CODE0;
@@ -55,6 +67,17 @@ module wigsa_model #(
     second_share[0] = pole_share(SECOND_POLE_HZ_CODE0);
     second_share[1] = pole_share(SECOND_POLE_HZ_CODE1);
     second_share[2] = pole_share(SECOND_POLE_HZ_CODE2);
+    delay_steps[0]  = whole_steps(DELAY_S_CODE0);
+    delay_steps[1]  = whole_steps(DELAY_S_CODE1);
+    delay_steps[2]  = whole_steps(DELAY_S_CODE2);
+    delay_share[0]  = DELAY_S_CODE0 / STEP_S - delay_steps[0];
+    delay_share[1]  = DELAY_S_CODE1 / STEP_S - delay_steps[1];
+    delay_share[2]  = DELAY_S_CODE2 / STEP_S - delay_steps[2];
+    for (int i = 0; i < 3; i++) begin
+      if (delay_steps[i] < 0 || delay_steps[i] > DELAY_DEPTH - 2) begin
+        $fatal(1, "wigsa_model: excess delay of code %0d outside 0 to %0d steps", i, DELAY_DEPTH - 2);
+      end
+    end
     wake_decay      = $exp(-$ln(200.0) * STEP_S / WAKE_S);
     noise_sigma     = NOISE_V_RTHZ * $sqrt(0.5 / STEP_S);
   end
@@ -93,25 +116,51 @@ module wigsa_model #(
   assign draw_second = xorshift(draw_first);
   assign unit_normal = $sqrt(-2.0 * $ln(uniform(draw_first[63:11]))) * $cos(2.0 * PI * uniform(draw_second[63:11]));
 
+  // Settled output with the offsets of both stages
+  // OFFSET_V is referred to the first stage's input and DIFF_OFFSET_V to the
+  // difference stage's, so the offset at the input falls as the gain rises.
+  real target;
+
+  assign target = REF + DIFF_GAIN * (stage1_gain[code] * (INP - INN + OFFSET_V + noise_sigma * unit_normal)
+                                     + DIFF_OFFSET_V);
+
+  // Excess delay
+  // past holds the earlier targets, newest first. The delayed target is
+  // interpolated between the two samples on either side of the delay.
+  real past [DELAY_DEPTH];
+  real delayed;
+
+  function automatic real sample(input int age);
+    return (age == 0) ? target : past[age - 1];
+  endfunction
+
+  assign delayed = (1.0 - delay_share[code]) * sample(delay_steps[code])
+                 + delay_share[code] * sample(delay_steps[code] + 1);
+
   // Amplifier with its two poles
   // amplified is the settled path, running from BIAS_EN even while OUT is clamped.
   // The second pole takes the first one's new value, so the pair adds no step of
   // delay beyond the first.
-  real target;
   real first_next;
   real first_pole;
   real amplified;
   real wake_error;
 
-  assign target = REF + stage1_gain[code] * DIFF_GAIN * (INP - INN + OFFSET_V + noise_sigma * unit_normal);
-  assign first_next = first_pole + first_share[code] * (target - first_pole);
+  assign first_next = first_pole + first_share[code] * (delayed - first_pole);
 
   always @(posedge CLK) begin
     random_state <= draw_second;
     if (!BIAS_EN) begin
+      for (int i = 0; i < DELAY_DEPTH; i++) begin
+        past[i] <= REF;
+      end
       first_pole <= REF;
       amplified  <= REF;
     end else begin
+      past[0] <= target;
+      for (int i = 1; i < DELAY_DEPTH; i++) begin
+        past[i] <= past[i - 1];
+      end
       first_pole <= first_next;
       amplified  <= amplified + second_share[code] * (first_next - amplified);
     end

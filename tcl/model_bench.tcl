@@ -19,7 +19,8 @@ namespace eval model {
     variable tap_names {tap22 tap24 tap25 tap26 tap27}
     variable tap_levels {0 {1 0 0 0 1} 1 {0 1 0 1 0} 2 {0 1 1 0 0}}
     variable tone_span 30.0
-    variable ratio_grid {1.02 1000.0 240}
+    variable ratio_grid {1.02 1000.0 120}
+    variable longest_delay_steps 60
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
@@ -42,14 +43,15 @@ proc model::spice_number {text} {
 }
 
 # Read the gain code that signoff sets, 0 when it sets none
+# signoff writes the code as a number, so 2.0 reads as 2.
 proc model::gain_code {value} {
     if {$value eq ""} {
         return 0
     }
-    if {$value ni {0 1 2}} {
+    if {![string is double -strict $value] || $value != round($value) || $value < 0 || $value > 2} {
         error "SIGNOFF_GAIN_CODE is '$value', not 0, 1 or 2"
     }
-    return $value
+    return [expr {int(round($value))}]
 }
 
 # Set the deck's gain code
@@ -81,7 +83,8 @@ proc model::probe_deck {text header names} {
     foreach name $names {
         lappend lines "echo \"probe $name \$&probe_$name\""
     }
-    lappend lines .endc .end
+    # Leave before batch mode looks for an analysis, which the probe has none of
+    lappend lines "quit 0" .endc .end
     return [join $lines \n]
 }
 
@@ -305,7 +308,7 @@ proc model::write_header {path corner code lines} {
 # Write the model parameters, the wake timing and the tones as SystemVerilog
 proc model::write_params {dir params wake tones corner code} {
     set lines {}
-    foreach name {STAGE1_GAIN DIFF_GAIN OFFSET_V POLE_HZ SECOND_POLE_HZ NOISE_V_RTHZ WAKE_S STEP_S} {
+    foreach name {STAGE1_GAIN DIFF_GAIN OFFSET_V DIFF_OFFSET_V POLE_HZ SECOND_POLE_HZ DELAY_S NOISE_V_RTHZ WAKE_S STEP_S} {
         lappend lines [format "localparam real %s = %.9e;" $name [dict get $params $name]]
     }
     lappend lines [format "localparam int SEED = %d;" [dict get $params SEED]]
@@ -565,13 +568,15 @@ proc model::response {reals imaginaries} {
 }
 
 # Find the model's magnitude and phase lag at one frequency
-# The model's two poles are one-step updates, y += share (x - y), and OUT holds for
-# a step, which adds half a step of delay.
-proc model::model_response {f first second step} {
+# The model's two poles are one-step updates, y += share (x - y), its delay is
+# interpolated between two steps, and OUT holds for a step, which adds half a step.
+proc model::model_response {f first second delay step} {
     set pi [expr {acos(-1.0)}]
     set omega [expr {2.0 * $pi * $f * $step}]
-    set magnitude 1.0
-    set lag [expr {0.5 * $omega}]
+    set steps [expr {int($delay / $step)}]
+    set share [expr {$delay / $step - $steps}]
+    set magnitude [expr {hypot(1.0 - $share + $share * cos($omega), $share * sin($omega))}]
+    set lag [expr {(0.5 + $steps) * $omega + atan2($share * sin($omega), 1.0 - $share + $share * cos($omega))}]
     foreach pole [list $first $second] {
         set keep [expr {exp(-2.0 * $pi * $pole * $step)}]
         set re [expr {1.0 - $keep * cos($omega)}]
@@ -589,12 +594,12 @@ proc model::first_pole {f3 second step} {
     set level [expr {sqrt(0.5)}]
     set low [expr {0.1 * $f3}]
     set high [expr {1e4 * $f3}]
-    if {[lindex [model_response $f3 $high $second $step] 0] <= $level} {
+    if {[lindex [model_response $f3 $high $second 0.0 $step] 0] <= $level} {
         return {}
     }
     for {set i 0} {$i < 60} {incr i} {
         set middle [expr {sqrt($low * $high)}]
-        if {[lindex [model_response $f3 $middle $second $step] 0] > $level} {
+        if {[lindex [model_response $f3 $middle $second 0.0 $step] 0] > $level} {
             set high $middle
         } else {
             set low $middle
@@ -604,13 +609,13 @@ proc model::first_pole {f3 second step} {
 }
 
 # Worst phase gap between the model and a response up to f3
-proc model::worst_phase_gap {freqs lags f3 first second step} {
+proc model::worst_phase_gap {freqs lags f3 first second delay step} {
     set worst {}
     foreach f $freqs lag $lags {
         if {$f > $f3 * (1 + 1e-9)} {
             continue
         }
-        set gap [expr {abs([lindex [model_response $f $first $second $step] 1] - $lag)}]
+        set gap [expr {abs([lindex [model_response $f $first $second $delay $step] 1] - $lag)}]
         if {$worst eq "" || $gap > $worst} {
             set worst $gap
         }
@@ -621,12 +626,15 @@ proc model::worst_phase_gap {freqs lags f3 first second step} {
     return $worst
 }
 
-# Fit the two poles to a response
-# The -3 dB point stays at f3, and the second pole is chosen over a log grid of its
-# ratio to f3 so that the worst phase gap up to f3 is least.
+# Fit the two poles and the delay to a response
+# The -3 dB point stays at f3, which the delay leaves alone. The second pole is
+# chosen over a log grid of its ratio to f3, and for each the delay by a ternary
+# search, since the worst gap is convex in the delay.
 proc model::fit_poles {freqs lags f3 step} {
     variable ratio_grid
+    variable longest_delay_steps
     lassign $ratio_grid lowest highest count
+    set longest [expr {min(0.25 / $f3, $longest_delay_steps * $step)}]
     set best {}
     for {set i 0} {$i < $count} {incr i} {
         set second [expr {$f3 * $lowest * ($highest / $lowest) ** (double($i) / ($count - 1))}]
@@ -634,9 +642,22 @@ proc model::fit_poles {freqs lags f3 step} {
         if {$first eq ""} {
             continue
         }
-        set gap [worst_phase_gap $freqs $lags $f3 $first $second $step]
-        if {$best eq "" || $gap < [lindex $best 2]} {
-            set best [list $first $second $gap]
+        set low 0.0
+        set high $longest
+        for {set j 0} {$j < 40} {incr j} {
+            set left [expr {$low + ($high - $low) / 3.0}]
+            set right [expr {$high - ($high - $low) / 3.0}]
+            if {[worst_phase_gap $freqs $lags $f3 $first $second $left $step]
+                    <= [worst_phase_gap $freqs $lags $f3 $first $second $right $step]} {
+                set high $right
+            } else {
+                set low $left
+            }
+        }
+        set delay [expr {0.5 * ($low + $high)}]
+        set gap [worst_phase_gap $freqs $lags $f3 $first $second $delay $step]
+        if {$best eq "" || $gap < [lindex $best 3]} {
+            set best [list $first $second $delay $gap]
         }
     }
     if {$best eq ""} {
@@ -819,10 +840,10 @@ proc model::main {} {
     set narrow [expr {[lindex $bandwidths 0] <= [lindex $bandwidths 1] ? 0 : 1}]
     set bandwidth [lindex $bandwidths $narrow]
     lassign [lindex $responses $narrow] freqs lags
-    lassign [fit_poles $freqs $lags $bandwidth $step_s] first_pole second_pole fit_gap
-    set one_pole_gap [worst_phase_gap $freqs $lags $bandwidth [first_pole $bandwidth 1e15 $step_s] 1e15 $step_s]
-    puts [format "model: poles %.4g and %.4g Hz, worst fitted phase gap %.3f deg, %.3f deg with one pole" \
-        $first_pole $second_pole $fit_gap $one_pole_gap]
+    lassign [fit_poles $freqs $lags $bandwidth $step_s] first_pole second_pole delay fit_gap
+    set one_pole_gap [worst_phase_gap $freqs $lags $bandwidth [first_pole $bandwidth 1e15 $step_s] 1e15 0.0 $step_s]
+    puts [format "model: poles %.4g and %.4g Hz, delay %.3g s, worst fitted phase gap %.3f deg, %.3f deg with one pole" \
+        $first_pole $second_pole $delay $fit_gap $one_pole_gap]
 
     # Run the whole amplifier through its wake-up
     write_file [file join $dir wake.sp] [wake_deck [meas::read_file $wake_deck "wake deck"] $listed $header $netlist $vvp $code]
@@ -834,9 +855,11 @@ proc model::main {} {
     set params [dict create \
         STAGE1_GAIN $stage1_gain \
         DIFF_GAIN $diff_gain \
-        OFFSET_V [expr {$stage1_offset + $diff_offset / $stage1_gain}] \
+        OFFSET_V $stage1_offset \
+        DIFF_OFFSET_V $diff_offset \
         POLE_HZ $first_pole \
         SECOND_POLE_HZ $second_pole \
+        DELAY_S $delay \
         NOISE_V_RTHZ $noise \
         WAKE_S [dict get $reads wake_s] \
         STEP_S $step_s \
@@ -870,10 +893,13 @@ proc model::main {} {
     meas::figure block_gain [expr {$stage1_gain * $diff_gain}]
     meas::figure stage1_gain $stage1_gain
     meas::figure diff_gain $diff_gain
-    meas::figure offset_uv [expr {1e6 * [dict get $params OFFSET_V]}]
+    meas::figure offset_uv [expr {1e6 * ($stage1_offset + $diff_offset / $stage1_gain)}]
+    meas::figure stage1_offset_uv [expr {1e6 * $stage1_offset}]
+    meas::figure diff_offset_uv [expr {1e6 * $diff_offset}]
     meas::figure bandwidth_khz [expr {1e-3 * $bandwidth}]
     meas::figure pole_khz [expr {1e-3 * $first_pole}]
     meas::figure second_pole_khz [expr {1e-3 * $second_pole}]
+    meas::figure delay_ns [expr {1e9 * $delay}]
     meas::figure one_pole_phase_diff_deg $one_pole_gap
     meas::figure noise_nv_rthz [expr {1e9 * $noise}]
     meas::figure wake_us [expr {1e6 * [dict get $reads wake_s]}]

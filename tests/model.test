@@ -94,13 +94,13 @@ proc probe {path code} {
     return [model::read_probe $output $model::wake_names]
 }
 
-test gain-code {no code reads 0, and 0, 1 and 2 pass} -body {
-    list [model::gain_code ""] [model::gain_code 0] [model::gain_code 1] [model::gain_code 2]
-} -result {0 0 1 2}
+test gain-code {no code reads 0, and 0, 1, 2 and 2.0 pass} -body {
+    list [model::gain_code ""] [model::gain_code 0] [model::gain_code 1] [model::gain_code 2] [model::gain_code 2.0]
+} -result {0 0 1 2 2}
 
-test gain-code-other {code 3 and a letter fail} -body {
-    list [catch {model::gain_code 3} first] [catch {model::gain_code x} second] $second
-} -result {1 1 {SIGNOFF_GAIN_CODE is 'x', not 0, 1 or 2}}
+test gain-code-other {code 3, 1.5 and a letter fail} -body {
+    list [catch {model::gain_code 3} first] [catch {model::gain_code 1.5} second] [catch {model::gain_code x} third] $third
+} -result {1 1 1 {SIGNOFF_GAIN_CODE is 'x', not 0, 1 or 2}}
 
 test with-gain-code {the code replaces the deck's own} -body {
     regexp -inline -line {^\.param gain_code=.*$} [model::with_gain_code ".param t=1\n.param gain_code=0\n" 2 deck]
@@ -316,13 +316,19 @@ test response-lengths {unequal lists fail} -body {
 } -returnCodes error -match glob -result {*two or more*}
 
 test model-response-continuous {with a tiny step, one pole at 1 MHz gives 0.7071 and 45 degrees} -body {
-    lmap value [model::model_response 1e6 1e6 1e15 1e-12] {format %.4f $value}
+    lmap value [model::model_response 1e6 1e6 1e15 0.0 1e-12] {format %.4f $value}
 } -result {0.7071 45.0000}
 
 test model-response-step {a 10 ns step adds half a step of delay to the pole's lag} -body {
-    lassign [model::model_response 1e5 1e15 1e15 10e-9] magnitude lag
+    lassign [model::model_response 1e5 1e15 1e15 0.0 10e-9] magnitude lag
     list [format %.4f $magnitude] [format %.4f $lag]
 } -result [list 1.0000 [format %.4f [expr {180.0 * 1e5 * 10e-9}]]]
+
+test model-response-delay {a delay of 25 ns, between steps, adds 9 degrees at 1 MHz} -body {
+    set without [lindex [model::model_response 1e6 1e15 1e15 0.0 10e-9] 1]
+    set with [lindex [model::model_response 1e6 1e15 1e15 25e-9 10e-9] 1]
+    format %.2f [expr {$with - $without}]
+} -result 9.00
 
 test first-pole-alone {with the second pole far off, the first pole is f3} -body {
     format %.0f [model::first_pole 500e3 1e15 1e-12]
@@ -330,7 +336,7 @@ test first-pole-alone {with the second pole far off, the first pole is f3} -body
 
 test first-pole-pair {beside a second pole at 2 f3, the pair falls 3 dB at f3} -body {
     set first [model::first_pole 500e3 1e6 1e-12]
-    list [expr {$first > 500e3}] [format %.4f [lindex [model::model_response 500e3 $first 1e6 1e-12] 0]]
+    list [expr {$first > 500e3}] [format %.4f [lindex [model::model_response 500e3 $first 1e6 0.0 1e-12] 0]]
 } -result {1 0.7071}
 
 test first-pole-none {a second pole below f3 leaves no first pole} -body {
@@ -343,19 +349,29 @@ lassign [model::response $pair_reals $pair_imaginaries] pair_magnitudes pair_lag
 set pair_f3 [model::corner_frequency $pair_fs $pair_magnitudes]
 
 test fit-poles-pair {the fit finds the second pole at 3 MHz within 3% and the phase within 0.2 degrees} -body {
-    lassign [model::fit_poles $pair_fs $pair_lags $pair_f3 1e-12] first second gap
-    list [expr {abs($second / 3e6 - 1) < 0.03}] [expr {abs($first / 1e6 - 1) < 0.03}] [expr {$gap < 0.2}]
-} -result {1 1 1}
+    lassign [model::fit_poles $pair_fs $pair_lags $pair_f3 1e-12] first second delay gap
+    list [expr {abs($second / 3e6 - 1) < 0.03}] [expr {abs($first / 1e6 - 1) < 0.03}] [expr {$delay < 2e-9}] [expr {$gap < 0.2}]
+} -result {1 1 1 1}
 
 test fit-poles-step {at a 10 ns step the fit still holds the phase within 0.5 degrees} -body {
-    lassign [model::fit_poles $pair_fs $pair_lags $pair_f3 10e-9] first second gap
+    lassign [model::fit_poles $pair_fs $pair_lags $pair_f3 10e-9] first second delay gap
     expr {$gap < 0.5}
 } -result 1
 
 test fit-one-pole-gap {one pole alone misses the pair by about 14 degrees just below f3} -body {
     set first [model::first_pole $pair_f3 1e15 1e-12]
-    format %.0f [model::worst_phase_gap $pair_fs $pair_lags $pair_f3 $first 1e15 1e-12]
+    format %.0f [model::worst_phase_gap $pair_fs $pair_lags $pair_f3 $first 1e15 0.0 1e-12]
 } -result 14
+
+# Response with one pole at 1 MHz behind a delay of 50 ns
+lassign [complex_response 1e3 10e6 {1e6}] late_fs late_reals late_imaginaries
+lassign [model::response $late_reals $late_imaginaries] late_magnitudes late_lags
+set late_lags [lmap f $late_fs lag $late_lags {expr {$lag + 360.0 * $f * 50e-9}}]
+
+test fit-delay {at a 10 ns step the fit finds a delay of 50 ns within 2 ns behind one pole} -body {
+    lassign [model::fit_poles $late_fs $late_lags 1e6 10e-9] first second delay gap
+    list [expr {abs($delay - 50e-9) < 2e-9}] [expr {$second > 30 * $first}] [expr {$gap < 0.3}]
+} -result {1 1 1}
 
 test fit-poles-empty {a response with no point below f3 fails} -body {
     model::fit_poles {2e6 3e6} {10 20} 1e6 1e-12
@@ -482,7 +498,7 @@ test figures-garbled {a nan read fails} -body {
     model::read_figures [slurp [file join $cases model_tb_garbled.txt]] {ready_s out_ready vd_ready out_end vd_end}
 } -returnCodes error -match glob -result {*out_end is not a finite number*}
 
-set sample_params [dict create STAGE1_GAIN 10 DIFF_GAIN 2 OFFSET_V -5e-5 POLE_HZ 9e5 SECOND_POLE_HZ 2.5e6 \
+set sample_params [dict create STAGE1_GAIN 10 DIFF_GAIN 2 OFFSET_V -5e-5 DIFF_OFFSET_V 2e-4 POLE_HZ 9e5 SECOND_POLE_HZ 2.5e6 DELAY_S 3e-8 \
     NOISE_V_RTHZ 3e-8 WAKE_S 2e-7 STEP_S 1e-8 SEED 1]
 set sample_wake [dict create t_clock 1e-7 t_release 4e-6 t_move 1.4e-5 t_stop 2e-5 t_edge 2e-8 \
     vcm1 0.8 vd1 0.05 vcm2 1.4 vd2 -0.05 ref 1.65]
@@ -498,7 +514,7 @@ test params-file {the three headers hold every name once} -body {
     set text [slurp [file join $dir model_params.svh]]
     list $counts [regexp -inline -line {^localparam int GAIN_CODE .*$} $text] \
         [regexp -inline -line {^localparam real TONE_HZ .*$} [slurp [file join $dir model_tones.svh]]]
-} -result {{10 10 2} {{localparam int GAIN_CODE = 2;}} {{localparam real TONE_HZ [TONE_COUNT] = '{1.000000000e+05, 2.000000000e+05};}}}
+} -result {{12 10 2} {{localparam int GAIN_CODE = 2;}} {{localparam real TONE_HZ [TONE_COUNT] = '{1.000000000e+05, 2.000000000e+05};}}}
 
 test params-missing {a missing parameter fails} -body {
     model::write_params $scratch [dict create STAGE1_GAIN 10] {} {1e5} tt 0
@@ -588,14 +604,15 @@ test model-seed {one seed repeats exactly and another does not} -body {
     list [dict get $check twin_gap] [expr {abs([dict get $check other_correlation]) < 0.1}]
 } -result {0.000000000e+00 1}
 
-test model-codes {codes 00, 01, 10 and 11 give gains 20, 50, 100 and 20 at -50 mV} -body {
+test model-codes {codes 00, 01, 10 and 11 give gains 20, 50, 100 and 20 at -50 mV, and 2 mV of offset} -body {
     lmap value $code_devs {format %.4f $value}
-} -result {-1.0000 -2.5000 -5.0000 -1.0000}
+} -result {-0.9980 -2.4980 -4.9980 -0.9980}
 
 puts "model: Verilator runs of the bench testbenches"
 
-# Known parameters: stage 1 gain 25 at code 01, poles at 1 MHz and 3 MHz, no noise
-set known_params [dict create STAGE1_GAIN 25 DIFF_GAIN 2 OFFSET_V 0 POLE_HZ 1e6 SECOND_POLE_HZ 3e6 \
+# Known parameters: stage 1 gain 25 at code 01, poles at 1 MHz and 3 MHz, a delay of
+# 3.5 steps, no noise
+set known_params [dict create STAGE1_GAIN 25 DIFF_GAIN 2 OFFSET_V 0 DIFF_OFFSET_V 0 POLE_HZ 1e6 SECOND_POLE_HZ 3e6 DELAY_S 35e-9 \
     NOISE_V_RTHZ 0 WAKE_S 2e-7 STEP_S 1e-8 SEED 1]
 set known_wake [dict create t_clock 1e-7 t_release 4e-6 t_move 1.8e-5 t_stop 2.4e-5 t_edge 2e-8 \
     vcm1 0.8 vd1 0.018 vcm2 1.4 vd2 -0.018 ref 1.65]
@@ -610,7 +627,7 @@ test tone-run {the frequency run gives the model's gain and lag as the fit compu
     set gaps {}
     foreach tone [model::read_tones $output [llength $known_tones]] {
         lassign $tone f gain lag
-        lassign [model::model_response $f 1e6 3e6 1e-8] magnitude expected
+        lassign [model::model_response $f 1e6 3e6 35e-9 1e-8] magnitude expected
         lappend gaps [expr {abs($gain / (50.0 * $magnitude) - 1) < 1e-3 && abs($lag - $expected) < 0.05}]
     }
     set gaps

@@ -24,14 +24,14 @@ module model_check_tb;
   // Gain 20, offset +1 mV, pole 1 MHz, wake 1 us, no noise
   wigsa_model #(
     .STAGE1_GAIN_CODE0 (10.0), .STAGE1_GAIN_CODE1 (0.0), .STAGE1_GAIN_CODE2 (0.0),
-    .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DIFF_GAIN (2.0), .OFFSET_V (1.0e-3),
+    .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DIFF_GAIN (2.0), .OFFSET_V (1.0e-3), .DIFF_OFFSET_V (0.0),
     .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (1)
   ) quiet (
     .CLK (clk), .INP (inp), .INN (inn), .REF (ref_level),
     .BIAS_EN (bias_en), .CLAMP (clamp), .GAIN_SEL (2'b00), .OUT (out)
   );
 
-  // Gains 20, 50 and 100 by code, no noise, no offset
+  // Gains 20, 50 and 100 by code, 1 mV of offset at the difference stage, no noise
   logic [1:0] code;
   real        coded_out;
 
@@ -39,7 +39,8 @@ module model_check_tb;
     .STAGE1_GAIN_CODE0 (10.0), .STAGE1_GAIN_CODE1 (25.0), .STAGE1_GAIN_CODE2 (50.0),
     .POLE_HZ_CODE0 (1.0e6), .POLE_HZ_CODE1 (1.0e6), .POLE_HZ_CODE2 (1.0e6),
     .SECOND_POLE_HZ_CODE0 (3.0e6), .SECOND_POLE_HZ_CODE1 (3.0e6), .SECOND_POLE_HZ_CODE2 (3.0e6),
-    .DIFF_GAIN (2.0), .OFFSET_V (0.0), .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (1)
+    .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (1.0e-3), .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6),
+    .STEP_S (STEP_S), .SEED (1)
   ) coded (
     .CLK (clk), .INP (inp), .INN (inn), .REF (ref_level),
     .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (code), .OUT (coded_out)
@@ -48,7 +49,7 @@ module model_check_tb;
   // Same amplifier with 20 nV/rtHz, twice with one seed and once with another
   wigsa_model #(
     .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15),
-    .DIFF_GAIN (2.0), .OFFSET_V (0.0),
+    .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (0.0),
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
   ) noisy (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
@@ -57,7 +58,7 @@ module model_check_tb;
 
   wigsa_model #(
     .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15),
-    .DIFF_GAIN (2.0), .OFFSET_V (0.0),
+    .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (0.0),
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
   ) twin (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
@@ -66,7 +67,7 @@ module model_check_tb;
 
   wigsa_model #(
     .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15),
-    .DIFF_GAIN (2.0), .OFFSET_V (0.0),
+    .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (0.0),
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (8)
   ) other (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
