@@ -24,7 +24,8 @@ module model_check_tb;
   // Gain 20, offset +1 mV, pole 1 MHz, wake 1 us, no noise
   wigsa_model #(
     .STAGE1_GAIN_CODE0 (10.0), .STAGE1_GAIN_CODE1 (0.0), .STAGE1_GAIN_CODE2 (0.0),
-    .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DIFF_GAIN (2.0), .OFFSET_V (1.0e-3), .DIFF_OFFSET_V (0.0),
+    .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DELAY_S_CODE0 (0.0),
+    .DIFF_GAIN (2.0), .OFFSET_V (1.0e-3), .DIFF_OFFSET_V (0.0),
     .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (1)
   ) quiet (
     .CLK (clk), .INP (inp), .INN (inn), .REF (ref_level),
@@ -39,6 +40,7 @@ module model_check_tb;
     .STAGE1_GAIN_CODE0 (10.0), .STAGE1_GAIN_CODE1 (25.0), .STAGE1_GAIN_CODE2 (50.0),
     .POLE_HZ_CODE0 (1.0e6), .POLE_HZ_CODE1 (1.0e6), .POLE_HZ_CODE2 (1.0e6),
     .SECOND_POLE_HZ_CODE0 (3.0e6), .SECOND_POLE_HZ_CODE1 (3.0e6), .SECOND_POLE_HZ_CODE2 (3.0e6),
+    .DELAY_S_CODE0 (0.0), .DELAY_S_CODE1 (0.0), .DELAY_S_CODE2 (0.0),
     .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (1.0e-3), .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6),
     .STEP_S (STEP_S), .SEED (1)
   ) coded (
@@ -48,7 +50,7 @@ module model_check_tb;
 
   // Same amplifier with 20 nV/rtHz, twice with one seed and once with another
   wigsa_model #(
-    .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15),
+    .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DELAY_S_CODE0 (0.0),
     .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (0.0),
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
   ) noisy (
@@ -57,7 +59,7 @@ module model_check_tb;
   );
 
   wigsa_model #(
-    .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15),
+    .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DELAY_S_CODE0 (0.0),
     .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (0.0),
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
   ) twin (
@@ -66,7 +68,7 @@ module model_check_tb;
   );
 
   wigsa_model #(
-    .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15),
+    .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DELAY_S_CODE0 (0.0),
     .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (0.0),
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (8)
   ) other (
