@@ -22,11 +22,15 @@
 .csparam t_move={t_move}
 .csparam t_stop={t_stop}
 
-* plateaus
+* gain code, 0 to 2, and its full scale at the input
+.param gain_code=0
+.param full_scale={gain_code == 2 ? 10m : gain_code == 1 ? 20m : 50m}
+
+* plateaus at full scale
 * The first plateau puts V2 at the bottom of its range, so the REF pin carries its
 * largest string current while CLAMP is high.
-.param vcm1=0.8 vd1=50m
-.param vcm2=1.4 vd2=-50m
+.param vcm1=0.8 vd1={full_scale}
+.param vcm2=1.4 vd2={-full_scale}
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -40,8 +44,7 @@ rrst rst_src rst_n 50
 vpd pd_src 0 pwl(0 {dvdd} {t_release} {dvdd} {t_release + 2n} 0)
 rpd pd_src pd 50
 
-* gain code bits at DVDD, from the code (0, 1 or 2)
-.param gain_code=0
+* gain code bits at DVDD
 vgain1 gain1_src 0 {dvdd * floor(gain_code / 2)}
 vgain0 gain0_src 0 {dvdd * (gain_code - 2 * floor(gain_code / 2))}
 rgain1 gain1_src gain1 50
