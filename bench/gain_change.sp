@@ -13,7 +13,7 @@
 * them. settle_cycles must equal the sequencer's SETTLE_CYCLES, and each plateau lasts
 * 6 us past that count so that OUT settles well after READY.
 .param t_clock=100n
-.param settle_cycles=80
+.param settle_cycles=60
 .param t_release=1u
 .param t_up=14u
 .param t_plateau={settle_cycles * t_clock + 6u}

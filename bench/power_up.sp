@@ -18,7 +18,7 @@
 .param t_dvdd_ramp=1u
 .param t_reset={t_dvdd + 1.5u}
 .param t_release={t_dvdd + 2u}
-.param t_stop={t_release + 9u}
+.param t_stop={t_release + 11u}
 .param t_clock=100n
 .param vcm=0.8 vd=50m
 .csparam t_vdda={t_vdda}

@@ -4,7 +4,7 @@
 
 module seq_bench #(
   parameter int WAKE_CYCLES = 30,
-  parameter int SETTLE_CYCLES = 80
+  parameter int SETTLE_CYCLES = 60
 );
 
   localparam int CLOCK_NS = 100;

@@ -12,7 +12,7 @@
 * DVDD is up, RST_N is released and PD is low from the start. VDDA arrives later.
 .param t_vdda=20u
 .param t_ramp=1u
-.param t_stop=31u
+.param t_stop=33u
 .param t_clock=100n
 .param vcm=0.8 vd=50m
 .csparam t_vdda={t_vdda}

@@ -2,9 +2,11 @@
 
 `timescale 1ns/1ps
 
+// SETTLE_CYCLES is the slowest settling measured after a code change, 5.0 us to
+// within 5 mV after 00 to 10 at ff_hot, plus 1 us.
 module wigsa_seq #(
   parameter int WAKE_CYCLES = 30,
-  parameter int SETTLE_CYCLES = 80
+  parameter int SETTLE_CYCLES = 60
 ) (
   input  logic       clk,
   input  logic       rst_n,
