@@ -3,11 +3,14 @@ WIGSA datasheet
 
 WIGSA is a current-sense instrumentation amplifier hard macro on IHP SG13G2. It reads the drop across
 a rail sense resistor (+-50 mV at a common mode of 0.8 to 1.4 V) and gives the monitor ADC a
-single-ended output of gain 20 V/V about the 1.65 V REF pin, so OUT = REF + 20 (INP - INN). It runs
-from 3.0 to 3.6 V on sg13_hv devices over -40 to 125 C.
+single-ended output of gain 20 V/V about the 1.65 V REF pin, so OUT = REF + 20 (INP - INN). Two more
+gain codes give 50 and 100 V/V for drops of +-20 and +-10 mV. It runs from 3.0 to 3.6 V on sg13_hv
+devices over -40 to 125 C.
 
-The amplifier has three op-amps. Two input buffers form a first stage with gain 10 and a floating gain
-resistor Ra, so common mode passes the first stage at unity gain. A difference stage with gain 2 and
+The amplifier has three op-amps. Two input buffers form a first stage with gain 10, 25 or 50 and a
+floating gain resistor Ra, so common mode passes the first stage at unity gain. Ra and the feedback
+resistors Rb1 and Rb2 are one string of 50 rppd units, and switches join each buffer's inverting input
+to the taps of the selected code. A difference stage with gain 2 and
 four matched rppd resistors removes the common mode. Its resistor mismatch, referred to the input, is
 divided by the first-stage gain, which is how the macro reaches 70 dB of DC CMRR with on-chip
 resistors. A unity-gain buffer drives the internal reference REFB from the REF pin. A sequencer in the
@@ -106,12 +109,56 @@ domain and drives its BIAS_EN and CLAMP inputs.
      - logic
      - DVDD
      - power-down request, active high
+   * - GAIN[1:0]
+     - wigsa_seq
+     - input
+     - logic
+     - DVDD
+     - gain code, see Gain codes
+   * - GAIN_SEL1, GAIN_SEL0
+     - wigsa_amp
+     - input
+     - logic
+     - DVDD
+     - from wigsa_seq, the synchronised gain code
    * - READY
      - wigsa_seq
      - output
      - logic
      - DVDD
      - high when OUT is valid
+
+Gain codes
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - GAIN
+     - Gain
+     - Full scale at the input
+     - Rb1, Ra, Rb2 (string units)
+   * - 00 (and 11)
+     - 20 V/V
+     - +-50 mV
+     - 22, 5, 23
+   * - 01
+     - 50 V/V
+     - +-20 mV
+     - 24, 2, 24
+   * - 10
+     - 100 V/V
+     - +-10 mV
+     - 24, 1, 25
+
+Every code gives 1 V at OUT for a full-scale input. The switches carry only the input pairs' gate
+current, so they set neither the gain nor the common-mode rejection. You can change GAIN at any time.
+In OFF and WAKE the new code is taken at once. In SETTLE or ON a new code drops READY, moves
+GAIN_SEL and starts the SETTLE count again, so READY rises only once OUT has settled at the new gain.
+While DVDD is absent the macro falls back to code 00.
+
+The input offset is multiplied by the gain. Leave your ADC room for it at code 10, where the 3 sigma
+offset of the electrical table moves OUT by a tenth of a volt or more beyond the 0.65 to 2.65 V span.
 
 Operating conditions
 --------------------
@@ -222,17 +269,18 @@ state to OFF, and RST_N low forces OFF at once.
      - 1
      - 0
      - 0
-     - after 50 cycles (5.0 us)
+     - after 60 cycles (6.0 us)
    * - ON
      - 1
      - 0
      - 1
-     - PD is high
+     - PD is high, or GAIN changes
 
 In WAKE the bias is on and OUT is held at the REF pin while the output op-amp is off. When CLAMP falls
 the output op-amp takes OUT from REF to its value, and READY rises once SETTLE has counted out. The
-counts are the parameters WAKE_CYCLES and SETTLE_CYCLES of wigsa_seq. Read OUT only while READY is
-high. The times from PD release to clamp release and to READY, the settling time and the REF pin
+counts are the parameters WAKE_CYCLES and SETTLE_CYCLES of wigsa_seq. The SETTLE count covers the
+slowest change of code, from 00 to 10 with a 1.8 V step at OUT, which settles within 5 mV in 5.0 us at
+ff_hot, plus 1 us. Read OUT only while READY is high. The times from PD release to clamp release and to READY, the settling time and the REF pin
 currents at each corner are in the second table above.
 
 While CLAMP is high the REF pin carries the difference-stage string current, and when BIAS_EN rises
@@ -292,6 +340,9 @@ as the macro's pins.
    * - BIAS_EN, CLAMP
      - input logic
      - as the macro's pins
+   * - GAIN_SEL[1:0]
+     - input logic
+     - the synchronised gain code, as the macro's GAIN_SEL1 and GAIN_SEL0
    * - OUT
      - output real
      - output voltage in V
@@ -302,18 +353,27 @@ as the macro's pins.
    * - Parameter
      - Unit
      - Meaning
-   * - STAGE1_GAIN
+   * - STAGE1_GAIN_CODE0 to 2
      - V/V
-     - first-stage gain
+     - first-stage gain at codes 00, 01 and 10
+   * - POLE_HZ_CODE0 to 2
+     - Hz
+     - first bandwidth pole at each code
+   * - SECOND_POLE_HZ_CODE0 to 2
+     - Hz
+     - second pole at each code
+   * - DELAY_S_CODE0 to 2
+     - s
+     - excess delay at each code
    * - DIFF_GAIN
      - V/V
      - difference-stage gain
    * - OFFSET_V
      - V
-     - input-referred offset
-   * - POLE_HZ
-     - Hz
-     - the one bandwidth pole
+     - first-stage offset, referred to the input
+   * - DIFF_OFFSET_V
+     - V
+     - difference-stage offset, referred to its input, so divided by the first-stage gain at the input
    * - NOISE_V_RTHZ
      - V/rtHz
      - input-referred white noise density
@@ -327,9 +387,10 @@ as the macro's pins.
      - int
      - seed of the noise generator
 
-OUT equals REF while CLAMP is high or BIAS_EN is low. Otherwise the model follows REF plus
-STAGE1_GAIN times DIFF_GAIN times the input difference with its offset and noise, through a
-first-order pole. The noise is white up to half the step rate and comes from a seeded generator, so a
+OUT equals REF while CLAMP is high or BIAS_EN is low. Otherwise the model follows REF plus the
+selected code's STAGE1_GAIN times DIFF_GAIN times the input difference with its offsets and noise,
+through that code's two poles and excess delay, so its phase follows the transistors' up to the
+bandwidth. Code 11 reads as 00. The noise is white up to half the step rate and comes from a seeded generator, so a
 run repeats exactly for one SEED. After CLAMP falls, OUT starts at REF and the distance to its settled
 value decays exponentially to 0.5% in WAKE_S. Note that the pole, noise and wake coefficients are
 computed from STEP_S, so your CLK period must equal STEP_S.
@@ -337,8 +398,8 @@ computed from STEP_S, so your CLK period must equal STEP_S.
 The defaults are the model bench's figures at tt. The model bench (tcl/model_bench.tcl) takes them at
 each corner from block simulations of the sign-off netlist and writes them as localparams into
 model_params.svh in its run folder (build/signoff/wigsa/spec/model/CORNER/), from which you can take
-the parameters of another corner. The model_gain row holds the model's gain against the transistor
-circuit.
+the parameters of another corner. The model_gain rows hold the model's gain against the transistor
+circuit at each code, and the model_phase rows its phase up to the bandwidth.
 
 This wrapper compiles with ``verilator --binary --timing`` (Verilator 5.046) and prints OUT near
 2.65 V, 5 us after the clamp release::
@@ -353,7 +414,7 @@ This wrapper compiles with ``verilator --binary --timing`` (Verilator 5.046) and
 
      wigsa_model #(.STEP_S(10.0e-9), .SEED(7)) amp (
        .CLK(clk), .INP(inp), .INN(inn), .REF(vref),
-       .BIAS_EN(bias_en), .CLAMP(clamp), .OUT(out));
+       .BIAS_EN(bias_en), .CLAMP(clamp), .GAIN_SEL(2'b00), .OUT(out));
 
      initial begin
        #100 bias_en = 1;
@@ -366,13 +427,17 @@ This wrapper compiles with ``verilator --binary --timing`` (Verilator 5.046) and
 Layout
 ------
 
-The first stage (both input buffers, Rb1, Rb2 and Ra with the lead capacitors) is drawn from the kit's
-device generators in Magic. Each input pair is common-centroid in its own n-well tied to its source,
-the two op-amps mirror each other about the centre line, and the 20 rppd units of Rb1, Ra and Rb2 share
-one interdigitated row with Ra in the middle and a dummy at each end. The configuration
-signoff/wigsa_stage1.toml holds the cell to the kit's DRC, LVS and a capacitance extraction, and to its
-own cm_overshoot row. The cell measured 259 um by 117 um (30364 um2) in the CI run of commit 33e1e65.
-The other blocks are simulated from their schematics and are not drawn.
+The first stage (both input buffers, the 50-unit gain string, the five tap switches and the lead
+capacitors) is drawn from the kit's device generators in Magic. Each input pair is common-centroid in
+its own n-well tied to its source, and the two op-amps mirror each other about the centre line. The
+string's units share one row with a dummy at each end. The units that are Ra in any code sit in the
+middle and the units that change role between codes are placed in pairs about the centre, so the
+centroids of Rb1 and Rb2 lie within 0.02 unit pitch (0.11 um) of each other at every code, as the
+layout script prints. The tap switches sit between the string and the lead capacitors. The
+configuration signoff/wigsa_stage1.toml holds the cell to the kit's DRC, LVS and a capacitance
+extraction, and to its own cm_overshoot row. The cell measures 647 um by 123 um (79426 um2, from the
+area figure of the sign-off run named in the electrical table). The other blocks are simulated from
+their schematics and are not drawn.
 
 .. figure:: wigsa_stage1_layout.png
    :alt: Layout of the first stage

@@ -232,10 +232,13 @@ repeats every row of the sign-off at five more corners, and CI leaves it out.
 ## Model and sequencer
 
 model/wigsa_model.sv is a real-number model of the amplifier for your chip's Verilator runs, with
-gain, input offset, one pole, seeded white input noise and the wake-up from the clamp. Its ports,
-parameters and an example are in doc/datasheet.rst. The model bench (tcl/model_bench.tcl) measures
-its parameters at each corner from block simulations of the sign-off netlist and compares its gain
-with the transistor circuit's on the wake bench's two plateaus (row model_gain).
+the gain of each code, input offset, two poles and an excess delay for each code, seeded white input
+noise and the wake-up from the clamp. Its ports, parameters and an example are in doc/datasheet.rst.
+The model bench (tcl/model_bench.tcl) measures its parameters at each corner and at the code that the
+row selects from block simulations of the sign-off netlist, compares its gain with the transistor
+circuit's on the wake bench's two plateaus (rows model_gain, model_gain_g50 and model_gain_g100), and
+compares its phase with the whole amplifier's AC response up to the bandwidth (the model_phase
+rows).
 
 rtl/wigsa_seq.sv is the sequencer. bench/seq_bench.sv checks it around the model in Verilator and
 bench/seq_reset.sv checks in Icarus that no output stays unknown after reset. flow/ takes it through
@@ -263,7 +266,7 @@ lead capacitors, mirrored about the centre line, with their gates as the pins TA
 bottom edge. The space between the lead capacitors and the input pins at the top is kept free for the
 input chopper.
 
-The cell is 640 um by 117 um (75097 um2, from `signoff run signoff/wigsa_stage1.toml --only
+The cell is 647 um by 123 um (79426 um2, the area figure of `signoff run signoff/wigsa_stage1.toml --only
 drc,lvs,pex`). `signoff/wigsa_stage1.toml` holds it to the kit's DRC, LVS and a
 capacitance extraction, and to one row of its own (cm_overshoot, the common-mode step of the extracted
 stage loaded by the difference stage). `signoff/wigsa.toml` simulates every other row on the same
@@ -274,11 +277,19 @@ extraction.
 ## Open items
 
 `signoff/pending` lists what is not met or not built, and CI prints it. Every row of the
-specification is built and met. One row stays open because of the sign-off tool itself: the kit's DRC
-deck does not flag two wide lines side by side, so the project's own wide-line check stands in for
-that case. The four planted faults (the Miller capacitor cut to a tenth, Rb1 built from 8 units, a
-substrate tie of the first stage left out, and the clamp released with bias enable) are in the
-sign-off configurations, and each run checks that they are caught.
+specification and every gain-code row is built. One row stays open because of the sign-off tool
+itself: the kit's DRC deck does not flag two wide lines side by side, so the project's own wide-line
+check stands in for that case. The chopped input stage that the specification announces is not built
+yet and is listed there too. Five planted faults are in the sign-off configurations, and each run
+checks that they are caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| miller_tenth | the Miller capacitor of wigsa_opamp cut to a tenth | pm_diff |
+| rb1_units | the code-00 switch of N1 on tap 21, one unit moved from Rb1 to Ra | gain_error (and the model's stage-1 gain) |
+| tap26_wiring | the code-01 switch of N2 on tap 25, so code 01 gives 100 V/V | gain_error_g50 |
+| stage1_tie | a substrate tie of the first stage left out | drc LU.b of wigsa_stage1 |
+| clamp_release | the clamp released in the same cycle as bias enable | seq_bench |
 
 ## Layout of the project
 
