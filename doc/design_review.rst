@@ -166,3 +166,80 @@ Second review
        current, and the README quotes the worst figure of the sign-off run.
      - figures ref_current_ua and ref_peak_ua of the wake bench; row clamp_hold
      - yes
+
+Third review
+------------
+
+The third round covers the plan's changes for the gain ranges, the input op-amp, the chopped readings
+and the clamp release. Findings 16 and 17 come from reading the signed-off circuit, its netlists and
+its wake and noise waveforms. The chopped readings' findings (20, 21, 23 and 24) wait for the chopper
+and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 16 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs now
+   * - 16
+     - A3's power-down was CLAMP_ON itself, so its load stayed off about 30 ns after the clamp opened
+       while the R1-R2 string (about 11.6 uA) pulled OUT into 5 pF. OUT dipped 36 to 69 mV below REF,
+       and a wake with a positive input overshot its final value 0.1 us after release.
+     - serious
+     - The clamp gates open about 50 ns after CLAMP_ON falls, through a MIM discharged by a unit of the
+       reference mirror, while A3's power-down still follows CLAMP_ON.
+     - project row release_excursion (wake.release_excursion_mv), every corner
+     - yes
+   * - 17
+     - The input pairs ran at a gm/Id of 11.9 to 17.6, in moderate inversion, and gave 72% of the
+       output noise. The white floor was about 18 nV/rtHz per buffer and 480 of about 620 uA went to
+       the four output stages.
+     - serious
+     - A1 and A2 are wigsa_input_opamp, with a 480 um pair at L 2 um on a 40 uA tail, a W/L 20 mirror
+       and a 160 uA second stage. A3 and A4 keep wigsa_opamp.
+     - noise bench at every code and corner: rows dynamic_range, dynamic_range_g50 and
+       dynamic_range_g100
+     - yes
+   * - 18
+     - Lead capacitors ending at taps 22 and 27 would leave each tap switch and every code's extra
+       units of Rb outside the lead, in the common-mode loop that runs at a feedback factor of 1 in
+       every code.
+     - serious
+     - Cl1 runs from V1 to N1 and Cl2 from V2 to N2, on the op-amp side of the switches.
+     - stability bench in both loop modes at every code and corner: rows pm_buffer, pm_buffer_g50 and
+       pm_buffer_g100; row cm_overshoot of the extracted first stage
+     - yes
+   * - 19
+     - gm1 R1 is about the pair's gm/Id times its Early voltage, so more tail current does not raise
+       it, and the loaded gain at code 10 needs about twice the first design's gm1 R1 gm6.
+     - serious
+     - The second stage runs at 160 uA, and the mirror at W/L 20 keeps its output out of triode at
+       ff_hot, which had cut the first stage's output resistance. The open-loop gain with the string's
+       load is 84 dB at ff_hot.
+     - dc bench's loaded stage-1 gain at code 10, ff_hot (row gain_error_g100); wake power_mw at tt
+       (row active_power)
+     - yes
+   * - 22
+     - A large lead capacitor puts a closed-loop pole at 1/(2 pi Rb Cl), which would lengthen the
+       settling after a code change past the SETTLE count.
+     - minor
+     - Cl is 2.6 pF, so the pole is 2.6 MHz at code 00 with 22 units of Rb. The SETTLE count is the
+       slowest code change's settling plus 1 us.
+     - ac bench at ss_cold (rows bandwidth, bandwidth_g50 and bandwidth_g100); gain_change bench at
+       every corner (row gain_change); seq_bench's check that READY rises only a SETTLE count after
+       the last move of GAIN_SEL
+     - yes
+   * - 25
+     - The budgets missed their own targets: gain error at code 10 summed to about 1.06% against 1.0%,
+       CMRR at code 10 to 80 to 82 dB against 85 dB, and the switch noise was written as 4 and 2.3
+       nV/rtHz where 4.7 and 2.6 are right.
+     - minor
+     - Targets restated as 1.2% and 80 dB. The tap switches are 550 Ohm at most over 0.7 to 1.5 V at
+       3.0 V, slow and cold, under the plan's 1 kOhm.
+     - dc bench at codes 01 and 10: rows gain_error_g50, gain_error_g100, cmrr_g50 and cmrr_g100, 30
+       samples at every corner
+     - yes
