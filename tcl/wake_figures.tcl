@@ -16,18 +16,10 @@ proc wake::read_timing {path {names {}}} {
     if {$names eq ""} {
         set names $timing_names
     }
-    set text [meas::read_file $path "run log"]
-
-    set timing [dict create]
-    foreach {line name value} [regexp -all -inline -line {^timing (\w+) (\S+)\s*$} $text] {
-        if {![string is double -strict $value] || $value <= 0} {
+    set timing [meas::read_echoes $path timing $names]
+    dict for {name value} $timing {
+        if {$value <= 0} {
             error "$path: timing $name is '$value', not a positive number"
-        }
-        dict set timing $name $value
-    }
-    foreach name $names {
-        if {![dict exists $timing $name]} {
-            error "$path holds no timing line for $name"
         }
     }
     return $timing

@@ -219,6 +219,15 @@ test timing-missing {a log without the release time fails} -setup {
     file delete -force $dir
 } -returnCodes error -match glob -result {*no timing line for t_release}
 
+test timing-negative {a timing value that is not positive fails} -setup {
+    set dir [file join [temporaryDirectory] wake_timing_negative]
+    write_log $dir [dict replace $timing t_move -14e-6]
+} -body {
+    wake::read_timing [file join $dir run.log]
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result {*t_move is '-14e-6', not a positive number}
+
 test timing-garbled {a timing value that is not a number fails} -setup {
     set dir [file join [temporaryDirectory] wake_timing_garbled]
     write_log $dir [dict replace $timing t_stop 20u]
