@@ -24,7 +24,7 @@ build/wigsa_seq.vvp: rtl/wigsa_seq.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
-# Draw the first stage and add EXTBlock over its resistors
+# Draw the first stage, add EXTBlock over its resistors and merge its extracted fingers
 # Magic exits with 0 when its script stops, so the old GDS goes first and extblock.py
 # fails if no new one was written.
 layout:
@@ -34,6 +34,8 @@ layout:
 		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		../../layout/wigsa_stage1.tcl < /dev/null > magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py build/layout/wigsa_stage1.gds
+	signoff extract signoff/wigsa_stage1.toml wigsa_stage1 -D merged=
+	tclsh layout/merge_fingers.tcl build/extracted/wigsa_stage1.spice build/extracted/wigsa_stage1_merged.spice
 
 # Render the first stage for the documentation
 layout-png: layout
