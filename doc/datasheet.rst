@@ -231,7 +231,8 @@ the row has them, and the 30 fixed-seed mismatch samples where the row has them.
 corner and sample. Margin is the distance from the worst figure to the nearer limit in the row's unit,
 and it is negative for a missed row. Spread gives the least and greatest figure over every run of the
 row. Source says which netlist was simulated. Every transistor bench simulates the first stage from
-its drawn layout, extracted with capacitance by Magic, and every other block from its SPICE schematic.
+its drawn layout, extracted with capacitance by Magic with each transistor's fingers merged into one
+instance, and every other block from its SPICE schematic.
 The model row compares the real-number model with that circuit, and the sequencer rows come from RTL
 simulation and the routed netlist. Stretch rows are printed and gate nothing.
 

@@ -104,8 +104,10 @@ must hold PD high until it has.
 
 Every analog block is simulated as transistors, with junction areas, and the wake, power_up and
 vdda_late benches run the sequencer RTL inside ngspice. The first stage is simulated from its drawn
-layout, extracted with capacitance by Magic. Every other block is simulated from its SPICE schematic
-with estimated wire loads.
+layout, extracted with capacitance by Magic, with the parallel fingers of each transistor merged into
+one instance by layout/merge_fingers.tcl (`make layout` writes build/extracted/wigsa_stage1_merged.spice,
+and signoff checks it against the schematic and Magic's capacitance). Every other block is simulated
+from its SPICE schematic with estimated wire loads.
 
 The block below is written by `make tables` (tcl/tables.tcl) from the reports of a whole sign-off run
 (build/signoff/wigsa/report.json and build/signoff/wigsa_stage1/report.json), and `make plots` draws
@@ -169,7 +171,8 @@ Figures at each corner, without mismatch except the offset (30 samples where the
 
 The signoff run states the netlist behind each figure in its notes: it lists wigsa_opamp and
 wigsa_lvlshift as simulated from their SPICE netlists and takes wigsa_stage1 from its extraction
-(build/signoff/wigsa/netlists/wigsa_stage1.spice, headed "extracted by Magic"). Its row labels still
+(build/signoff/wigsa/netlists/wigsa_stage1.spice, the merged netlist, which signoff heads
+"extracted by the project"). Its row labels still
 read "met on the schematic" for every row of `signoff/wigsa.toml`, because the rest of the macro is
 schematic.
 
