@@ -609,8 +609,19 @@ puts [format "string: worst centroid gap %.4f pitches, %.3f um" [worst_gap [cent
 set taps {}
 foreach {port net tap column} $switches {
     set direction [expr {$column < 0 ? -1 : 1}]
-    dict set taps $tap [list $port $net [expr {$centre + $column * $pitch}] \
+    dict set taps $port [list $tap $net [expr {$centre + $column * $pitch}] \
         [expr {$centre + ($column + $direction) * $pitch}]]
+}
+
+# Find the drop columns of the switches on tap k
+proc tap_drops {taps k} {
+    set xs {}
+    dict for {port entry} $taps {
+        if {[lindex $entry 0] == $k} {
+            lappend xs [lindex $entry 3]
+        }
+    }
+    return $xs
 }
 
 # Collect the links of the string
@@ -628,8 +639,8 @@ for {set k 0} {$k <= $count} {incr k} {
         lappend xs $x_v
     } elseif {$k == $count} {
         lappend xs [side 2 $x_v]
-    } elseif {[dict exists $taps $k]} {
-        lappend xs [lindex [dict get $taps $k] 3]
+    } else {
+        lappend xs {*}[tap_drops $taps $k]
     }
     set link_side [expr {$k % 2 == 0 ? 1 : -1}]
     dict lappend intervals $link_side [list $k [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
@@ -677,8 +688,8 @@ for {set k 0} {$k <= $count} {incr k} {
         lappend xs $x_v
     } elseif {$k == $count} {
         lappend xs [side 2 $x_v]
-    } elseif {[dict exists $taps $k]} {
-        lappend xs [lindex [dict get $taps $k] 3]
+    } else {
+        lappend xs {*}[tap_drops $taps $k]
     }
     hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.6
 }
@@ -705,8 +716,8 @@ set y_switch [expr {$y_tie + 4.0}]
 set y_source [expr {$y_switch + 3.0}]
 set y_drain [expr {$y_switch + 4.6}]
 set reach {N1 {} N2 {}}
-dict for {tap entry} $taps {
-    lassign $entry port net x_gate x_drop
+dict for {port entry} $taps {
+    lassign $entry tap net x_gate x_drop
     set name switch_$port
     place $name tap [expr {$x_gate - 0.565}] $y_switch
 
@@ -726,7 +737,7 @@ dict for {tap entry} $taps {
     # Run gate to its pin below the row
     lassign [gate_tap $name 0 -1 4] x y
     vwire m4 $x $y $y_pins 0.6
-    dict set taps $tap [list $port $net $x $x_drop]
+    dict set taps $port [list $tap $net $x $x_drop]
 }
 set tie_reach [expr {max($centre - [tcl::mathfunc::min {*}[dict get $reach N1]], \
     [tcl::mathfunc::max {*}[dict get $reach N2]] - $centre) + 1.0}]
@@ -818,13 +829,9 @@ foreach key {pd pd_n} name {PD PD_N} {
     lassign [dict get $straps $key] x y
     pin $name m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 1.5}] [expr {$y + 0.5}]
 }
-foreach name {TAP22 TAP24 TAP25 TAP26 TAP27} {
-    dict for {tap entry} $taps {
-        lassign $entry port net x
-        if {$port eq $name} {
-            pin $name m4 [expr {$x - 0.3}] [expr {$y_pins - 0.3}] [expr {$x + 0.3}] [expr {$y_pins + 1.0}]
-        }
-    }
+dict for {port entry} $taps {
+    lassign $entry tap net x
+    pin $port m4 [expr {$x - 0.3}] [expr {$y_pins - 0.3}] [expr {$x + 0.3}] [expr {$y_pins + 1.0}]
 }
 
 gds write wigsa_stage1.gds
