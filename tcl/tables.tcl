@@ -98,7 +98,7 @@ proc tables::source {name schematic_cells} {
         seq_setup - seq_hold - seq_route {
             return "routed netlist"
         }
-        model_gain {
+        model_gain - model_gain_g50 - model_gain_g100 - model_phase - model_phase_g50 - model_phase_g100 {
             return "model against extracted stage 1"
         }
         shifter_rails {

@@ -78,6 +78,11 @@ test tables-checks-left-out {a passing item without a figure is no row} -body {
     dict exists $known corners
 } -result 0
 
+test tables-source-model {every model row compares the model with the extracted circuit} -body {
+    list [tables::source model_gain_g100 {wigsa_opamp}] [tables::source model_phase {wigsa_opamp}] \
+        [tables::source gain_error_g100 {wigsa_opamp}]
+} -result {{model against extracted stage 1} {model against extracted stage 1} {extracted stage 1}}
+
 test tables-source {sources follow the netlist named in the notes} -body {
     list [dict get $known cmrr_dc source] [dict get $known model_gain source] \
         [dict get $known seq_setup source] [tables::source pm_diff {wigsa_opamp wigsa_stage1}]
