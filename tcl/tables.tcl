@@ -794,8 +794,9 @@ proc tables::main {argv} {
     }
     set offsets [tables::offsets $spec_dir]
     foreach entry $offsets {
-        lassign $entry corner count mean sigma
-        puts [format "tables: offset at %s over %d samples, mean %.0f uV, sigma %.0f uV" $corner $count $mean $sigma]
+        lassign $entry corner code count mean sigma
+        puts [format "tables: offset at %s, code %s, over %d samples, mean %.0f uV, sigma %.0f uV" \
+            $corner $code $count $mean $sigma]
     }
     set corner_rows [tables::corner_table $spec_dir $offsets]
 
