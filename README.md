@@ -70,9 +70,9 @@ GAIN_SEL on the same clock edge and starts the SETTLE count again, so READY is l
 moves and rises only when OUT has settled at the new gain. While DVDD is absent the macro falls back
 to code 00.
 
-The input offset is multiplied by the gain. Its worst sample in the sign-off run is in the results
-below. At code 10 the offset of a 3 sigma sample moves OUT by about 0.13 V, so a full-scale reading
-can reach 0.52 or 2.78 V. Leave your ADC that range.
+The input offset is multiplied by the gain. Its mean and sigma at each code and corner are in the
+results below. At code 10 the sigma at ff_hot is 0.42 mV, so a 3 sigma sample moves OUT by 0.13 V
+and a full-scale reading can reach 0.52 or 2.78 V. Leave your ADC that range.
 
 ### The REF pin
 
