@@ -80,9 +80,10 @@ Once the macro is awake, REF drives only gates. While CLAMP is high (the WAKE st
 to the REF pin and A3 is off, so the REF pin carries the difference-stage string current
 (REF - V2)/(R1 + R2). That is about 12 uA at typical rppd when V2 sits at the bottom of its range (Vcm
 0.8 V, +50 mV), and more where rppd is low. When BIAS_EN rises, REF also sees a short pulse of a few
-tens of microamps for about 0.1 us while A4 takes REFB over from the REF switch. Your reference must
-hold its value with these currents through its source impedance. The worst figures of the sign-off run
-are in the results below.
+tens of microamps for about 0.1 us while A4 takes REFB over from the REF switch, and when the clamp
+opens, about 50 ns after CLAMP falls, a pulse of up to about 80 uA for some 20 ns while A3 takes OUT
+over from the clamp. Your reference must hold its value with these currents through its source
+impedance. The worst figures of the sign-off run are in the results below and in the text after them.
 
 REF must never rise more than a diode drop above VDDA, or must be limited to well under 1 mA,
 because the PMOS junctions of the REF switches conduct into VDDA (about 0.8 mA through 1 kOhm at VDDA =
@@ -212,12 +213,14 @@ READY edge and OUT at the end of the plateau, as a share of 2 V, after GAIN step
 the input at +9 mV and back to 00 with +45 mV, at a common mode of 1.1 V (bench gain_change). The
 macro wakes at -45 mV there, so the first change swings OUT by 1.8 V.
 
-In the CI run of commit 33e1e65 the REF pin current at the end of WAKE was 12.5 uA at worst (ff_hot),
-its peak after PD release 43.2 uA (ss_cold, 3.6 V), and the wiring capacitance of the drawn first
-stage 1397 fF (pex). With a 1 kOhm source on REF, 12.5 uA moves the REF pin by 12.5 mV for the 3 us
-of WAKE, and OUT with it while it is clamped. The peak stays above 15 uA for about 0.1 us after
-BIAS_EN rises (96 ns at tt and 97 ns at ss_cold, 3.6 V, read from the wake waveforms of the CI run of
-commit 2670662, whose tables equal those of 33e1e65).
+In the CI run of commit 4616a0b the REF pin current at the end of WAKE was 12.6 uA at worst (ff_hot),
+and its peak between PD release and the fall of CLAMP 32.6 uA (ss_cold). With a 1 kOhm source on REF,
+12.6 uA moves the REF pin by 12.6 mV for the 3 us of WAKE, and OUT with it while it is clamped. After
+BIAS_EN rises the current stays above 15 uA for 108 to 144 ns at tt and ss_cold and for under 5 ns at
+ff_hot. The clamp gates open about 50 ns after CLAMP falls, and in that moment A3 drives OUT against
+the clamp, so the REF pin sees a second pulse of 37 to 82 uA (82 uA at ss_cold with VDDA at 3.6 V) that
+stays above 15 uA for 6 to 20 ns. These durations and the second pulse were read from the wake
+waveforms of that run, and no row holds them.
 
 ## Using it on a fresh machine
 
