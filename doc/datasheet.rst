@@ -284,8 +284,10 @@ slowest change of code, from 00 to 10 with a 1.8 V step at OUT, which settles wi
 ff_hot, plus 1 us. Read OUT only while READY is high. The times from PD release to clamp release and to READY, the settling time and the REF pin
 currents at each corner are in the second table above.
 
-While CLAMP is high the REF pin carries the difference-stage string current, and when BIAS_EN rises
-it also sees a short pulse while the REF buffer takes over. Once the macro is awake, REF drives only
+While CLAMP is high the REF pin carries the difference-stage string current. When BIAS_EN rises it
+also sees a short pulse while the REF buffer takes over, and when the clamp gates open, about 50 ns
+after CLAMP falls, a pulse of up to about 80 uA for some 20 ns while the output op-amp takes OUT over
+from the clamp (wake waveforms of the sign-off run). Once the macro is awake, REF drives only
 gates. With a source impedance Rs your REF pin moves by Rs times the REF pin current while CLAMP is
 high, and OUT moves with it. The benches drive REF through 1 kOhm.
 
