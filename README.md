@@ -239,7 +239,10 @@ make
 make test
 ```
 
-`make` compiles the sequencer for d_cosim and draws the first stage into build/layout/wigsa_stage1.gds.
+`make` compiles the sequencer for d_cosim, draws the first stage into build/layout/wigsa_stage1.gds,
+extracts it with `signoff extract` and merges its parallel fingers into
+build/extracted/wigsa_stage1_merged.spice. The whole `.ci/run` took 18 minutes on 8 cores in the CI
+run of commit 4616a0b.
 `make test` runs the project's own tests (`tclsh tests/all.tcl`), Verilator's lint of the model and
 the sequencer (`make lint`), the wide-line spacing check on the drawn first stage (`make
 wide-spacing`), then `signoff run` on each configuration in `signoff/` but the crossings, and prints
