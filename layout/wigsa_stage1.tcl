@@ -613,10 +613,18 @@ foreach {port net tap column} $switches {
         [expr {$centre + ($column + $direction) * $pitch}]]
 }
 
-# Find the drop columns of the switches on tap k
-proc tap_drops {taps k} {
+# Find where link k ends besides its units
+# Link 0 reaches V1, link count reaches V2, and any other link reaches the drop
+# columns of the switches on its tap.
+proc link_ends {k} {
+    if {$k == 0} {
+        return [list $::x_v]
+    }
+    if {$k == $::count} {
+        return [list [side 2 $::x_v]]
+    }
     set xs {}
-    dict for {port entry} $taps {
+    dict for {port entry} $::taps {
         if {[lindex $entry 0] == $k} {
             lappend xs [lindex $entry 3]
         }
@@ -635,13 +643,7 @@ for {set k 0} {$k <= $count} {incr k} {
             lappend xs [slot_x [dict get $slots $unit]]
         }
     }
-    if {$k == 0} {
-        lappend xs $x_v
-    } elseif {$k == $count} {
-        lappend xs [side 2 $x_v]
-    } else {
-        lappend xs {*}[tap_drops $taps $k]
-    }
+    lappend xs {*}[link_ends $k]
     set link_side [expr {$k % 2 == 0 ? 1 : -1}]
     dict lappend intervals $link_side [list $k [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
@@ -684,13 +686,7 @@ for {set k 0} {$k <= $count} {incr k} {
             lappend xs $x
         }
     }
-    if {$k == 0} {
-        lappend xs $x_v
-    } elseif {$k == $count} {
-        lappend xs [side 2 $x_v]
-    } else {
-        lappend xs {*}[tap_drops $taps $k]
-    }
+    lappend xs {*}[link_ends $k]
     hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.6
 }
 
