@@ -17,12 +17,17 @@ CROSSINGS_RUN_DIR ?= build/signoff/crossings
 
 .PHONY: all layout layout-png sim unit lint wide-spacing signoff test crossings clean
 
-all: build/wigsa_seq.vvp layout
+all: build/wigsa_seq.vvp build/seq_timing.inc layout
 
 # Compile the sequencer for d_cosim
 build/wigsa_seq.vvp: rtl/wigsa_seq.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
+
+# Write the sequencer's counts for the decks
+build/seq_timing.inc: rtl/wigsa_seq.sv tcl/seq_timing.tcl
+	mkdir -p build
+	tclsh tcl/seq_timing.tcl $< $@
 
 # Draw the first stage, add EXTBlock over its resistors and merge its extracted fingers
 # Magic exits with 0 when its script stops, so the old GDS goes first and extblock.py

@@ -31,8 +31,13 @@ rbias_en dvdd bias_en 1k
 rclamp clamp 0 1k
 vgain_sel1 gain_sel1 0 {gain_code == 2 ? dvdd : 0}
 vgain_sel0 gain_sel0 0 {gain_code == 1 ? dvdd : 0}
+rchop chop 0 1k
 
 * load
 cout out 0 5p
 
-xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 wigsa_amp
+xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 chop wigsa_amp
+
+* Start the chopper gates in the direct phase, because from an all-zero guess the
+* operating point can leave both pairs open and the buffer inputs floating.
+.nodeset v(xamp.chop_d)={vdd} v(xamp.chop_x)=0

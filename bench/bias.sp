@@ -6,13 +6,16 @@ WIGSA bias distributor bench
 vdda vdda 0 pwl(0 0 1u {vdd})
 vdvdd dvdd 0 {dvdd}
 
-* sequencer levels: OFF, WAKE at 6 us, SETTLE at 9 us, OFF again at 14 us
+* sequencer levels: OFF, WAKE at 6 us, SETTLE at 9 us, ON with a crossed phase from 10 to 12 us, OFF again at 14 us
 vbiasen bias_en 0 pwl(0 0 6u 0 6.005u {dvdd} 14u {dvdd} 14.005u 0)
 vclamp clamp 0 pwl(0 {dvdd} 9u {dvdd} 9.005u 0 14u 0 14.005u {dvdd})
 
 * gain code: 01 in WAKE, 10 in SETTLE and ON, 00 in OFF
 vgain1 gain_sel1 0 pwl(0 0 9u 0 9.005u {dvdd} 14u {dvdd} 14.005u 0)
 vgain0 gain_sel0 0 pwl(0 0 6u 0 6.005u {dvdd} 9u {dvdd} 9.005u 0)
+
+* chopper phase: crossed from 10 to 12 us in ON
+vchop chop 0 pwl(0 0 10u 0 10.002u {dvdd} 12u {dvdd} 12.002u 0)
 
 * Return the reference current to ground, off in power-down, so VDDA carries only leakage.
 iref 0 ibias pwl(0 0 6u 0 6.05u 10u 14u 10u 14.05u 0)
@@ -44,8 +47,12 @@ ctap_differ tap_differ 0 0.1p
 ctap25 tap25 0 0.1p
 ctap26 tap26 0 0.1p
 
-xbias vdda 0 dvdd ibias bias_en clamp gain_sel1 gain_sel0 ref refb out ib1 ib2 ib3 ib4 bias_down bias_down_n clamp_on clamp_on_n vdda_ok
-+ tap_equal tap_differ tap25 tap26 wigsa_bias
+* chopper switch gates, two 16 um switches and their wire each
+cchop_d chop_d 0 0.15p
+cchop_x chop_x 0 0.15p
+
+xbias vdda 0 dvdd ibias bias_en clamp gain_sel1 gain_sel0 chop ref refb out ib1 ib2 ib3 ib4 bias_down bias_down_n clamp_on clamp_on_n vdda_ok
++ tap_equal tap_differ tap25 tap26 chop_d chop_x wigsa_bias
 
 .tran 2n 18u
 
@@ -103,10 +110,25 @@ foreach delay delay_bias_down_n_rise delay_bias_down_fall delay_clamp_on_fall de
 end
 echo "shift_delay_ns = $&shift_delay_ns"
 
+* gap between the chopper gates at 0.5 V, below which no switch conducts
+meas tran direct_off when v(chop_d)=0.5 fall=1 td=9u
+meas tran crossed_on when v(chop_x)=0.5 rise=1 td=9u
+meas tran crossed_off when v(chop_x)=0.5 fall=1 td=11u
+meas tran direct_on when v(chop_d)=0.5 rise=1 td=11u
+let gap_to_crossed_ns = 1e9 * (crossed_on - direct_off)
+let gap_to_direct_ns = 1e9 * (direct_on - crossed_off)
+let chop_gap_ns = (gap_to_crossed_ns + gap_to_direct_ns - abs(gap_to_crossed_ns - gap_to_direct_ns)) / 2
+echo "gap_to_crossed_ns = $&gap_to_crossed_ns"
+echo "gap_to_direct_ns = $&gap_to_direct_ns"
+echo "chop_gap_ns = $&chop_gap_ns"
+meas tran chop_delay trig v(chop) val=0.5 rise=1 td=9u targ v(chop_x) val=1.5 rise=1 td=9u
+let chop_delay_ns = 1e9 * chop_delay
+echo "chop_delay_ns = $&chop_delay_ns"
+
 * outputs and latches at their rails in OFF, WAKE, ON and OFF again
 meas tran vsupply find v(vdda) at=17.9u
 let rail_error_v = 0
-foreach time 5.9u 8.9u 13.9u 17.9u
+foreach time 5.9u 8.9u 11.9u 13.9u 17.9u
   meas tran enable_now find v(bias_en) at=$time
   meas tran clamp_now find v(clamp) at=$time
   meas tran bias_down_n_now find v(bias_down_n) at=$time
@@ -123,11 +145,17 @@ foreach time 5.9u 8.9u 13.9u 17.9u
   meas tran tap_differ_now find v(tap_differ) at=$time
   meas tran tap25_now find v(tap25) at=$time
   meas tran tap26_now find v(tap26) at=$time
+  meas tran chop_now find v(chop) at=$time
+  meas tran chop_lat_now find v(xbias.xshiftchop.lat) at=$time
+  meas tran chop_lat_n_now find v(xbias.xshiftchop.lat_n) at=$time
+  meas tran chop_d_now find v(chop_d) at=$time
+  meas tran chop_x_now find v(chop_x) at=$time
   let high_bias = vsupply * (enable_now gt 0.5)
   let high_clamp = vsupply * (clamp_now gt 0.5)
   let code_one = (gain1_now lt 0.5) * (gain0_now gt 0.5)
   let code_two = (gain1_now gt 0.5) * (gain0_now lt 0.5)
-  let errors = vector(12)
+  let high_chop = vsupply * (chop_now gt 0.5)
+  let errors = vector(16)
   let errors[0] = abs(bias_down_n_now - high_bias)
   let errors[1] = abs(bias_down_now - vsupply + high_bias)
   let errors[2] = abs(bias_lat_now - high_bias)
@@ -140,6 +168,10 @@ foreach time 5.9u 8.9u 13.9u 17.9u
   let errors[9] = abs(tap_differ_now - vsupply * (code_one + code_two))
   let errors[10] = abs(tap25_now - vsupply * code_two)
   let errors[11] = abs(tap26_now - vsupply * code_one)
+  let errors[12] = abs(chop_lat_now - high_chop)
+  let errors[13] = abs(chop_lat_n_now - vsupply + high_chop)
+  let errors[14] = abs(chop_x_now - high_chop)
+  let errors[15] = abs(chop_d_now - vsupply + high_chop)
   let worst = vecmax(errors)
   let rail_error_v = (rail_error_v + worst + abs(rail_error_v - worst)) / 2
 end

@@ -18,22 +18,25 @@ module model_tb;
   logic clamp;
   logic ready;
   logic [1:0] gain_sel;
+  logic phase;
   real  inp;
   real  inn;
   real  ref_level = REF;
   real  out;
 
-  // The sequencer passes the code to the model through its own GAIN_SEL
+  // The sequencer passes the code and the chopper's phase to the model, chopping off
   wigsa_seq sequencer (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .pd      (pd),
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .pd       (pd),
     .vdda_ok  (1'b1),
     .gain     (2'(GAIN_CODE)),
+    .chop_en  (1'b0),
     .bias_en  (bias_en),
     .clamp    (clamp),
     .ready    (ready),
-    .gain_sel (gain_sel)
+    .gain_sel (gain_sel),
+    .phase    (phase)
   );
 
   // The codes not under test get no gain, so that a wrong decode shows as a
@@ -66,6 +69,7 @@ module model_tb;
     .BIAS_EN  (bias_en),
     .CLAMP    (clamp),
     .GAIN_SEL (gain_sel),
+    .CHOP     (phase),
     .OUT      (out)
   );
 

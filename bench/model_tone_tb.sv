@@ -55,6 +55,7 @@ module model_tone_tb;
     .BIAS_EN  (bias_en),
     .CLAMP    (1'b0),
     .GAIN_SEL (2'(GAIN_CODE)),
+    .CHOP     (1'b0),
     .OUT      (out)
   );
 

@@ -11,6 +11,13 @@
 * amplifier awake with its bench sources and load
 .include bench/awake_fixture.inc
 
+* chopped reading: two samples one phase apart, input referred at the code's gain
+.include build/seq_timing.inc
+.param chop_phase={100n * (gain_code == 2 ? chop_phase_cycles_2 : gain_code == 1 ? chop_phase_cycles_1 : chop_phase_cycles_0)}
+.param nominal_gain={gain_code == 2 ? 100 : gain_code == 1 ? 50 : 20}
+.csparam chop_phase={chop_phase}
+.csparam nominal_gain={nominal_gain}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -51,6 +58,23 @@ let en_nv = 1e9 * en
 echo "dr_db = $&dr"
 echo "out_noise_uv = $&vn_uv"
 echo "input_noise_1k_nv = $&en_nv"
+
+* estimate the noise of one chopped reading at Vcm 1.1 V
+* The reading (a - b) / 2 of two samples one phase apart weighs the output density
+* by sin^2(pi f tau), which removes what lies below the chopping rate. Above ten
+* times that rate the fine ripple of the weight is taken as its mean, 0.5.
+alter vcm dc = 1.1
+noise v(out) vd dec 200 10 100meg
+setplot noise5
+let phase_turns = frequency * chop_phase
+let weight = (phase_turns lt 10) * sin(pi * phase_turns) ^ 2 + (phase_turns ge 10) * 0.5
+let reading_power = integ(onoise_spectrum ^ 2 * weight)
+let sample_power = integ(onoise_spectrum ^ 2)
+let last = length(reading_power) - 1
+let chop_noise_uv = 1e6 * sqrt(reading_power[last]) / nominal_gain
+let sample_noise_uv = 1e6 * sqrt(sample_power[last]) / nominal_gain
+echo "chop_noise_uv = $&chop_noise_uv"
+echo "sample_noise_uv = $&sample_noise_uv"
 .endc
 
 .end

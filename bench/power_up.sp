@@ -49,6 +49,11 @@ vgain0 gain0_src 0 pwl(0 0 {t_dvdd} 0 {t_dvdd + t_dvdd_ramp} {dvdd * (gain_code 
 rgain1 gain1_src gain1 50
 rgain0 gain0_src gain0 50
 
+* chopping request at DVDD, off by default, dead while DVDD is absent
+.param chop_en=0
+vchop_en chop_en_src 0 pwl(0 0 {t_dvdd} 0 {t_dvdd + t_dvdd_ramp} {dvdd * chop_en})
+rchop_en chop_en_src chop_en 50
+
 * Start the reference current at PD release, so that VDDA carries only the macro's own
 * current while DVDD is absent.
 vibias ibias_supply 0 pwl(0 0 {t_release} 0 {t_release + 10n} {vdd})
@@ -68,7 +73,7 @@ rref ref_src ref 1k
 * load
 cout out 0 5p
 
-xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 wigsa_amp
+xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 phase wigsa_amp
 
 * sequencer output stage on DVDD
 * The logic's own drivers sit on DVDD, so BIAS_EN and CLAMP read 0 V while DVDD is
@@ -84,19 +89,21 @@ xbufn OUT mid VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .model seq_in adc_bridge in_low={dvdd / 2} in_high={dvdd / 2}
 .model seq_out dac_bridge out_low=0 out_high={dvdd} t_rise=2n t_fall=2n
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/wigsa_seq.vvp"]
-aseq_in [clk rst_n pd vdda_ok gain1 gain0] [clk_d rst_n_d pd_d vdda_ok_d gain1_d gain0_d] seq_in
-aseq [clk_d rst_n_d pd_d vdda_ok_d gain1_d gain0_d] [bias_en_d clamp_d ready_d gain_sel1_d gain_sel0_d] seq_logic
-aseq_out [bias_en_d clamp_d ready_d gain_sel1_d gain_sel0_d] [bias_en_model clamp_model ready_model gain_sel1_model gain_sel0_model] seq_out
+aseq_in [clk rst_n pd vdda_ok gain1 gain0 chop_en] [clk_d rst_n_d pd_d vdda_ok_d gain1_d gain0_d chop_en_d] seq_in
+aseq [clk_d rst_n_d pd_d vdda_ok_d gain1_d gain0_d chop_en_d] [bias_en_d clamp_d ready_d gain_sel1_d gain_sel0_d phase_d] seq_logic
+aseq_out [bias_en_d clamp_d ready_d gain_sel1_d gain_sel0_d phase_d] [bias_en_model clamp_model ready_model gain_sel1_model gain_sel0_model phase_model] seq_out
 xbias_en bias_en_model bias_en_drv dvdd 0 logic_buffer
 xclamp clamp_model clamp_drv dvdd 0 logic_buffer
 xready ready_model ready_drv dvdd 0 logic_buffer
 xgain_sel1 gain_sel1_model gain_sel1_drv dvdd 0 logic_buffer
 xgain_sel0 gain_sel0_model gain_sel0_drv dvdd 0 logic_buffer
+xphase phase_model phase_drv dvdd 0 logic_buffer
 rbias_en bias_en_drv bias_en 100
 rclamp clamp_drv clamp 100
 rready ready_drv ready 100
 rgain_sel1 gain_sel1_drv gain_sel1 100
 rgain_sel0 gain_sel0_drv gain_sel0 100
+rphase phase_drv phase 100
 cready ready 0 50f
 
 .control

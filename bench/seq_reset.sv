@@ -7,10 +7,12 @@ module seq_reset;
   localparam int CLOCK_NS = 100;
   localparam int RESET_CYCLES = 3;
   localparam int CHECK_CYCLES = 130;
+  localparam int LIMIT_CYCLES = 1000;
 
   // One sequencer is held asleep by PD and the other is free to wake, so the
   // check cycles cover OFF, WAKE, SETTLE and ON. Each holds a code other than 00,
-  // so GAIN_SEL leaves its reset value too.
+  // so GAIN_SEL leaves its reset value too, and both chop, so the watch goes on
+  // until the awake copy has raised READY and crossed PHASE.
   localparam int ASLEEP = 0;
   localparam int AWAKE = 1;
 
@@ -22,7 +24,10 @@ module seq_reset;
   logic [1:0] ready;
   logic [1:0] gain [2] = '{2'b01, 2'b10};
   logic [1:0] gain_sel [2];
-  logic [9:0] unknown = '0;
+  logic [1:0] phase;
+  logic [11:0] unknown = '0;
+  logic ready_seen = 1'b0;
+  logic phase_seen = 1'b0;
 
   always #(CLOCK_NS / 2) clk = ~clk;
 
@@ -33,20 +38,22 @@ module seq_reset;
       .pd(pd[i]),
       .vdda_ok(1'b1),
       .gain(gain[i]),
+      .chop_en(1'b1),
       .bias_en(bias_en[i]),
       .clamp(clamp[i]),
       .ready(ready[i]),
-      .gain_sel(gain_sel[i])
+      .gain_sel(gain_sel[i]),
+      .phase(phase[i])
     );
   end
 
   // Flag each output of each copy once
-  task automatic look(input string phase);
-    logic [9:0] now;
-    string names[5] = '{"BIAS_EN", "CLAMP", "READY", "GAIN_SEL[0]", "GAIN_SEL[1]"};
-    now = {gain_sel[AWAKE][1], gain_sel[ASLEEP][1], gain_sel[AWAKE][0], gain_sel[ASLEEP][0],
+  task automatic look(input string when);
+    logic [11:0] now;
+    string names[6] = '{"BIAS_EN", "CLAMP", "READY", "GAIN_SEL[0]", "GAIN_SEL[1]", "PHASE"};
+    now = {phase, gain_sel[AWAKE][1], gain_sel[ASLEEP][1], gain_sel[AWAKE][0], gain_sel[ASLEEP][0],
            ready, clamp, bias_en};
-    for (int output_index = 0; output_index < 5; output_index++) begin
+    for (int output_index = 0; output_index < 6; output_index++) begin
       for (int i = 0; i < 2; i++) begin
         int bit_index = 2 * output_index + i;
         string copy_name;
@@ -55,7 +62,7 @@ module seq_reset;
         if ($isunknown(now[bit_index]) && !unknown[bit_index]) begin
           unknown[bit_index] = 1'b1;
           $display("%0d ns: %s of the %s copy is %b %s", $time, names[output_index],
-                   copy_name, now[bit_index], phase);
+                   copy_name, now[bit_index], when);
         end
       end
     end
@@ -75,14 +82,16 @@ module seq_reset;
 
     // Release and watch every cycle
     rst_n = 1'b1;
-    $display("seq_reset: reset released, watching %0d cycles", CHECK_CYCLES);
-    repeat (CHECK_CYCLES) begin
+    $display("seq_reset: reset released, watching %0d cycles or more", CHECK_CYCLES);
+    for (int cycle = 0; cycle < LIMIT_CYCLES && (cycle < CHECK_CYCLES || !ready_seen || !phase_seen); cycle++) begin
       @(negedge clk);
       look("after reset");
+      ready_seen |= (ready[AWAKE] === 1'b1);
+      phase_seen |= (phase[AWAKE] === 1'b1);
     end
-    // Stop if the PD-low copy never reached ON, since ON was then not watched
-    if (ready[AWAKE] === 1'b0) begin
-      $fatal(1, "seq_reset: the PD-low copy did not reach ON");
+    // Stop if the PD-low copy never reached ON or never crossed, since those were then not watched
+    if (!ready_seen || !phase_seen) begin
+      $fatal(1, "seq_reset: the PD-low copy did not reach ON and a crossed phase");
     end
     // Stop if a copy never took its code, since GAIN_SEL then did not move
     if (gain_sel[ASLEEP] !== gain[ASLEEP] || gain_sel[AWAKE] !== gain[AWAKE]) begin

@@ -37,14 +37,15 @@ rbias_en DVDD BIAS_EN 1k
 rclamp CLAMP VSS 1k
 vgain_sel1 GAIN_SEL1 VSS {gain_code == 2 ? dvdd : 0}
 vgain_sel0 GAIN_SEL0 VSS {gain_code == 1 ? dvdd : 0}
+rchop CHOP VSS 1k
 
 * blocks
 xstage1 VDDA VSS INP INN O1 O2 V1 V2 IB1 IB2 BIAS_DOWN BIAS_DOWN_N
-+ TAP_EQUAL TAP_DIFFER TAP25 TAP26 TAP_EQUAL wigsa_stage1
++ TAP_EQUAL TAP_DIFFER TAP25 TAP26 TAP_EQUAL CHOP_D CHOP_X wigsa_stage1
 xdiff VDDA VSS V1 V2 REFB O3 OUT IB3 CLAMP_ON CLAMP_ON_N wigsa_diffamp
 xref VDDA VSS REF REFB O4 IB4 BIAS_DOWN BIAS_DOWN_N wigsa_opamp
-xbias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 REF REFB OUT IB1 IB2 IB3 IB4
-+ BIAS_DOWN BIAS_DOWN_N CLAMP_ON CLAMP_ON_N VDDA_OK TAP_EQUAL TAP_DIFFER TAP25 TAP26 wigsa_bias
+xbias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 CHOP REF REFB OUT IB1 IB2 IB3 IB4
++ BIAS_DOWN BIAS_DOWN_N CLAMP_ON CLAMP_ON_N VDDA_OK TAP_EQUAL TAP_DIFFER TAP25 TAP26 CHOP_D CHOP_X wigsa_bias
 
 * probes in the straps
 xp1 O1 V1 VSS tian_probe vinj={s1*vinj} iinj={s1*iinj}

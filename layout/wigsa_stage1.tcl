@@ -17,6 +17,7 @@ set sizes {
     miller  {cap_cmim 55 55}
     string  {rppd 4 16}
     tap     {sg13_hv_nmos 4 0.45 2}
+    chop    {sg13_hv_nmos 8 0.45 2}
     lead    {cap_cmim 42 42}
 }
 
@@ -33,6 +34,16 @@ set switches {
     TAP26 N2 26 3
     TAP27 N2 27 5
 }
+
+# Input chopper, left side: switch, gate port, drain track
+# The right side holds the mirror images, chop_d2 and chop_x2, from INN.
+set chopper {
+    chop_d CHOP_D own
+    chop_x CHOP_X other
+}
+
+# Chopper tracks, um above the middle of the switches
+set chop_tracks {own 2.6 step 1.3 other 0.0 pin -2.6 CHOP_X 6.2 CHOP_D 7.6}
 
 # Fix generated cell names
 random seed 1
@@ -791,13 +802,80 @@ via $centre $y_tie 1 4
 vwire m4 $centre $y_tie [lindex [dict get $straps vss] 1] 0.6
 via $centre [lindex [dict get $straps vss] 1] 4 5
 
-# Run inputs up to their pins
+# Set chopper floor plan
+# The switches sit above Cl1 and Cl2, the direct one outside. The buffer input rises
+# in the column of the N1 riser and the tie strip in that of the V1 riser, both of
+# which end below the switches. IN1 and IN2 cross over between x_step and x_drop.
+set y_chop [expr {[get cl1 y1] + 7.0}]
+set x_chop_tie $x_v
+set x_chop [dict create chop_d [expr {$x_v + 3.5}] chop_x [expr {$x_v + 7.5}]]
+set x_drop [expr {$centre - 1.5}]
+set x_step [expr {$centre - 3.0}]
+set y_vss [lindex [dict get $straps vss] 1]
+
+proc chop_y {track} {
+    return [expr {$::y_chop + [dict get $::chop_tracks $track]}]
+}
+
 foreach copy {1 2} {
+    # Place chopper switches
+    foreach {base port track} $chopper {
+        set name $base$copy
+        set xc [side $copy [dict get $x_chop $base]]
+        place $name chop $xc $y_chop
+        move_to $name [expr {$xc - ([get $name x1] - [get $name x0]) / 2.0}] $y_chop
+        foreach x [drains $name] {
+            column_via $name $x [chop_y $track]
+        }
+        foreach x [sources $name] {
+            column_via $name $x [chop_y pin]
+        }
+        set finger [expr {$copy == 1 ? 0 : [get $name nf] - 1}]
+        lassign [gate_tap $name $finger 1 3] x y
+        vwire m3 $x $y [chop_y $port] 0.6
+        dict lappend chop_gates $port $x
+    }
+
+    # Run sources up to the input pin
+    set x_pin [side $copy $x_in]
+    hwire m3 $x_pin [side $copy [dict get $x_chop chop_x]] [chop_y pin] 0.6
+    via $x_pin [chop_y pin] 3 4
+    vwire m4 $x_pin [chop_y pin] $y_ports 0.6
+
+    # Join buffer input to the direct switch
     lassign [at $copy [dict get $opamp inp]] x y
-    set xi [side $copy $x_in]
-    hwire m2 $x $xi $y 0.6
-    via $xi $y 2 4
-    vwire m4 $xi $y $y_ports 0.6
+    set x_rise [side $copy $x_n]
+    hwire m2 $x $x_rise $y 0.6
+    vwire m2 $x_rise $y [chop_y own] 0.6
+    via $x_rise [chop_y own] 2 3
+    hwire m3 $x_rise [side $copy $x_drop] [chop_y own] 0.6
+
+    # Tie chopper substrate to VSS
+    set x [side $copy $x_chop_tie]
+    vtap p $x [expr {$y_chop - 4.0}] [expr {$y_chop + 4.0}]
+    vwire m1 $x [expr {$y_chop + 4.0}] $y_vss 0.36
+    via $x $y_vss 1 5
+}
+
+# Cross the drain tracks on the centre line
+# No net can be its own mirror image there, so IN2 steps over IN1 on a middle track.
+# Both keep the same length on each layer.
+foreach {x y1 y2} [list $x_drop own other [side 2 $x_drop] own step $x_step step other] {
+    via $x [chop_y $y1] 2 3
+    vwire m2 $x [chop_y $y1] [chop_y $y2] 0.6
+    via $x [chop_y $y2] 2 3
+}
+hwire m3 [side 2 $x_drop] $x_step [chop_y step] 0.6
+hwire m3 [lindex [drains chop_x1] 0] $x_step [chop_y other] 0.6
+hwire m3 $x_drop [lindex [drains chop_x2] end] [chop_y other] 0.6
+
+# Join chopper gates, run out at the top
+# CHOP_D and CHOP_X leave at the top edge beside the centre line, like INP and INN.
+set chop_pins [dict create CHOP_D [expr {$centre - 15.0}] CHOP_X [expr {$centre + 15.0}]]
+dict for {port x} $chop_pins {
+    hwire m3 {*}[dict get $chop_gates $port] [chop_y $port] 0.6
+    via $x [chop_y $port] 3 4
+    vwire m4 $x [chop_y $port] $y_ports 0.6
 }
 
 # Label ports in schematic order
@@ -828,6 +906,9 @@ foreach key {pd pd_n} name {PD PD_N} {
 dict for {port entry} $taps {
     lassign $entry tap net x
     pin $port m4 [expr {$x - 0.3}] [expr {$y_pins - 0.3}] [expr {$x + 0.3}] [expr {$y_pins + 1.0}]
+}
+dict for {port x} $chop_pins {
+    pin $port m4 [expr {$x - 0.3}] [expr {$y_ports - 1.0}] [expr {$x + 0.3}] [expr {$y_ports + 0.3}]
 }
 
 gds write wigsa_stage1.gds

@@ -30,6 +30,7 @@ module wigsa_model #(
   input  logic       BIAS_EN,
   input  logic       CLAMP,
   input  logic [1:0] GAIN_SEL,
+  input  logic       CHOP,
   output real        OUT
 );
 
@@ -117,12 +118,19 @@ module wigsa_model #(
   assign draw_second = xorshift(draw_first);
   assign unit_normal = $sqrt(-2.0 * $ln(uniform(draw_first[63:11]))) * $cos(2.0 * PI * uniform(draw_second[63:11]));
 
+  // Apply the chopper's sign
+  // The crossed phase swaps INP and INN ahead of the buffers, so only the input
+  // changes sign and every offset stays.
+  real sensed;
+
+  assign sensed = CHOP ? INN - INP : INP - INN;
+
   // Settled output with the offsets of both stages
   // OFFSET_V is referred to the first stage's input and DIFF_OFFSET_V to the
   // difference stage's, so the offset at the input falls as the gain rises.
   real target;
 
-  assign target = REF + DIFF_GAIN * (stage1_gain[code] * (INP - INN + OFFSET_V + noise_sigma * unit_normal)
+  assign target = REF + DIFF_GAIN * (stage1_gain[code] * (sensed + OFFSET_V + noise_sigma * unit_normal)
                                      + DIFF_OFFSET_V);
 
   // Excess delay

@@ -3,36 +3,59 @@
 `timescale 1ns/1ps
 
 // SETTLE_CYCLES is the slowest settling measured after a code change, 5.0 us to
-// within 5 mV after 00 to 10 at ff_hot, plus 1 us.
+// within 5 mV after 00 to 10 at ff_hot, plus 1 us. The chopped settling counts are
+// first estimates until the chop benches have measured the swap at every corner.
 module wigsa_seq #(
   parameter int WAKE_CYCLES = 30,
-  parameter int SETTLE_CYCLES = 60
+  parameter int SETTLE_CYCLES = 60,
+  parameter int CHOP_SETTLE_CYCLES_CODE0 = 20,
+  parameter int CHOP_SETTLE_CYCLES_CODE1 = 40,
+  parameter int CHOP_SETTLE_CYCLES_CODE2 = 75,
+  parameter int CHOP_READY_CYCLES = 10
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       pd,
   input  logic       vdda_ok,
   input  logic [1:0] gain,
+  input  logic       chop_en,
   output logic       bias_en,
   output logic       clamp,
   output logic       ready,
-  output logic [1:0] gain_sel
+  output logic [1:0] gain_sel,
+  output logic       phase
 );
 
-  localparam int LONGEST = (WAKE_CYCLES > SETTLE_CYCLES) ? WAKE_CYCLES : SETTLE_CYCLES;
+  // Phase lengths
+  localparam int PHASE_CYCLES_CODE0 = CHOP_SETTLE_CYCLES_CODE0 + CHOP_READY_CYCLES;
+  localparam int PHASE_CYCLES_CODE1 = CHOP_SETTLE_CYCLES_CODE1 + CHOP_READY_CYCLES;
+  localparam int PHASE_CYCLES_CODE2 = CHOP_SETTLE_CYCLES_CODE2 + CHOP_READY_CYCLES;
+
+  localparam int LONGEST_PHASE = (PHASE_CYCLES_CODE0 > PHASE_CYCLES_CODE1)
+                               ? ((PHASE_CYCLES_CODE0 > PHASE_CYCLES_CODE2) ? PHASE_CYCLES_CODE0 : PHASE_CYCLES_CODE2)
+                               : ((PHASE_CYCLES_CODE1 > PHASE_CYCLES_CODE2) ? PHASE_CYCLES_CODE1 : PHASE_CYCLES_CODE2);
+  localparam int LONGEST_WAKE = (WAKE_CYCLES > SETTLE_CYCLES) ? WAKE_CYCLES : SETTLE_CYCLES;
+  localparam int LONGEST = (LONGEST_WAKE > LONGEST_PHASE) ? LONGEST_WAKE : LONGEST_PHASE;
   localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
 
-  typedef enum logic [1:0] {
-    OFF    = 2'd0,
-    WAKE   = 2'd1,
-    SETTLE = 2'd2,
-    ON     = 2'd3
+  // PHASE_SETTLE is the part of a chopped phase in ON that holds READY low. It
+  // reads as ON from outside, apart from READY.
+  typedef enum logic [2:0] {
+    OFF          = 3'd0,
+    WAKE         = 3'd1,
+    SETTLE       = 3'd2,
+    ON           = 3'd3,
+    PHASE_SETTLE = 3'd4
   } state_t;
 
   state_t state, state_next;
   logic [COUNT_WIDTH-1:0] count, count_next;
+  logic [COUNT_WIDTH-1:0] phase_settle_last, phase_last;
   logic pd_meta, pd_sync;
   logic [1:0] gain_meta, gain_sync;
+  logic chop_meta, chop_sync;
+  logic chopping;
+  logic phase_next;
   logic restart;
 
   // Synchronise PD
@@ -60,16 +83,49 @@ module wigsa_seq #(
     end
   end
 
-  // Restart the settling on a new code
+  // Synchronise CHOP_EN
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      chop_meta <= 1'b0;
+      chop_sync <= 1'b0;
+    end else begin
+      chop_meta <= chop_en;
+      chop_sync <= chop_meta;
+    end
+  end
+
+  // Restart the settling on a new code or chopping mode
   // Each bit has its own synchroniser, so a change of both bits can pass through an
   // intermediate code for a cycle. Every step restarts the count, so READY waits for
   // the last one.
-  assign restart = (gain_sync != gain_sel);
+  assign restart = (gain_sync != gain_sel) || (chop_sync != chopping);
+
+  // Pick the phase counts of the code in use
+  // Code 11 selects the taps of code 00, so it takes code 00's counts.
+  always_comb begin
+    case (gain_sel)
+      2'b01: begin
+        phase_settle_last = COUNT_WIDTH'(CHOP_SETTLE_CYCLES_CODE1 - 1);
+        phase_last        = COUNT_WIDTH'(PHASE_CYCLES_CODE1 - 1);
+      end
+      2'b10: begin
+        phase_settle_last = COUNT_WIDTH'(CHOP_SETTLE_CYCLES_CODE2 - 1);
+        phase_last        = COUNT_WIDTH'(PHASE_CYCLES_CODE2 - 1);
+      end
+      default: begin
+        phase_settle_last = COUNT_WIDTH'(CHOP_SETTLE_CYCLES_CODE0 - 1);
+        phase_last        = COUNT_WIDTH'(PHASE_CYCLES_CODE0 - 1);
+      end
+    endcase
+  end
 
   // Choose next state
+  // In a chopped ON the count runs through the whole phase, from the swap over
+  // PHASE_SETTLE into ON, and the phase turns at its last cycle.
   always_comb begin
     state_next = state;
     count_next = count + 1'b1;
+    phase_next = phase;
 
     if (pd_sync) begin
       state_next = OFF;
@@ -94,16 +150,51 @@ module wigsa_seq #(
           end else if (count == COUNT_WIDTH'(SETTLE_CYCLES - 1)) begin
             state_next = ON;
             count_next = '0;
+            if (chopping) begin
+              state_next = PHASE_SETTLE;
+            end
+          end
+        end
+
+        PHASE_SETTLE: begin
+          if (restart) begin
+            state_next = SETTLE;
+            count_next = '0;
+          end else if (count == phase_settle_last) begin
+            state_next = ON;
           end
         end
 
         default: begin
-          count_next = '0;
-          if (restart) begin
-            state_next = SETTLE;
+          if (restart || !chopping) begin
+            count_next = '0;
+            if (restart) begin
+              state_next = SETTLE;
+            end
+          end else if (count == phase_last) begin
+            state_next = PHASE_SETTLE;
+            count_next = '0;
+            phase_next = !phase;
           end
         end
       endcase
+    end
+
+    if (state_next == OFF || state_next == WAKE || state_next == SETTLE) begin
+      phase_next = 1'b0;
+    end
+  end
+
+  // Register the phase and the chopping mode in use
+  // CHOP_EN is taken in every state like the code, so a change in OFF or WAKE
+  // needs no restart.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase    <= 1'b0;
+      chopping <= 1'b0;
+    end else begin
+      phase    <= phase_next;
+      chopping <= chop_sync;
     end
   end
 

@@ -1,10 +1,10 @@
 * WIGSA analog macro
 
-.subckt wigsa_amp VDDA VSS DVDD INP INN REF OUT IBIAS BIAS_EN CLAMP VDDA_OK GAIN_SEL1 GAIN_SEL0
+.subckt wigsa_amp VDDA VSS DVDD INP INN REF OUT IBIAS BIAS_EN CLAMP VDDA_OK GAIN_SEL1 GAIN_SEL0 CHOP
 
 * first stage, gain 10, 25 or 50, each buffer strapped to its string
 xstage1 VDDA VSS INP INN V1 V2 V1 V2 IB1 IB2 BIAS_DOWN BIAS_DOWN_N
-+ TAP_EQUAL TAP_DIFFER TAP25 TAP26 TAP_EQUAL wigsa_stage1
++ TAP_EQUAL TAP_DIFFER TAP25 TAP26 TAP_EQUAL CHOP_D CHOP_X wigsa_stage1
 
 * difference stage, gain 2, strapped to R2
 xdiff VDDA VSS V1 V2 REFB OUT OUT IB3 CLAMP_ON CLAMP_ON_N wigsa_diffamp
@@ -12,9 +12,9 @@ xdiff VDDA VSS V1 V2 REFB OUT OUT IB3 CLAMP_ON CLAMP_ON_N wigsa_diffamp
 * REF buffer
 xref VDDA VSS REF REFB REFB IB4 BIAS_DOWN BIAS_DOWN_N wigsa_opamp
 
-* bias, power-down, clamp gates, gain decoder and supply detectors
-xbias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 REF REFB OUT IB1 IB2 IB3 IB4
-+ BIAS_DOWN BIAS_DOWN_N CLAMP_ON CLAMP_ON_N VDDA_OK TAP_EQUAL TAP_DIFFER TAP25 TAP26 wigsa_bias
+* bias, power-down, clamp gates, gain decoder, chopper drive and supply detectors
+xbias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 CHOP REF REFB OUT IB1 IB2 IB3 IB4
++ BIAS_DOWN BIAS_DOWN_N CLAMP_ON CLAMP_ON_N VDDA_OK TAP_EQUAL TAP_DIFFER TAP25 TAP26 CHOP_D CHOP_X wigsa_bias
 
 * wire loads, estimates
 cwire_out OUT VSS 100f

@@ -1,15 +1,17 @@
 * WIGSA bias distributor
 
-.subckt wigsa_bias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 REF REFB OUT IB1 IB2 IB3 IB4 BIAS_DOWN BIAS_DOWN_N CLAMP_ON CLAMP_ON_N VDDA_OK
-+ TAP_EQUAL TAP_DIFFER TAP25 TAP26
+.subckt wigsa_bias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 CHOP REF REFB OUT IB1 IB2 IB3 IB4 BIAS_DOWN BIAS_DOWN_N CLAMP_ON CLAMP_ON_N VDDA_OK
++ TAP_EQUAL TAP_DIFFER TAP25 TAP26 CHOP_D CHOP_X
 
 * level shifters
 * BIAS_DOWN is high in power-down, CLAMP_ON is high while OUT is clamped. dvdd_down
-* forces every shifter into its OFF state while DVDD is absent, code 00 for the gain.
+* forces every shifter into its OFF state while DVDD is absent, code 00 for the gain
+* and the direct phase for the chopper.
 xshiftbias VDDA VSS DVDD BIAS_EN BIAS_DOWN_N BIAS_DOWN dvdd_down VSS wigsa_lvlshift
 xshiftclamp VDDA VSS DVDD CLAMP CLAMP_ON CLAMP_ON_N VSS dvdd_down wigsa_lvlshift
 xshiftgain1 VDDA VSS DVDD GAIN_SEL1 gain1 gain1_n dvdd_down VSS wigsa_lvlshift
 xshiftgain0 VDDA VSS DVDD GAIN_SEL0 gain0 gain0_n dvdd_down VSS wigsa_lvlshift
+xshiftchop VDDA VSS DVDD CHOP crossed crossed_n dvdd_down VSS wigsa_lvlshift
 
 * gain decoder on VDDA
 * TAP26 is code 01, TAP25 code 10, and TAP_EQUAL (taps 22 and 27) codes 00 and 11.
@@ -28,6 +30,41 @@ xequal_n1 TAP_EQUAL TAP25 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xtap26_n
 xequal_n2 TAP_EQUAL TAP26 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xtap26_n2
 xdiffer_p TAP_DIFFER TAP_EQUAL VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ inverter, L 1 um against leakage
 xdiffer_n TAP_DIFFER TAP_EQUAL VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xdiffer_p
+
+* chopper drive, break before make
+* A switch opens as soon as the phase moves and closes only once a slow copy of the
+* phase agrees, so the direct and crossed pairs never conduct together and INP never
+* meets INN. Without feedback the gates have one DC state, which keeps the operating
+* point unique while the supply is being stepped.
+xnor_d_p1 nor_d_mid crossed VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ series pair of a NOR, L 1 um against leakage
+xnor_d_p2 chop_d_pre crossed_late nor_d_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second of the series pair
+xnor_d_n1 chop_d_pre crossed VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xnor_d_n2 chop_d_pre crossed_late VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xnor_x_p1 nor_x_mid crossed_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xnor_d_p1
+xnor_x_p2 chop_x_pre crossed_late_n nor_x_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xnor_d_p2
+xnor_x_n1 chop_x_pre crossed_n VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xnor_d_n1
+xnor_x_n2 chop_x_pre crossed_late_n VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xnor_d_n2
+
+* gate drivers
+xdrive_d_p1 chop_d_mid chop_d_pre VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ first of two inverters
+xdrive_d_n1 chop_d_mid chop_d_pre VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xdrive_d_p1
+xdrive_d_p2 CHOP_D chop_d_mid VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ two 16 um switch gates and their wire in a few ns
+xdrive_d_n2 CHOP_D chop_d_mid VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ pairs with xdrive_d_p2
+xdrive_x_p1 chop_x_mid chop_x_pre VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xdrive_d_p1
+xdrive_x_n1 chop_x_mid chop_x_pre VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xdrive_d_n1
+xdrive_x_p2 CHOP_X chop_x_mid VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ same as xdrive_d_p2
+xdrive_x_n2 CHOP_X chop_x_mid VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ same as xdrive_d_n2
+
+* Delay the phase through a slow inverter into a MIM, because the gap must hold
+* 5 ns at ff 125 C where plain gates take well under one. Narrower or longer
+* devices with a smaller MIM stalled the operating point of the awake macro.
+xphase_slow_p crossed_ramp crossed VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 $ slow inverter charges the ramp MIM
+xphase_slow_n crossed_ramp crossed VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ twice the PMOS length, so both edges take about as long
+xphase_slow_c crossed_ramp VSS cap_cmim w=18u l=18u $ about 0.5 pF sets the gap
+xphase_late_p crossed_late crossed_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ restores the edge
+xphase_late_n crossed_late crossed_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xphase_late_p
+xphase_late_n_p crossed_late_n crossed_late VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ complement for the crossed NOR
+xphase_late_n_n crossed_late_n crossed_late VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xphase_late_n_p
 
 * DVDD detector on VDDA
 * The sense node is a ratioed inverter with DVDD as its input. Its load takes DVDD as
@@ -106,5 +143,7 @@ cwire_tap_equal TAP_EQUAL VSS 0.1p
 cwire_tap_differ TAP_DIFFER VSS 0.1p
 cwire_tap25 TAP25 VSS 0.1p
 cwire_tap26 TAP26 VSS 0.1p
+cwire_chop_d CHOP_D VSS 0.1p
+cwire_chop_x CHOP_X VSS 0.1p
 
 .ends wigsa_bias

@@ -3,10 +3,19 @@
 * O1 and O2 are the buffer outputs, V1 and V2 the tops of the gain string. The macro
 * joins each pair, so that a stability bench can open either loop on the drawn cell.
 .subckt wigsa_stage1 VDDA VSS INP INN O1 O2 V1 V2 IB1 IB2 PD PD_N TAP22 TAP24 TAP25 TAP26 TAP27
++ CHOP_D CHOP_X
+
+* input chopper
+* CHOP_D closes the direct pair and CHOP_X the crossed one. NMOS alone, because a PMOS
+* well on VDDA would forward-bias from a live sense line while VDDA is absent.
+xchop_d1 IN1 CHOP_D INP VSS sg13_hv_nmos w=16u l=0.45u ng=2 $ 240 Ohm at 1.45 V, ss -40 C, 3.0 V
+xchop_d2 IN2 CHOP_D INN VSS sg13_hv_nmos w=16u l=0.45u ng=2 $ same as xchop_d1
+xchop_x1 IN2 CHOP_X INP VSS sg13_hv_nmos w=16u l=0.45u ng=2 $ same as xchop_d1
+xchop_x2 IN1 CHOP_X INN VSS sg13_hv_nmos w=16u l=0.45u ng=2 $ same as xchop_d1
 
 * input buffers
-xa1 VDDA VSS INP N1 O1 IB1 PD PD_N wigsa_input_opamp
-xa2 VDDA VSS INN N2 O2 IB2 PD PD_N wigsa_input_opamp
+xa1 VDDA VSS IN1 N1 O1 IB1 PD PD_N wigsa_input_opamp
+xa2 VDDA VSS IN2 N2 O2 IB2 PD PD_N wigsa_input_opamp
 
 * gain string, 50 units from V1 to V2, typed out by tcl/rstring.tcl
 * Node tap_k lies between units k and k + 1.

@@ -7,6 +7,9 @@ namespace eval model {
     variable wake_deck bench/wake.sp
     variable testbench bench/model_tb.sv
     variable tone_testbench bench/model_tone_tb.sv
+    variable chop_testbench bench/model_chop_tb.sv
+    variable chop_deck bench/chop.sp
+    variable chop_script tcl/chop.tcl
     variable fixture bench/awake_fixture.inc
     variable higher_cells {wigsa_diffamp wigsa_bias wigsa_amp}
     variable needed_cells {wigsa_opamp wigsa_stage1}
@@ -17,6 +20,8 @@ namespace eval model {
     variable noise_band {10.0 100e3}
     variable unit_string {w=4u l=40u}
     variable tap_names {tap22 tap24 tap25 tap26 tap27}
+    variable stage1_nodes {VDDA vdda VSS 0 INP inp INN inn O1 v1 O2 v2 V1 v1 V2 v2 IB1 ib1 IB2 ib2 PD pd PD_N pd_n
+        TAP22 tap22 TAP24 tap24 TAP25 tap25 TAP26 tap26 TAP27 tap27 CHOP_D chop_d CHOP_X chop_x}
     variable tap_levels {0 {1 0 0 0 1} 1 {0 1 0 1 0} 2 {0 1 1 0 0}}
     variable tone_span 30.0
     variable ratio_grid {1.02 1000.0 120}
@@ -122,52 +127,109 @@ proc model::defined_cells {text} {
     return $names
 }
 
-# Build the wake deck from its bench at a gain code
-# The listed cells come from the sign-off netlist, so their own includes go. The
-# other includes get absolute paths, and d_cosim gets its own compiled sequencer.
-proc model::wake_deck {text listed header netlist vvp code} {
+# Read the ports of one subcircuit, continuation lines included
+proc model::cell_ports {text cell} {
+    set text [regsub -all {\n\s*\+} $text " "]
+    set found [regexp -all -inline -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $text]
+    if {[llength $found] != 2} {
+        error "the netlist defines $cell [expr {[llength $found] / 2}] times, not once"
+    }
+    set ports {}
+    foreach word [regexp -all -inline {\S+} [lindex $found 1]] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend ports [string toupper $word]
+    }
+    return $ports
+}
+
+# Connect the first stage's ports to the nodes of its deck
+proc model::stage1_instance {ports} {
+    variable stage1_nodes
+    set nodes {}
+    foreach port $ports {
+        if {![dict exists $stage1_nodes $port]} {
+            error "wigsa_stage1 has the port $port, which its deck does not drive"
+        }
+        lappend nodes [dict get $stage1_nodes $port]
+    }
+    return "xstage1 [join $nodes] wigsa_stage1"
+}
+
+# Resolve one include of a bench
+# A listed cell is dropped and any other file gets its absolute path. A file that
+# includes others is typed in with its own includes resolved, because ngspice reads
+# a nested relative path from the run folder.
+proc model::include_lines {path what listed dropped_name} {
     variable root
-    set text [with_gain_code $text $code "the wake deck"]
+    upvar 1 $dropped_name dropped
+    set cell [string tolower [file rootname [file tail $path]]]
+    if {$cell in $listed} {
+        lappend dropped $cell
+        return {}
+    }
+    if {[file pathtype $path] ne "absolute"} {
+        set path [file join $root $path]
+    }
+    if {![file readable $path]} {
+        error "$what includes $path, which cannot be read"
+    }
+    set text [meas::read_file $path]
+    if {![regexp -line -nocase {^\s*\.include\s} $text]} {
+        return [list ".include $path"]
+    }
+    set lines [list "* typed in from $path"]
+    foreach line [split [string trimright $text] \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> inner]} {
+            lappend lines {*}[include_lines $inner $what $listed dropped]
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Build a deck from its bench at a gain code
+# The listed cells come from the sign-off netlist, so their own includes go, and the
+# sign-off header and netlist take the place of the first include. A bench with the
+# sequencer in d_cosim gets the compiled copy vvp, and one without must name none.
+proc model::bench_deck {text what listed header netlist code {vvp {}}} {
+    set text [with_gain_code $text $code $what]
     set lines {}
     set dropped {}
     set placed 0
-    set cosim 0
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
             if {!$placed} {
                 lappend lines ".include $header" ".include $netlist"
                 set placed 1
             }
-            set cell [string tolower [file rootname [file tail $path]]]
-            if {$cell in $listed} {
-                lappend dropped $cell
-                continue
-            }
-            if {[file pathtype $path] ne "absolute"} {
-                set path [file join $root $path]
-            }
-            if {![file readable $path]} {
-                error "the wake deck includes $path, which cannot be read"
-            }
-            lappend lines ".include $path"
-            continue
+            lappend lines {*}[include_lines $path $what $listed dropped]
+        } else {
+            lappend lines $line
         }
-        if {[string match -nocase *sim_args=* $line]} {
-            set count [regsub {sim_args=\[[^\]]*\]} $line "sim_args=\[\"$vvp\"\]" line]
-            incr cosim $count
-        }
-        lappend lines $line
     }
     if {!$placed} {
-        error "the wake deck has no .include lines"
+        error "$what has no .include lines"
     }
     foreach cell $listed {
         if {$cell ni $dropped} {
-            error "the wake deck does not include the listed cell $cell"
+            error "$what does not include the listed cell $cell"
         }
     }
-    if {$cosim != 1} {
-        error "the wake deck has $cosim d_cosim sim_args, not one"
+
+    # Point d_cosim at the compiled sequencer
+    set cosim 0
+    set lines [lmap line $lines {
+        if {[string match -nocase *sim_args=* $line]} {
+            incr cosim [regsub {sim_args=\[[^\]]*\]} $line "sim_args=\[\"$vvp\"\]" line]
+        }
+        set line
+    }]
+    set wanted [expr {$vvp eq "" ? 0 : 1}]
+    if {$cosim != $wanted} {
+        error "$what has $cosim d_cosim sim_args, not [expr {$wanted ? "one" : "none"}]"
     }
     return [join $lines \n]
 }
@@ -280,6 +342,32 @@ proc model::transistor_reads {table timing} {
     set reads [wake::reads $table $timing]
     dict set reads wake_s [wake::settle $table $timing [dict get $reads t_clamp]]
     return $reads
+}
+
+# Load the measurement of the chopped readings
+# It is sourced at run time, so that the bench fails, and its tests do not, while
+# the measurement is missing.
+proc model::load_chop {} {
+    variable root
+    variable chop_script
+    set path [file join $root $chop_script]
+    if {![file readable $path]} {
+        error "no chop measurement $path"
+    }
+    uplevel #0 [list source $path]
+    if {[info commands ::chop::run_figures] eq ""} {
+        error "$path defines no chop::run_figures"
+    }
+}
+
+# Take the chopped slope from the chop measurement's figures
+proc model::chop_slope {figures what} {
+    if {![dict exists $figures chop_slope]} {
+        error "$what gives no chop_slope"
+    }
+    set slope [dict get $figures chop_slope]
+    meas::check_finite chop_slope $slope
+    return $slope
 }
 
 # Read "name = value" lines of a run's output
@@ -421,16 +509,15 @@ proc model::tap_sources {code} {
 # Deck of the first stage alone
 # The sinks deliver what the bias cell's unit mirrors of the 10 uA reference do.
 # V1 drives R3 and R4 to REFB and V2 drives R1 into M, which A3 holds at P.
-proc model::stage1_deck {header netlist wake span code} {
+proc model::stage1_deck {header netlist ports wake span code} {
     variable bias_current
-    variable tap_names
     set ref [dict get $wake ref]
     set low [dict get $wake vcm1]
     set high [dict get $wake vcm2]
     set step [expr {$span / 10.0}]
     return [string map [list @HEAD@ [deck_head "WIGSA stage 1 alone at the difference-stage load" $header $netlist {}] \
         @BIAS@ $bias_current @REF@ $ref @LOW@ $low \
-        @TAPS@ [tap_sources $code] @TAP_PORTS@ [join $tap_names] \
+        @TAPS@ [tap_sources $code] @STAGE1@ [stage1_instance $ports] \
         @R3@ [unit_string r3 v1 p 12] @R4@ [unit_string r4 p refb 24] @R1@ [unit_string r1 v2 m 12] \
         @CONTROL@ [sweep_control stage1 vd $span $step $high {vdin {v(inp) - v(inn)}} {vstage {v(v1) - v(v2)}}]] {@HEAD@
 .option reltol=1e-6 vntol=1e-9
@@ -442,8 +529,10 @@ vpd_n pd_n 0 {vdd}
 iib1 ib1 0 @BIAS@
 iib2 ib2 0 @BIAS@
 
-* tap switches of the gain code
+* tap switches of the gain code, chopper in the direct phase
 @TAPS@
+vchop_d chop_d 0 {vdd}
+vchop_x chop_x 0 0
 
 * inputs
 vcm cm 0 @LOW@
@@ -451,7 +540,7 @@ vd vd 0 0
 einp inp cm vd 0 0.5
 einn inn cm vd 0 -0.5
 
-xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 pd pd_n @TAP_PORTS@ wigsa_stage1
+@STAGE1@
 
 * difference-stage load
 vrefb refb 0 @REF@
@@ -753,6 +842,8 @@ proc model::main {} {
     variable wake_names
     variable testbench
     variable tone_testbench
+    variable chop_testbench
+    variable chop_deck
     variable fixture
     variable needed_cells
     variable higher_cells
@@ -788,8 +879,11 @@ proc model::main {} {
 
     # Prepare the run folder
     # The kit's start-up file loads the OSDI device models, and the header does not.
+    # It sets no thread count, and the wake and chop decks set none either, so one
+    # thread is added here.
     set env(PDK) ihp-sg13g2
-    file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set startup [meas::read_file [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] "kit start-up file"]
+    write_file [file join $dir .spiceinit] "$startup\nset num_threads=1"
     set vvp [file join $dir wigsa_seq.vvp]
     file delete -force $vvp
     exec iverilog -g2012 -o $vvp [file join $root rtl wigsa_seq.sv] 2>@1
@@ -805,7 +899,8 @@ proc model::main {} {
 
     # Run stage 1 over the plateaus' difference range
     set range [expr {max(abs([dict get $wake vd1]), abs([dict get $wake vd2]))}]
-    write_file [file join $dir stage1.sp] [stage1_deck $header $netlist $wake $range $code]
+    set ports [cell_ports [meas::read_file $netlist "sign-off netlist"] wigsa_stage1]
+    write_file [file join $dir stage1.sp] [stage1_deck $header $netlist $ports $wake $range $code]
     ngspice $dir stage1.sp {stage1_low.txt stage1_high.txt}
     lassign [block_fit $dir stage1 vdin vstage $range] stage1_gain stage1_offset
 
@@ -846,7 +941,8 @@ proc model::main {} {
         $first_pole $second_pole $delay $fit_gap $one_pole_gap]
 
     # Run the whole amplifier through its wake-up
-    write_file [file join $dir wake.sp] [wake_deck [meas::read_file $wake_deck "wake deck"] $listed $header $netlist $vvp $code]
+    write_file [file join $dir wake.sp] [bench_deck [meas::read_file $wake_deck "wake deck"] "the wake deck" \
+        $listed $header $netlist $code $vvp]
     ngspice $dir wake.sp wake.txt
     set timing [wake::read_timing [file join $dir wake.log]]
     set reads [transistor_reads [meas::read_table [file join $dir wake.txt]] $timing]
@@ -884,12 +980,30 @@ proc model::main {} {
         puts [format "model: tone %.4g Hz, gain %.5g, lag %.3f deg" {*}$tone]
     }
 
+    # Run the transistors' chopped readings
+    load_chop
+    write_file [file join $dir chop.sp] [bench_deck [meas::read_file $chop_deck "chop deck"] "the chop deck" \
+        $listed $header $netlist $code]
+    ngspice $dir chop.sp {}
+    set transistor_chop [chop_slope [chop::run_figures $dir [file join $dir chop.log]] "the chop measurement"]
+
+    # Run the model's chopped readings
+    set output [verilate $dir model_chop_tb [list [file join $root $chop_testbench] [file join $root model wigsa_model.sv]]]
+    set chopped [read_figures $output {chop_slope reading_high reading_low}]
+    dict for {name value} $chopped {
+        puts "model: chopped $name $value"
+    }
+    set model_chop [chop_slope $chopped "the model's chopped run"]
+
     # Print the figures
     meas::figure gain_diff_pct [gain_diff $model_gain [dict get $reads gain]]
     meas::figure phase_diff_deg [phase_diff $measured $responses]
+    meas::figure chop_diff_pct [gain_diff $model_chop $transistor_chop]
     meas::figure gain_code $code
     meas::figure model_gain $model_gain
     meas::figure transistor_gain [dict get $reads gain]
+    meas::figure model_chop_slope $model_chop
+    meas::figure transistor_chop_slope $transistor_chop
     meas::figure block_gain [expr {$stage1_gain * $diff_gain}]
     meas::figure stage1_gain $stage1_gain
     meas::figure diff_gain $diff_gain

@@ -1,5 +1,7 @@
 # Sequencer bench and reset test
 
+source [file join [file dirname [info script]] seq_timing.tcl]
+
 namespace eval seq_bench {}
 
 # Read the one "name = count" line of a run
@@ -77,13 +79,20 @@ proc seq_bench::main {root dir} {
         }
     }
 
+    # Take the bench's counts from the sequencer's own defaults
+    set counts {}
+    dict for {name value} [seq_timing::read_parameters $rtl] {
+        lappend counts -G$name=$value
+    }
+    puts "seq_bench: counts [join [lmap option $counts {string range $option 2 end}] {, }]"
+
     # Build and run the bench in Verilator
     puts "seq_bench: building the bench in Verilator"
     set objects [file join $dir seq_bench_obj]
     file delete -force $objects
     seq_bench::run [file join $dir verilator.log] $verilator --binary --timing -j 2 \
         --timescale 1ns/1ps --top-module seq_bench --Mdir $objects -o seq_bench \
-        $bench $rtl $model
+        {*}$counts $bench $rtl $model
     puts "seq_bench: running the bench"
     set output [seq_bench::run [file join $dir seq_bench.log] [file join $objects seq_bench]]
     seq_bench::relay $output failures

@@ -151,8 +151,8 @@ test ref-level-missing {a deck without a plain vref fails} -body {
 
 puts "model: wake deck from the bench"
 
-set derived [model::wake_deck [slurp [file join $cases model_wake.sp]] \
-    {wigsa_stage1 wigsa_opamp wigsa_lvlshift} /run/header.spice /run/cells.spice /run/wigsa_seq.vvp 2]
+set derived [model::bench_deck [slurp [file join $cases model_wake.sp]] "the wake deck" \
+    {wigsa_stage1 wigsa_opamp wigsa_lvlshift} /run/header.spice /run/cells.spice 2 /run/wigsa_seq.vvp]
 
 test derive-includes {listed cells go, the header and netlist come first, the rest is absolute} -body {
     regexp -all -inline -line {^\.include .*$} $derived
@@ -173,20 +173,73 @@ test derive-code {the derived deck runs at the gain code} -body {
 } -result {{.param gain_code=2}}
 
 test derive-unlisted {a listed cell that the deck does not include fails} -body {
-    model::wake_deck [slurp [file join $cases model_wake.sp]] {wigsa_stage1 wigsa_other} /h /n /v 0
+    model::bench_deck [slurp [file join $cases model_wake.sp]] "the wake deck" {wigsa_stage1 wigsa_other} /h /n 0 /v
 } -returnCodes error -match glob -result {*does not include the listed cell wigsa_other}
 
-test derive-no-cosim {a deck without d_cosim fails} -body {
-    model::wake_deck ".param gain_code=0\n.include spice/wigsa_stage1.sp\n.end" {wigsa_stage1} /h /n /v 0
-} -returnCodes error -match glob -result {*0 d_cosim sim_args*}
+test derive-no-cosim {a sequencer deck without d_cosim fails} -body {
+    model::bench_deck ".param gain_code=0\n.include spice/wigsa_stage1.sp\n.end" "the wake deck" {wigsa_stage1} /h /n 0 /v
+} -returnCodes error -result {the wake deck has 0 d_cosim sim_args, not one}
 
 test derive-missing-include {an include that cannot be read fails} -body {
-    model::wake_deck ".param gain_code=0\n.include spice/no_such_cell.sp\n.end" {} /h /n /v 0
-} -returnCodes error -match glob -result {*cannot be read}
+    model::bench_deck ".param gain_code=0\n.include spice/no_such_cell.sp\n.end" "the wake deck" {} /h /n 0 /v
+} -returnCodes error -match glob -result {the wake deck includes */spice/no_such_cell.sp, which cannot be read}
 
 test derive-no-code {a deck without a gain code fails} -body {
-    model::wake_deck ".include spice/wigsa_stage1.sp\n.end" {wigsa_stage1} /h /n /v 1
+    model::bench_deck ".include spice/wigsa_stage1.sp\n.end" "the wake deck" {wigsa_stage1} /h /n 1 /v
 } -returnCodes error -match glob -result {the wake deck has 0 .param gain_code lines*}
+
+set chop_derived [model::bench_deck [slurp [file join $cases model_chop.sp]] "the chop deck" \
+    {wigsa_stage1 wigsa_opamp wigsa_lvlshift} /run/header.spice /run/cells.spice 1]
+
+test derive-chop {a fixture that includes the timing is typed in, its include made absolute, at the code} -body {
+    set at [lsearch -exact [split $chop_derived \n] "* typed in from [file join $root tests cases model_chop_fixture.inc]"]
+    list [lrange [regexp -all -inline -line {^\.include .*$} $chop_derived] 2 end] \
+        [lrange [split $chop_derived \n] $at+1 $at+3] [regexp -all -inline -line {^\.param gain_code=.*$} $chop_derived]
+} -result [list [list ".include [file join $root spice wigsa_diffamp.sp]" ".include [file join $root spice wigsa_bias.sp]" \
+    ".include [file join $root spice wigsa_amp.sp]" ".include [file join $root tests cases model_timing.inc]"] \
+    [list "* Chop fixture for the model bench tests" ".include [file join $root tests cases model_timing.inc]" \
+        "vchop chop_src 0 pwl(0 0 {t_swap} 0 {t_swap + 2n} 1.2)"] \
+    {{.param gain_code=1}}]
+
+test derive-chop-run {ngspice, run in another folder, reads the timing of the nested include} -body {
+    set text [model::bench_deck [slurp [file join $cases model_chop.sp]] "the chop deck" {} \
+        [file join $cases model_timing.inc] [file join $cases model_timing.inc] 2]
+    set deck [file join $scratch chop_run.sp]
+    set channel [open $deck w]
+    puts $channel [regsub {\.end\s*$} $text ""]
+    puts $channel ".csparam probe_t_swap={t_swap}\n.csparam probe_full_scale={full_scale}"
+    puts $channel ".control\necho \"probe t_swap \$&probe_t_swap\"\necho \"probe full_scale \$&probe_full_scale\"\nquit 0\n.endc\n.end"
+    close $channel
+    set here [pwd]
+    cd $scratch
+    catch {exec ngspice -b $deck 2>@1} output
+    cd $here
+    dict map {name value} [model::read_probe $output {t_swap full_scale}] {format %.4g $value}
+} -result {t_swap 5e-07 full_scale 0.01}
+
+test derive-chop-cosim {a deck without the sequencer that names d_cosim fails} -body {
+    model::bench_deck [slurp [file join $cases model_wake.sp]] "the chop deck" {wigsa_stage1} /h /n 0
+} -returnCodes error -result {the chop deck has 1 d_cosim sim_args, not none}
+
+test derive-chop-timing-missing {a timing include that is not built yet fails, nested too} -body {
+    list [catch {model::bench_deck ".param gain_code=0\n.include build/no_such_timing.inc\n.end" "the chop deck" {} /h /n 0} first] \
+        $first [catch {model::include_lines [file join $scratch nested.inc] "the chop deck" {} dropped} second] $second
+} -setup {
+    set channel [open [file join $scratch nested.inc] w]
+    puts $channel ".include build/no_such_timing.inc"
+    close $channel
+} -result [list 1 "the chop deck includes [file join $root build no_such_timing.inc], which cannot be read" \
+    1 "the chop deck includes [file join $root build no_such_timing.inc], which cannot be read"]
+
+test derive-nested-cell {a listed cell in a nested include is dropped too} -body {
+    set dropped {}
+    set lines [model::include_lines [file join $scratch nested_cell.inc] "the chop deck" {wigsa_stage1} dropped]
+    list $dropped [lrange $lines 1 end]
+} -setup {
+    set channel [open [file join $scratch nested_cell.inc] w]
+    puts $channel ".include spice/wigsa_stage1.sp\nvchop chop 0 0"
+    close $channel
+} -result {wigsa_stage1 {{vchop chop 0 0}}}
 
 test defined-cells {subcircuit names are listed in lower case} -body {
     model::defined_cells ".SUBCKT wigsa_Stage1 a b\n.ends\n  .subckt wigsa_opamp x\n* .subckt not_this"
@@ -262,10 +315,41 @@ test taps-other {code 3 has no taps} -body {
     model::tap_sources 3
 } -returnCodes error -result {no tap levels for gain code 3}
 
-test stage1-deck-ports {the first stage gets its tap ports in order} -body {
-    set deck [model::stage1_deck /h /n [dict create ref 1.65 vcm1 0.8 vcm2 1.4] 0.01 2]
-    list [regexp -inline -line {^xstage1 .*$} $deck] [regexp -inline -line {^vtap25 .*$} $deck]
-} -result {{{xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 pd pd_n tap22 tap24 tap25 tap26 tap27 wigsa_stage1}} {{vtap25 tap25 0 {vdd}}}}
+set stage1_ports {VDDA VSS INP INN O1 O2 V1 V2 IB1 IB2 PD PD_N TAP22 TAP24 TAP25 TAP26 TAP27 CHOP_D CHOP_X}
+
+test cell-ports {ports are read across continuation lines, in upper case, up to the parameters} -body {
+    model::cell_ports ".subckt wigsa_opamp a b\n.ends\n.SUBCKT wigsa_Stage1 vdda VSS inp\n+ inn o1 w=2u\n.ends" wigsa_stage1
+} -result {VDDA VSS INP INN O1}
+
+test cell-ports-missing {a netlist without the cell fails} -body {
+    model::cell_ports ".subckt wigsa_opamp a b\n.ends" wigsa_stage1
+} -returnCodes error -result {the netlist defines wigsa_stage1 0 times, not once}
+
+test cell-ports-twice {a netlist with the cell twice fails} -body {
+    model::cell_ports ".subckt wigsa_stage1 a\n.ends\n.subckt wigsa_stage1 a b\n.ends" wigsa_stage1
+} -returnCodes error -result {the netlist defines wigsa_stage1 2 times, not once}
+
+test stage1-instance-chopper {the chopper's direct gate and crossed gate get their own nodes} -body {
+    model::stage1_instance $stage1_ports
+} -result {xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 pd pd_n tap22 tap24 tap25 tap26 tap27 chop_d chop_x wigsa_stage1}
+
+test stage1-instance-plain {a first stage without the chopper keeps its 17 ports} -body {
+    llength [model::stage1_instance [lrange $stage1_ports 0 end-2]]
+} -result 19
+
+test stage1-instance-unknown {a port that the deck does not drive fails} -body {
+    model::stage1_instance [concat $stage1_ports TRIM]
+} -returnCodes error -result {wigsa_stage1 has the port TRIM, which its deck does not drive}
+
+test stage1-deck-ports {the first stage gets its ports in order, the chopper held direct} -body {
+    set deck [model::stage1_deck /h /n $stage1_ports [dict create ref 1.65 vcm1 0.8 vcm2 1.4] 0.01 2]
+    list [regexp -inline -line {^xstage1 .*$} $deck] [regexp -inline -line {^vtap25 .*$} $deck] \
+        [regexp -all -inline -line {^vchop_. .*$} $deck]
+} -result {{{xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 pd pd_n tap22 tap24 tap25 tap26 tap27 chop_d chop_x wigsa_stage1}} {{vtap25 tap25 0 {vdd}}} {{vchop_d chop_d 0 {vdd}} {vchop_x chop_x 0 0}}}
+
+test stage1-ports-bench {the deck drives every port of the first stage's schematic} -body {
+    regexp {^xstage1 .* wigsa_stage1$} [model::stage1_instance [model::cell_ports [slurp [file join $root spice wigsa_stage1.sp]] wigsa_stage1]]
+} -result 1
 
 puts "model: response and poles"
 
@@ -463,6 +547,38 @@ test gain-diff-garbled {a gain that is no number fails} -body {
     model::gain_diff 20.0 abc
 } -returnCodes error -match glob -result {*not a finite number*}
 
+test chop-diff-sign {a transistor chopped slope of the wrong sign reads -200%} -body {
+    format %.1f [model::gain_diff 100.0 -100.0]
+} -result -200.0
+
+test chop-slope {the chopped slope is taken from the figures} -body {
+    model::chop_slope [dict create chop_slope 99.7 reading_high 0.8973] "the chop measurement"
+} -result 99.7
+
+test chop-slope-missing {figures without the chopped slope fail} -body {
+    model::chop_slope [dict create reading_high 0.8973] "the chop measurement"
+} -returnCodes error -result {the chop measurement gives no chop_slope}
+
+test chop-slope-garbled {a chopped slope that is no number fails} -body {
+    model::chop_slope [dict create chop_slope nan] "the chop measurement"
+} -returnCodes error -match glob -result {*chop_slope is not a finite number*}
+
+test chop-script-missing {a missing chop measurement fails} -body {
+    set saved $model::chop_script
+    set model::chop_script tests/cases/no_such_chop.tcl
+    set code [catch {model::load_chop} message]
+    set model::chop_script $saved
+    list $code $message
+} -result [list 1 "no chop measurement [file join $root tests cases no_such_chop.tcl]"]
+
+test chop-script-empty {a chop measurement without run_figures fails} -body {
+    set saved $model::chop_script
+    set model::chop_script tests/cases/model_chop_empty.tcl
+    set code [catch {model::load_chop} message]
+    set model::chop_script $saved
+    list $code [string match "*defines no chop::run_figures" $message]
+} -result {1 1}
+
 puts "model: transistor wake run"
 
 set reads [model::transistor_reads [wake_table] $timing]
@@ -563,7 +679,7 @@ if {!$build_code} {
     if {!$run_code} {
         set check [model::read_figures $run_output {off_dev clamped_dev wake_half_share wake_full_share
             settled_dev pole_share swapped_dev reclamped_dev off_unclamped_dev noise_mean noise_sigma twin_gap
-            other_correlation}]
+            other_correlation direct_dev crossed_dev redirect_dev chopped_reading}]
         regexp -line {^code_dev = (.*)$} $run_output -> code_devs
     }
 }
@@ -608,6 +724,16 @@ test model-codes {codes 00, 01, 10 and 11 give gains 20, 50, 100 and 20 at -50 m
     lmap value $code_devs {format %.4f $value}
 } -result {-0.9980 -2.4980 -4.9980 -0.9980}
 
+# The offsets add 2 * (10 * 1 mV + 4 mV) = 28 mV at OUT in both phases.
+test model-chop-sign {at +50 mV OUT - REF is 1.028 direct and -1.028 + 2 * 0.028 crossed} -body {
+    list [format %.6f [dict get $check direct_dev]] [format %.6f [dict get $check crossed_dev]] \
+        [format %.6f [dict get $check redirect_dev]]
+} -result {1.028000 -0.972000 1.028000}
+
+test model-chop-reading {half the difference of the two phases is 20 * 50 mV, free of offset} -body {
+    format %.6f [dict get $check chopped_reading]
+} -result 1.000000
+
 puts "model: Verilator runs of the bench testbenches"
 
 # Known parameters: stage 1 gain 25 at code 01, poles at 1 MHz and 3 MHz, a delay of
@@ -640,5 +766,29 @@ test wake-run {the wake testbench reads gain 50 at code 01 through the sequencer
     dict with figures {}
     format %.4f [wake::plateau_gain $out_ready $vd_ready $out_end $vd_end]
 } -result 50.0000
+
+# Known parameters with offsets of 0.3 mV and -2 mV, which the readings must cancel
+set chop_dir [file join $scratch chop]
+file mkdir $chop_dir
+model::write_params $chop_dir [dict replace $known_params OFFSET_V 3e-4 DIFF_OFFSET_V -2e-3] $known_wake $known_tones tt 1
+
+test chop-run {the chopped readings at code 01 are 50 times +-18 mV, their slope 50} -body {
+    set output [model::verilate $chop_dir model_chop_tb [list [file join $root bench model_chop_tb.sv] \
+        [file join $root model wigsa_model.sv]]]
+    set figures [model::read_figures $output {chop_slope reading_high reading_low vd_high vd_low direct_high crossed_high}]
+    lmap name {chop_slope reading_high reading_low vd_high vd_low direct_high crossed_high} {
+        format %.6f [dict get $figures $name]
+    }
+} -result {50.000000 0.900000 -0.900000 0.018000 -0.018000 0.911000 -0.889000}
+
+test chop-run-code2 {the readings at code 10 are taken at +-9 mV} -body {
+    set dir [file join $scratch chop2]
+    file mkdir $dir
+    model::write_params $dir [dict replace $known_params STAGE1_GAIN 50 POLE_HZ 3e5] $known_wake $known_tones tt 2
+    set output [model::verilate $dir model_chop_tb [list [file join $root bench model_chop_tb.sv] \
+        [file join $root model wigsa_model.sv]]]
+    set figures [model::read_figures $output {chop_slope reading_high vd_high}]
+    lmap name {chop_slope reading_high vd_high} {format %.6f [dict get $figures $name]}
+} -result {100.000000 0.900000 0.009000}
 
 cleanupTests

@@ -73,4 +73,22 @@ test main-missing-source {a tree without the model fails before building} -setup
     removeDirectory no_model
 } -returnCodes error -match glob -result {*wigsa_model.sv*}
 
+test main-garbled-count {a sequencer whose count is not a number fails before building} -setup {
+    set tree [makeDirectory garbled_count]
+    file mkdir [file join $tree rtl] [file join $tree bench] [file join $tree model]
+    foreach name {bench/seq_bench.sv bench/seq_reset.sv model/wigsa_model.sv} {
+        file copy -force [file join $root $name] [file join $tree $name]
+    }
+    set channel [open [file join $root rtl wigsa_seq.sv] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $tree rtl wigsa_seq.sv] w]
+    puts -nonewline $channel [regsub {SETTLE_CYCLES = \d+} $text {SETTLE_CYCLES = 6O}]
+    close $channel
+} -body {
+    seq_bench::main $tree [file join $tree build]
+} -cleanup {
+    removeDirectory garbled_count
+} -returnCodes error -match glob -result {*garbled parameter 'parameter int SETTLE_CYCLES = 6O,'}
+
 cleanupTests

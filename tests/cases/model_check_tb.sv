@@ -16,6 +16,8 @@ module model_check_tb;
   real  ref_level;
   real  out;
   real  quiet_inp;
+  real  chop_inp;
+  real  chop_inn;
   real  noisy_out;
   real  twin_out;
   real  other_out;
@@ -29,7 +31,7 @@ module model_check_tb;
     .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (1)
   ) quiet (
     .CLK (clk), .INP (inp), .INN (inn), .REF (ref_level),
-    .BIAS_EN (bias_en), .CLAMP (clamp), .GAIN_SEL (2'b00), .OUT (out)
+    .BIAS_EN (bias_en), .CLAMP (clamp), .GAIN_SEL (2'b00), .CHOP (1'b0), .OUT (out)
   );
 
   // Gains 20, 50 and 100 by code, 1 mV of offset at the difference stage, no noise
@@ -45,7 +47,7 @@ module model_check_tb;
     .STEP_S (STEP_S), .SEED (1)
   ) coded (
     .CLK (clk), .INP (inp), .INN (inn), .REF (ref_level),
-    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (code), .OUT (coded_out)
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (code), .CHOP (1'b0), .OUT (coded_out)
   );
 
   // Same amplifier with 20 nV/rtHz, twice with one seed and once with another
@@ -55,7 +57,7 @@ module model_check_tb;
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
   ) noisy (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
-    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .OUT (noisy_out)
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .CHOP (1'b0), .OUT (noisy_out)
   );
 
   wigsa_model #(
@@ -64,7 +66,7 @@ module model_check_tb;
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
   ) twin (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
-    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .OUT (twin_out)
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .CHOP (1'b0), .OUT (twin_out)
   );
 
   wigsa_model #(
@@ -73,7 +75,21 @@ module model_check_tb;
     .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (8)
   ) other (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
-    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .OUT (other_out)
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .CHOP (1'b0), .OUT (other_out)
+  );
+
+  // Gain 20, offsets of 1 mV at stage 1 and 4 mV at the difference stage, chopped
+  // Both offsets stay in the crossed phase and add 28 mV at OUT in either phase.
+  logic chop;
+  real  chopped_out;
+
+  wigsa_model #(
+    .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DELAY_S_CODE0 (0.0),
+    .DIFF_GAIN (2.0), .OFFSET_V (1.0e-3), .DIFF_OFFSET_V (4.0e-3),
+    .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (1)
+  ) chopped (
+    .CLK (clk), .INP (chop_inp), .INN (chop_inn), .REF (ref_level),
+    .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .CHOP (chop), .OUT (chopped_out)
   );
 
   // Model clock, rising at 5 ns and every 10 ns after
@@ -130,6 +146,28 @@ module model_check_tb;
     bias_en = 1'b0;
     #1000;
     $display("off_unclamped_dev = %.9e", out - REF_V);
+  end
+
+  // Read OUT in the direct, crossed and direct phases, 5 us each, at +50 mV
+  // 5 us is 31 time constants of the 1 MHz pole.
+  real direct_dev;
+  real crossed_dev;
+
+  initial begin
+    chop = 1'b0;
+    chop_inp = 1.125;
+    chop_inn = 1.075;
+    #5000;
+    direct_dev = chopped_out - REF_V;
+    chop = 1'b1;
+    #5000;
+    crossed_dev = chopped_out - REF_V;
+    chop = 1'b0;
+    #5000;
+    $display("direct_dev = %.9e", direct_dev);
+    $display("crossed_dev = %.9e", crossed_dev);
+    $display("redirect_dev = %.9e", chopped_out - REF_V);
+    $display("chopped_reading = %.9e", (direct_dev - crossed_dev) / 2.0);
   end
 
   // Step the code through 00, 01, 10 and 11, 4 us each

@@ -1,0 +1,53 @@
+* WIGSA chopped readings
+
+.include spice/wigsa_opamp.sp
+.include spice/wigsa_lvlshift.sp
+.include spice/wigsa_input_opamp.sp
+.include spice/wigsa_stage1.sp
+.include spice/wigsa_diffamp.sp
+.include spice/wigsa_bias.sp
+.include spice/wigsa_amp.sp
+
+.param gain_code=0
+.param share=0.9
+.param vd_case={share * (gain_code == 2 ? 10m : gain_code == 1 ? 20m : 50m)}
+.csparam vd_case={vd_case}
+
+* awake amplifier, one crossed and one direct phase
+.include bench/chop_fixture.inc
+
+.control
+save v(out) v(ref) v(chop)
+set wr_singlescale
+set wr_vecnames
+
+* report the timing for tcl/chop.tcl
+echo "timing t_clock $&t_clock"
+echo "timing t_swap $&t_swap"
+echo "timing settle_cycles $&ready_cycles"
+echo "timing phase_cycles $&phase_cycles"
+echo "timing t_stop $&t_stop"
+
+* run +90% of full scale at Vcm 1.1 V
+echo "case pos vd $&vd_case"
+echo "case pos vcm 1.1"
+alter vd dc = $&vd_case
+tran 5n $&t_stop
+let vout = v(out)
+let vref = v(ref)
+let chop = v(chop)
+wrdata chop_pos.txt vout vref chop
+
+* run -90% of full scale
+let vd_neg = -vd_case
+echo "case neg vd $&vd_neg"
+echo "case neg vcm 1.1"
+alter vd dc = $&vd_neg
+tran 5n $&t_stop
+let vout = v(out)
+let vref = v(ref)
+let chop = v(chop)
+wrdata chop_neg.txt vout vref chop
+.endc
+
+.end

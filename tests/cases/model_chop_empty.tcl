@@ -1,0 +1,2 @@
+# Chop measurement without its figures procedure
+namespace eval chop {}
