@@ -14,8 +14,10 @@ GNUPLOT ?= gnuplot
 RUN_DIR ?= build/signoff/wigsa
 STAGE1_RUN_DIR ?= build/signoff/wigsa_stage1
 CROSSINGS_RUN_DIR ?= build/signoff/crossings
+CHOP_SAMPLES_DIR ?= build/signoff/chop_samples
+CHOP_CORNERS ?= tt
 
-.PHONY: all layout layout-png sim unit lint wide-spacing signoff test crossings clean
+.PHONY: all layout layout-png sim unit lint wide-spacing signoff test crossings chop-samples clean
 
 all: build/wigsa_seq.vvp build/seq_timing.inc layout
 
@@ -84,6 +86,19 @@ crossings: all table-tool
 	tclsh tcl/tables.tcl -run $(CROSSINGS_RUN_DIR) -crossings doc/crossings.rst || exit 1; \
 	exit $$status
 
+# Run 30 mismatch samples of the chopped readings at every gain code
+# Every run is printed, failures too. The target fails when the run fails, prints
+# no chop_offset row, or misses a row.
+chop-samples: all
+	mkdir -p $(dir $(CHOP_SAMPLES_DIR))
+	status=0; \
+	signoff sim signoff/wigsa.toml chop --corner $(CHOP_CORNERS) --samples 30 \
+		--at gain_code=0,1,2 --out $(CHOP_SAMPLES_DIR) > $(CHOP_SAMPLES_DIR).log 2>&1 || status=$$?; \
+	cat $(CHOP_SAMPLES_DIR).log; \
+	grep -q '^row chop_offset' $(CHOP_SAMPLES_DIR).log || exit 1; \
+	if grep -q 'missed\|not measured' $(CHOP_SAMPLES_DIR).log; then exit 1; fi; \
+	exit $$status
+
 # Curves of the sign-off run for the datasheet
 # The AC curves come from ss_cold, the corner of the bandwidth row, because the
 # sign-off run has no unsampled AC run at tt.
@@ -92,6 +107,7 @@ DC_DATA = $(SPEC_DIR)/dc/tt/dc_diff_low.txt $(SPEC_DIR)/dc/tt/dc_diff_high.txt
 AC_DATA = $(addprefix $(SPEC_DIR)/ac/ss_cold/,ac_diff_low.txt ac_diff_high.txt ac_cm_low.txt ac_cm_high.txt)
 NOISE_DATA = $(SPEC_DIR)/noise/tt/noise_low.txt $(SPEC_DIR)/noise/tt/noise_high.txt
 WAKE_DATA = $(SPEC_DIR)/wake/tt/wake.txt $(SPEC_DIR)/wake/tt/run.log
+CHOP_DATA = $(SPEC_DIR)/chop/tt_gain_code_2/chop_pos.txt $(SPEC_DIR)/chop/tt_gain_code_2/run.log
 
 .PHONY: plot-tool plots table-tool tables
 
@@ -102,12 +118,13 @@ plot-tool:
 		$$sudo apt-get update -q && \
 		$$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 
-# Plot the dc, ac, noise and wake curves into doc/
-plots: plot-tool $(DC_DATA) $(AC_DATA) $(NOISE_DATA) $(WAKE_DATA)
+# Plot the dc, ac, noise, wake and chopped curves into doc/
+plots: plot-tool $(DC_DATA) $(AC_DATA) $(NOISE_DATA) $(WAKE_DATA) $(CHOP_DATA)
 	$(GNUPLOT) -e "dir='$(SPEC_DIR)/dc/tt'; output='doc/wigsa_dc.png'" doc/plots/dc.gp
 	$(GNUPLOT) -e "dir='$(SPEC_DIR)/ac/ss_cold'; output='doc/wigsa_ac.png'" doc/plots/ac.gp
 	$(GNUPLOT) -e "dir='$(SPEC_DIR)/noise/tt'; output='doc/wigsa_noise.png'" doc/plots/noise.gp
 	$(GNUPLOT) -e "dir='$(SPEC_DIR)/wake/tt'; output='doc/wigsa_wake.png'" doc/plots/wake.gp
+	$(GNUPLOT) -e "dir='$(SPEC_DIR)/chop/tt_gain_code_2'; output='doc/wigsa_chop.png'" doc/plots/chop.gp
 
 # Install tcllib when its json package is missing
 table-tool:

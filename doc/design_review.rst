@@ -172,8 +172,7 @@ Third review
 
 The third round covers the plan's changes for the gain ranges, the input op-amp, the chopped readings
 and the clamp release. Findings 16 and 17 come from reading the signed-off circuit, its netlists and
-its wake and noise waveforms. The chopped readings' findings (20, 21, 23 and 24) wait for the chopper
-and are not listed here.
+its wake and noise waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +222,27 @@ and are not listed here.
      - dc bench's loaded stage-1 gain at code 10, ff_hot (row gain_error_g100); wake power_mw at tt
        (row active_power)
      - yes
+   * - 20
+     - A chopped-error row held against the nominal gain of 100 would hold the reading to the gain
+       error that chopping does not remove (0.14% at ff_hot before mismatch, about 0.45% with it), so
+       it would fail by the plan's own budget.
+     - serious
+     - The chopped slope is held against the unchopped slope of the same run. The gain error itself
+       stays with the gain rows.
+     - chop bench at every corner (row chop_error, readings taken where READY rises); dc bench at
+       code 10 (row gain_error_g100)
+     - yes
+   * - 21
+     - A chopped offset read at INP = INN measures nothing, because no input changes sign with the
+       phase, and ten mismatch samples of a 90 us run at every corner would take about 56 minutes of
+       CI.
+     - serious
+     - The offset is the intercept of the chopped readings at +-90% of full scale. Two short decks
+       start awake and drive BIAS_EN, CLAMP and CHOP from bench sources at reltol 1e-5, 5 samples in
+       CI and 30 in a make target.
+     - chop bench (row chop_offset, 5 samples at every corner) and chop_cm bench (row chop_cmrr);
+       the run at half the reltol and the timed run at tt in the design notes; ``make chop-samples``
+     - yes
    * - 22
      - A large lead capacitor puts a closed-loop pole at 1/(2 pi Rb Cl), which would lengthen the
        settling after a code change past the SETTLE count.
@@ -231,7 +251,25 @@ and are not listed here.
        slowest code change's settling plus 1 us.
      - ac bench at ss_cold (rows bandwidth, bandwidth_g50 and bandwidth_g100); gain_change bench at
        every corner (row gain_change); seq_bench's check that READY rises only a SETTLE count after
-       the last move of GAIN_SEL
+       the last move of GAIN_SEL. For chopping, each phase lasts S + 10 cycles, and the chop bench at
+       every code and corner holds 0.5 us from the settling after a swap to READY (rows chop_ready,
+       chop_ready_g50 and chop_ready_g100), while seq_bench checks the READY window of each phase
+     - yes
+   * - 23
+     - PMOS halves of the chopper would put p+ junctions in a VDDA well on INP and INN, which a live
+       1.4 V sense line forward-biases while VDDA is absent.
+     - minor
+     - The chopper has four hv NMOS switches alone, with the substrate as their body.
+     - inputs_off bench, a DC run at VDDA 0 V with INP = INN = 1.4 V through the bench source (row
+       inputs_without_vdda, every corner)
+     - yes
+   * - 24
+     - CHOP_EN falling in a crossed phase at code 10 with +90% input swaps OUT by 1.8 V in SETTLE, a
+       longer settling than the change from 00 to 10 that sized the SETTLE count.
+     - minor
+     - The case joins the gain_change bench, and the SETTLE count is checked against it.
+     - gain_change bench at every corner (row gain_change, now the largest error of three READY
+       edges)
      - yes
    * - 25
      - The budgets missed their own targets: gain error at code 10 summed to about 1.06% against 1.0%,

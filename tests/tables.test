@@ -149,6 +149,18 @@ test tables-corners {figures of each corner, typical, slow, then fast, offsets l
     list [lindex $rows 0] [lindex $rows 4] [lindex $rows end]
 } -result {{Figure tt ss_cold ff_hot} {{Active power} {2.06 mW} {1.85 mW} {2.31 mW}} {{Input offset at code 10, sigma of the samples} {28 uV} {not run} {not run}}}
 
+test tables-corners-code {a figure of a gain code comes from that code's run folder} -body {
+    set rows [tables::corner_table [file join $cases tables_run spec] \
+        [tables::offsets [file join $cases tables_run spec]]]
+    set found {}
+    foreach row $rows {
+        if {[string match "Chopped reading noise at code*" [lindex $row 0]]} {
+            lappend found [lindex $row 1]
+        }
+    }
+    set found
+} -result {{15.1 uV} {7.5 uV} {4.5 uV}}
+
 test tables-figure-missing {a log without the figure fails} -body {
     tables::figure_of [file join $cases tables_run spec noise tt run.log] settle_us
 } -returnCodes error -match glob -result {*holds 0 settle_us lines, not one}
