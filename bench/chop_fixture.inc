@@ -61,6 +61,3 @@ cout out 0 5p
 
 xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 chop wigsa_amp
 
-* Start the chopper gates in the direct phase, because from an all-zero guess the
-* operating point can leave both pairs open and the buffer inputs floating.
-.nodeset v(xamp.chop_d)={vdd} v(xamp.chop_x)=0

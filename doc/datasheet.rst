@@ -13,14 +13,16 @@ resistors Rb1 and Rb2 are one string of 50 rppd units, and switches join each bu
 to the taps of the selected code. A difference stage with gain 2 and
 four matched rppd resistors removes the common mode. Its resistor mismatch, referred to the input, is
 divided by the first-stage gain, which is how the macro reaches 70 dB of DC CMRR with on-chip
-resistors. A unity-gain buffer drives the internal reference REFB from the REF pin. A sequencer in the
-1.2 V logic domain (wigsa_seq) wakes the amplifier up and tells you when OUT is valid.
+resistors. A unity-gain buffer drives the internal reference REFB from the REF pin. A chopper of four
+NMOS switches ahead of the buffers can cross the inputs, so that chopped readings remove every offset.
+A sequencer in the 1.2 V logic domain (wigsa_seq) wakes the amplifier up, swaps the chopper's phase
+and tells you when OUT is valid.
 
 Pins
 ----
 
 The analog macro is the cell wigsa_amp. The sequencer wigsa_seq is placed beside it in the 1.2 V logic
-domain and drives its BIAS_EN and CLAMP inputs.
+domain and drives its BIAS_EN, CLAMP, GAIN_SEL and CHOP inputs.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +87,12 @@ domain and drives its BIAS_EN and CLAMP inputs.
      - logic
      - DVDD
      - from wigsa_seq, high holds OUT at REF and the output op-amp off
+   * - CHOP
+     - wigsa_amp
+     - input
+     - logic
+     - DVDD
+     - from wigsa_seq's PHASE, high crosses the inputs
    * - VDDA_OK
      - wigsa_amp
      - output
@@ -121,12 +129,24 @@ domain and drives its BIAS_EN and CLAMP inputs.
      - logic
      - DVDD
      - from wigsa_seq, the synchronised gain code
+   * - CHOP_EN
+     - wigsa_seq
+     - input
+     - logic
+     - DVDD
+     - chopped readings while high
    * - READY
      - wigsa_seq
      - output
      - logic
      - DVDD
      - high when OUT is valid
+   * - PHASE
+     - wigsa_seq
+     - output
+     - logic
+     - DVDD
+     - chopper phase, high while the inputs are crossed, to CHOP and to your ADC
 
 Gain codes
 ----------
@@ -159,6 +179,70 @@ While DVDD is absent the macro falls back to code 00.
 
 The input offset is multiplied by the gain. Leave your ADC room for it at code 10, where the 3 sigma
 offset of the electrical table moves OUT by a tenth of a volt or more beyond the 0.65 to 2.65 V span.
+Chopped readings remove it.
+
+Chopped readings
+----------------
+
+Set CHOP_EN high to get chopped readings. In ON the sequencer swaps PHASE every H cycles and holds
+READY low for the first S cycles of every phase, the first direct phase included. In the direct phase
+(PHASE low) A1 reads INP, and in the crossed phase A2 does. Take one sample of OUT in each phase while
+READY is high and form the reading
+
+.. code-block:: text
+
+   reading = (OUT direct - OUT crossed) / 2
+
+which is the gain times INP - INN. The offsets of the four op-amps and of both resistor networks, the
+error of REF, the common-mode error and the noise below the chopping rate do not change sign with the
+phase, so they cancel. Gain error, the settling left at READY and the charge that the switches inject
+into your source remain. OUT is not demodulated inside the macro and steps by up to 2 V at each swap,
+which READY covers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - GAIN
+     - READY low for S
+     - Phase length H
+     - PHASE period
+   * - 00
+     - 22 cycles (2.2 us)
+     - 32 cycles (3.2 us)
+     - 6.4 us
+   * - 01
+     - 41 cycles (4.1 us)
+     - 51 cycles (5.1 us)
+     - 10.2 us
+   * - 10
+     - 72 cycles (7.2 us)
+     - 82 cycles (8.2 us)
+     - 16.4 us
+
+S is the slowest settling to within 1 mV after a swap at any sign-off corner, plus 0.5 us, rounded up
+to whole cycles. H is S plus 10 cycles, so READY is high for 1 us of every phase. A change of CHOP_EN
+or GAIN in SETTLE or ON returns the sequencer to SETTLE with READY low and PHASE direct on the same
+clock edge. The chopped rows of the electrical table (chop_offset, chop_error, chop_cmrr and
+chop_ready) hold the readings at code 10, sampled where READY rises, and the second table gives the
+settling after a swap and the noise of one reading at each corner.
+
+The noise of a chopped reading is an estimate. ngspice has no periodic noise analysis, so the noise
+bench weights the output density of ``.noise`` by sin^2(pi f tau) for two samples tau = H cycles
+apart, which removes the flicker below the chopping rate, and refers the result to the input at the
+code's gain.
+
+The chopper's switches are hv NMOS alone, about 240 Ohm each at 3.0 V, slow and cold, and stay in
+series with the inputs with chopping off. INP and INN meet no junction to VDDA, so a live sense line
+draws only leakage while VDDA is absent (row inputs_without_vdda). CHOP passes a level shifter that
+holds the direct phase while DVDD is absent, and a break-before-make stage that keeps both gate lines
+low for 10 ns or more around each swap (row chop_gap), so INP never meets INN.
+
+.. figure:: wigsa_chop.png
+   :alt: OUT, PHASE and READY over a crossed and a direct phase
+
+   One crossed and one direct phase at code 10, tt, with +9 mV at a common mode of 1.1 V. OUT and
+   PHASE come from the chop bench of the sign-off run of |run|, extracted first stage, with CHOP
+   driven by a bench source. READY is drawn where the sequencer raises it, S cycles after each swap.
 
 Operating conditions
 --------------------
@@ -255,27 +339,32 @@ state to OFF, and RST_N low forces OFF at once.
      - BIAS_EN
      - CLAMP
      - READY
+     - PHASE
      - Leaves when
    * - OFF
      - 0
      - 1
+     - 0
      - 0
      - the synchronised PD is low
    * - WAKE
      - 1
      - 1
      - 0
+     - 0
      - after 30 cycles (3.0 us)
    * - SETTLE
      - 1
+     - 0
      - 0
      - 0
      - after 60 cycles (6.0 us)
    * - ON
      - 1
      - 0
-     - 1
-     - PD is high, or GAIN changes
+     - 1, or 0 for the first S cycles of a phase while chopping
+     - toggles every H cycles while chopping
+     - PD is high, or GAIN or CHOP_EN changes
 
 In WAKE the bias is on and OUT is held at the REF pin while the output op-amp is off. When CLAMP falls
 the output op-amp takes OUT from REF to its value, and READY rises once SETTLE has counted out. The
@@ -346,6 +435,9 @@ as the macro's pins.
    * - GAIN_SEL[1:0]
      - input logic
      - the synchronised gain code, as the macro's GAIN_SEL1 and GAIN_SEL0
+   * - CHOP
+     - input logic
+     - the chopper phase, high while the inputs are crossed
    * - OUT
      - output real
      - output voltage in V
@@ -393,7 +485,8 @@ as the macro's pins.
 OUT equals REF while CLAMP is high or BIAS_EN is low. Otherwise the model follows REF plus the
 selected code's STAGE1_GAIN times DIFF_GAIN times the input difference with its offsets and noise,
 through that code's two poles and excess delay, so its phase follows the transistors' up to the
-bandwidth. Code 11 reads as 00. The noise is white up to half the step rate and comes from a seeded generator, so a
+bandwidth. Code 11 reads as 00. While CHOP is high the input difference changes sign and the offsets
+do not, so the model's chopped reading is its gain times the input. The noise is white up to half the step rate and comes from a seeded generator, so a
 run repeats exactly for one SEED. After CLAMP falls, OUT starts at REF and the distance to its settled
 value decays exponentially to 0.5% in WAKE_S. Note that the pole, noise and wake coefficients are
 computed from STEP_S, so your CLK period must equal STEP_S.
@@ -402,7 +495,8 @@ The defaults are the model bench's figures at tt. The model bench (tcl/model_ben
 each corner from block simulations of the sign-off netlist and writes them as localparams into
 model_params.svh in its run folder (build/signoff/wigsa/spec/model/CORNER/), from which you can take
 the parameters of another corner. The model_gain rows hold the model's gain against the transistor
-circuit at each code, and the model_phase rows its phase up to the bandwidth.
+circuit at each code, the model_phase rows its phase up to the bandwidth, and model_chop its chopped
+slope at code 10.
 
 This wrapper compiles with ``verilator --binary --timing`` (Verilator 5.046) and prints OUT near
 2.65 V, 5 us after the clamp release::
@@ -417,7 +511,7 @@ This wrapper compiles with ``verilator --binary --timing`` (Verilator 5.046) and
 
      wigsa_model #(.STEP_S(10.0e-9), .SEED(7)) amp (
        .CLK(clk), .INP(inp), .INN(inn), .REF(vref),
-       .BIAS_EN(bias_en), .CLAMP(clamp), .GAIN_SEL(2'b00), .OUT(out));
+       .BIAS_EN(bias_en), .CLAMP(clamp), .GAIN_SEL(2'b00), .CHOP(1'b0), .OUT(out));
 
      initial begin
        #100 bias_en = 1;
@@ -430,13 +524,14 @@ This wrapper compiles with ``verilator --binary --timing`` (Verilator 5.046) and
 Layout
 ------
 
-The first stage (both input buffers, the 50-unit gain string, the five tap switches and the lead
-capacitors) is drawn from the kit's device generators in Magic. Each input pair is common-centroid in
+The first stage (both input buffers, the 50-unit gain string, the five tap switches, the lead
+capacitors and the input chopper) is drawn from the kit's device generators in Magic. Each input pair is common-centroid in
 its own n-well tied to its source, and the two op-amps mirror each other about the centre line. The
 string's units share one row with a dummy at each end. The units that are Ra in any code sit in the
 middle and the units that change role between codes are placed in pairs about the centre, so the
 centroids of Rb1 and Rb2 lie within 0.02 unit pitch (0.11 um) of each other at every code, as the
-layout script prints. The tap switches sit between the string and the lead capacitors. The
+layout script prints. The tap switches sit between the string and the lead capacitors, and the
+chopper's four switches in a row above the lead capacitors, mirrored about the centre line. The
 configuration signoff/wigsa_stage1.toml holds the cell to the kit's DRC, LVS and a capacitance
 extraction, and to its own cm_overshoot row. The cell measures 647 um by 123 um (79426 um2, from the
 area figure of the sign-off run named in the electrical table). The other blocks are simulated from

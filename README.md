@@ -13,29 +13,31 @@ tap of the selected code. The first stage gives 10, 25 or 50 V/V and the differe
 difference stage's resistor mismatch is divided by at least 10 when it is referred to the input.
 
 ```
-            wigsa_stage1                                   wigsa_diffamp
-      +-----------------------------------+         +------------------------------+
-INP --|+ A1 ----------------------+-- V1 -|-- R3 ---|-- P --+-- R4 -- REFB         |
-      |- N1 --+-- Cl1 to V1       |       |         |      + A3 ---+--------------|-- OUT (5 pF)
-      |       switch to tap 22/24 |       |         |      - M ----+-- R2 --+     |
-      |            50-unit string, V1 to V2         |        |              |     |
-      |       switch to tap 27/26/25      |         |        +--------------+     |
-      |- N2 --+-- Cl2 to V2       |       |         |        R1                   |
-INN --|+ A2 ----------------------+-- V2 -|---------|--------+                    |
-      +-----------------------------------+         +------------------------------+
+            wigsa_stage1                                           wigsa_diffamp
+      +-------------------------------------------+         +------------------------------+
+INP --|chopper -- IN1 -- + A1 --------------+-- V1 |-- R3 ---|-- P --+-- R4 -- REFB         |
+      |   X             - N1 --+-- Cl1 to V1 |      |         |      + A3 ---+--------------|-- OUT (5 pF)
+      |   X         switch to tap 22/24      |      |         |      - M ----+-- R2 --+     |
+      |   X              50-unit string, V1 to V2   |         |        |              |     |
+      |   X         switch to tap 27/26/25   |      |         |        +--------------+     |
+      |   X             - N2 --+-- Cl2 to V2 |      |         |        R1                   |
+INN --|chopper -- IN2 -- + A2 --------------+-- V2 |---------|--------+                    |
+      +-------------------------------------------+         +------------------------------+
 REF ---+ A4 (unity) --- REFB
-IBIAS --- wigsa_bias: mirrors IB1..IB4, power-down, clamp gates, level shifters, gain decoder
-CLK, RST_N, PD, GAIN --- wigsa_seq (1.2 V) --- BIAS_EN, CLAMP, GAIN_SEL, READY
+IBIAS --- wigsa_bias: mirrors IB1..IB4, power-down, clamp gates, level shifters, gain decoder, chopper drive
+CLK, RST_N, PD, GAIN, CHOP_EN --- wigsa_seq (1.2 V) --- BIAS_EN, CLAMP, GAIN_SEL, PHASE (to CHOP), READY
 ```
 
 OUT = REF + 2 (V1 - V2) = REF + 2 (50/n) (INP - INN), where n is the number of string units between
 the two selected taps (5, 2 or 1). While CLAMP is high, OUT is held at the REF pin and A3 is
-off. REFB is tied to REF only while the bias is off.
+off. REFB is tied to REF only while the bias is off. A chopper of four NMOS switches ahead of the
+buffers passes INP to A1 and INN to A2 in the direct phase, and crosses them while CHOP is high, so
+that chopped readings can remove every offset (see Chopped readings).
 
 ## Pins
 
 The analog macro is the cell wigsa_amp. The sequencer (wigsa_seq) sits beside it in the 1.2 V logic
-domain and drives its BIAS_EN and CLAMP inputs.
+domain and drives its BIAS_EN, CLAMP, GAIN_SEL and CHOP inputs.
 
 | Port | Cell | Direction | Domain | Level | Use |
 |---|---|---|---|---|---|
@@ -49,12 +51,15 @@ domain and drives its BIAS_EN and CLAMP inputs.
 | GAIN_SEL1, GAIN_SEL0 | wigsa_amp | input | logic | DVDD | from wigsa_seq, the synchronised gain code |
 | BIAS_EN | wigsa_amp | input | logic | DVDD | from wigsa_seq, high wakes the bias |
 | CLAMP | wigsa_amp | input | logic | DVDD | from wigsa_seq, high holds OUT at REF and A3 off |
+| CHOP | wigsa_amp | input | logic | DVDD | from wigsa_seq's PHASE, high crosses the inputs |
 | VDDA_OK | wigsa_amp | output | logic | DVDD | to wigsa_seq, high once VDDA is up |
 | CLK | wigsa_seq | input | logic | DVDD | 10 MHz |
 | RST_N | wigsa_seq | input | logic | DVDD | asynchronous reset, active low |
 | PD | wigsa_seq | input | logic | DVDD | power-down request, active high |
 | GAIN[1:0] | wigsa_seq | input | logic | DVDD | gain code, see below |
+| CHOP_EN | wigsa_seq | input | logic | DVDD | chopped readings while high |
 | READY | wigsa_seq | output | logic | DVDD | high when OUT is valid |
+| PHASE | wigsa_seq | output | logic | DVDD | chopper phase, high while the inputs are crossed, to CHOP and to your ADC |
 
 ### Gain codes
 
@@ -73,6 +78,49 @@ to code 00.
 The input offset is multiplied by the gain. Its mean and sigma at each code and corner are in the
 results below. At code 10 the sigma at ff_hot is 0.42 mV, so a 3 sigma sample moves OUT by 0.13 V
 and a full-scale reading can reach 0.52 or 2.78 V. Leave your ADC that range.
+
+### Chopped readings
+
+While CHOP_EN is high, the macro gives chopped readings. In ON the sequencer swaps PHASE every H
+cycles and holds READY low for the first S cycles of every phase, the first direct phase included.
+Take one sample of OUT in each phase while READY is high, and form the reading
+
+    reading = (OUT direct - OUT crossed) / 2
+
+which is the gain times INP - INN. Whatever does not change sign with the phase cancels in it: the
+offsets of the four op-amps and of both resistor networks, the error of REF, the common-mode error and
+the noise below the chopping rate. Gain error, the settling left at READY and the charge that the
+switches inject into your source remain. The macro does not demodulate OUT, so OUT steps by up to 2 V
+at every swap, and READY covers that step.
+
+| GAIN | READY low for S | Phase length H | PHASE period |
+|---|---|---|---|
+| 00 | 22 cycles (2.2 us) | 32 cycles (3.2 us) | 6.4 us |
+| 01 | 41 cycles (4.1 us) | 51 cycles (5.1 us) | 10.2 us |
+| 10 | 72 cycles (7.2 us) | 82 cycles (8.2 us) | 16.4 us |
+
+S is the slowest settling to within 1 mV after a swap at any sign-off corner, plus 0.5 us, rounded up
+to whole cycles, and H is S plus 10 cycles, so READY is high for 1 us of every phase. The settling
+after a swap at each corner is in the results below, and the rows chop_ready hold the 0.5 us. The
+counts are parameters of wigsa_seq, and `make` writes them into build/seq_timing.inc, from which every
+deck takes them.
+
+A change of CHOP_EN is taken at once in OFF and WAKE. In SETTLE or ON it returns the sequencer to
+SETTLE with READY low and PHASE direct on the same clock edge, as a change of GAIN does. Chopping
+starts in ON with the direct phase. The SETTLE count also covers the end of chopping in a crossed phase
+at code 10, where OUT steps by 1.8 V (row gain_change).
+
+CHOP passes its own level shifter, which holds the direct phase while DVDD is absent, and a
+break-before-make stage, which opens one pair of switches at once and closes the other only after a
+delay, so INP never meets INN. The switches are hv NMOS alone, so INP and INN meet no junction to
+VDDA, and a live sense line draws only leakage while VDDA is absent (row inputs_without_vdda). Each
+switch is 16 um by 0.45 um, about 240 Ohm at 1.45 V at 3.0 V, slow and cold, and sits in series with
+its input in every mode, chopping off included.
+
+The noise of one chopped reading, referred to the input, is an estimate. ngspice has no periodic noise
+analysis, so the noise bench weights the output density of `.noise` by sin^2(pi f tau) for two
+samples tau = H cycles apart, which removes what lies below the chopping rate, and divides by the
+gain. The estimate at each code and corner is in the results below.
 
 ### The REF pin
 
@@ -211,7 +259,23 @@ from the REF pin (sample by sample) to OUT's final value on the wake bench's fir
 fall of CLAMP to the end of that plateau. gain_change is the largest difference between OUT at the
 READY edge and OUT at the end of the plateau, as a share of 2 V, after GAIN steps from 00 to 10 with
 the input at +9 mV and back to 00 with +45 mV, at a common mode of 1.1 V (bench gain_change). The
-macro wakes at -45 mV there, so the first change swings OUT by 1.8 V.
+macro wakes at -45 mV there, so the first change swings OUT by 1.8 V. Between the two changes the
+same run turns chopping on at code 10 and off again 5 cycles into READY of the crossed phase, which
+swings OUT by 1.8 V in SETTLE, and that READY edge counts too.
+
+The chopped rows run at code 10 on two short decks that start awake and drive BIAS_EN, CLAMP and CHOP
+from bench sources with 2 ns edges, timed by the sequencer's S and H, at reltol 1e-5. The chop bench
+crosses the inputs for one phase and returns them for the next at +90% and at -90% of full scale and a
+common mode of 1.1 V, and reads OUT where READY would rise. chop_offset is the intercept of the two
+chopped readings, referred to the input, over 5 mismatch samples. chop_error is the slope of the
+chopped readings against the unchopped slope of the same run (OUT settled before the first swap), so
+the gain error itself stays with the gain rows. chop_ready, chop_ready_g50 and chop_ready_g100 are the
+time from OUT settling within 1 mV after a swap to READY rising, at each code. The chop_cm bench reads
+the chopped reading at +90% at a common mode of 0.8 and of 1.4 V, and chop_cmrr is the gain times
+0.6 V over the reading's change. chop_gap is the time between one chopper gate falling through 0.5 V
+and the other rising through it, on the bias bench. inputs_without_vdda is the current into INP and
+INN at 1.4 V through 100 Ohm with VDDA at 0 V and DVDD up (bench inputs_off). model_chop compares the
+model's chopped slope with the transistors' at code 10.
 
 In the CI run of commit 4616a0b the REF pin current at the end of WAKE was 12.6 uA at worst (ff_hot),
 and its peak between PD release and the fall of CLAMP 32.6 uA (ss_cold). With a 1 kOhm source on REF,
@@ -239,7 +303,8 @@ make
 make test
 ```
 
-`make` compiles the sequencer for d_cosim, draws the first stage into build/layout/wigsa_stage1.gds,
+`make` compiles the sequencer for d_cosim, writes its counts into build/seq_timing.inc for the decks
+(tcl/seq_timing.tcl), draws the first stage into build/layout/wigsa_stage1.gds,
 extracts it with `signoff extract` and merges its parallel fingers into
 build/extracted/wigsa_stage1_merged.spice. The whole `.ci/run` took 18 minutes on 8 cores in the CI
 run of commit 4616a0b.
@@ -251,6 +316,10 @@ The sign-off runs the model bench at every corner, the sequencer bench and its r
 sequencer's OpenROAD flow (about a minute). `tclsh tcl/seq_bench.tcl` and `tclsh flow/run.tcl` run the
 last two by hand into build/seq_bench and build/flow. `make sim` runs the wake-up bench at typical and prints its figures, and
 `make sim BENCH=dc CORNER=ss_cold` runs another bench at another corner.
+
+`make chop-samples` runs the chop bench with 30 mismatch samples at each gain code (at tt, or at the
+corners that CHOP_CORNERS names) into build/signoff/chop_samples, and fails if a row is missed. Its
+last results are in doc/design_notes.rst.
 
 After a whole sign-off run, `make tables` rewrites doc/electrical.rst and the results above, and
 `make plots` draws the datasheet's curves into doc/ (it installs gnuplot-nox when it is missing). CI
@@ -270,15 +339,28 @@ The model bench (tcl/model_bench.tcl) measures its parameters at each corner and
 row selects from block simulations of the sign-off netlist, compares its gain with the transistor
 circuit's on the wake bench's two plateaus (rows model_gain, model_gain_g50 and model_gain_g100), and
 compares its phase with the whole amplifier's AC response up to the bandwidth (the model_phase
-rows).
+rows). Its CHOP input gives the input the chopper's sign, and the model bench compares the model's
+chopped slope at +-90% of full scale with the transistors' from the chop deck (row model_chop, code
+10).
 
-rtl/wigsa_seq.sv is the sequencer. bench/seq_bench.sv checks it around the model in Verilator and
+rtl/wigsa_seq.sv is the sequencer. Its counts are parameters.
+
+| Parameter | Default | Use |
+|---|---|---|
+| WAKE_CYCLES | 30 | WAKE, bias on with OUT clamped |
+| SETTLE_CYCLES | 60 | SETTLE, after the clamp opens or a change of GAIN or CHOP_EN |
+| CHOP_SETTLE_CYCLES_CODE0 | 22 | READY low after a swap at code 00 (and 11) |
+| CHOP_SETTLE_CYCLES_CODE1 | 41 | READY low after a swap at code 01 |
+| CHOP_SETTLE_CYCLES_CODE2 | 72 | READY low after a swap at code 10 |
+| CHOP_READY_CYCLES | 10 | READY high at the end of each phase |
+
+bench/seq_bench.sv checks it around the model in Verilator and
 bench/seq_reset.sv checks in Icarus that no output stays unknown after reset. flow/ takes it through
 the stock OpenROAD flow on ihp-sg13g2 at 10 MHz, with the slow and fast corners and a 5% derate.
 
 ## Layout
 
-The first stage (A1, A2, the gain string, its five tap switches, Cl1 and Cl2) is drawn by
+The first stage (A1, A2, the gain string, its five tap switches, Cl1, Cl2 and the input chopper) is drawn by
 layout/wigsa_stage1.tcl from the kit's device generators in Magic. Each input pair is common-centroid
 (dummy, A, B, B, A, dummy) in its own n-well tied to its source, and the two op-amps mirror each other
 about the centre line. The 50 rppd units of the string share one row with a dummy at each end. The
@@ -295,10 +377,16 @@ With the Ra units in the middle five slots, no order of whole slots makes the ga
 and 10, where Rb1 and Rb2 hold 22 and 23 or 24 and 25 units. The search counts gaps that differ by
 less than the 5 nm layout grid as equal, and then keeps Ra's centroid nearest that of Rb. The tap switches sit between the string and the
 lead capacitors, mirrored about the centre line, with their gates as the pins TAP22 to TAP27 at the
-bottom edge. The space between the lead capacitors and the input pins at the top is kept free for the
-input chopper.
+bottom edge. The chopper's four switches are placed in a row above Cl1 and Cl2, mirrored about the
+centre line: the two switches from INP on the left, the two from INN on the right, so the INP and INN
+routes are mirror images. IN1 and IN2, the buffers' non-inverting inputs, cross over on the centre
+line on tracks of the same length on every layer, and in the extraction their capacitances to VSS
+differ by 0.04 fF (21.94 and 21.98 fF). CHOP_D and CHOP_X, the direct and crossed gate lines from the
+bias cell, leave at the top edge 15 um either side of the centre line, and a p-tap strip beside each
+pair of switches ties their substrate.
 
-The cell is 647 um by 123 um (79426 um2, the area figure of `signoff run signoff/wigsa_stage1.toml --only
+The chopper fits the space that the first drawing left above the lead capacitors, so the cell is still
+647 um by 123 um (79426 um2, the area figure of `signoff run signoff/wigsa_stage1.toml --only
 drc,lvs,pex`). `signoff/wigsa_stage1.toml` holds it to the kit's DRC, LVS and a
 capacitance extraction, and to one row of its own (cm_overshoot, the common-mode step of the extracted
 stage loaded by the difference stage). `signoff/wigsa.toml` simulates every other row on the same
@@ -309,11 +397,10 @@ extraction.
 ## Open items
 
 `signoff/pending` lists what is not met or not built, and CI prints it. Every row of the
-specification and every gain-code row is built. One row stays open because of the sign-off tool
-itself: the kit's DRC deck does not flag two wide lines side by side, so the project's own wide-line
-check stands in for that case. The chopped input stage that the specification announces is not built
-yet and is listed there too. Five planted faults are in the sign-off configurations, and each run
-checks that they are caught:
+specification, every gain-code row and every chopped row is built. One row stays open because of the
+sign-off tool itself: the kit's DRC deck does not flag two wide lines side by side, so the project's
+own wide-line check stands in for that case. Seven planted faults are in the sign-off configurations,
+and each run checks that they are caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -322,6 +409,8 @@ checks that they are caught:
 | tap26_wiring | the code-01 switch of N2 on tap 25, so code 01 gives 100 V/V | gain_error_g50 |
 | stage1_tie | a substrate tie of the first stage left out | drc LU.b of wigsa_stage1 |
 | clamp_release | the clamp released in the same cycle as bias enable | seq_bench |
+| ready_swap | READY kept high across a chopper swap | seq_bench |
+| chop_gate | the gate of the crossed switch from INP to A2 on the direct gate line, in the layout and the schematic | chop_error |
 
 ## Layout of the project
 
