@@ -67,13 +67,23 @@ wide-spacing: layout
 		-rd report=build/layout/wide_spacing.lyrdb
 
 # Run the whole sign-off on every configuration
+# The configurations run at once, because the drawn cell's checks are light beside
+# the macro's simulations. Each log is printed whole once both have ended.
 signoff: all
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		echo "signoff: starting $$config"; \
+		signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+		cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: unit lint wide-spacing signoff
 

@@ -32,7 +32,7 @@ echo "timing t_stop $&t_stop"
 echo "case pos vd $&vd_case"
 echo "case pos vcm 1.1"
 alter vd dc = $&vd_case
-tran 5n $&t_stop
+tran 20n $&t_stop
 let vout = v(out)
 let vref = v(ref)
 let chop = v(chop)
@@ -43,7 +43,7 @@ let vd_neg = -vd_case
 echo "case neg vd $&vd_neg"
 echo "case neg vcm 1.1"
 alter vd dc = $&vd_neg
-tran 5n $&t_stop
+tran 20n $&t_stop
 let vout = v(out)
 let vref = v(ref)
 let chop = v(chop)

@@ -33,7 +33,7 @@ echo "case low vd $&vd_case"
 echo "case low vcm 0.8"
 alter vd dc = $&vd_case
 alter vcm dc = 0.8
-tran 5n $&t_stop
+tran 20n $&t_stop
 let vout = v(out)
 let vref = v(ref)
 let chop = v(chop)
@@ -43,7 +43,7 @@ wrdata chop_low.txt vout vref chop
 echo "case high vd $&vd_case"
 echo "case high vcm 1.4"
 alter vcm dc = 1.4
-tran 5n $&t_stop
+tran 20n $&t_stop
 let vout = v(out)
 let vref = v(ref)
 let chop = v(chop)

@@ -310,8 +310,8 @@ build/extracted/wigsa_stage1_merged.spice. The whole `.ci/run` took 18 minutes o
 run of commit 4616a0b.
 `make test` runs the project's own tests (`tclsh tests/all.tcl`), Verilator's lint of the model and
 the sequencer (`make lint`), the wide-line spacing check on the drawn first stage (`make
-wide-spacing`), then `signoff run` on each configuration in `signoff/` but the crossings, and prints
-`signoff/pending`.
+wide-spacing`), then `signoff run` on each configuration in `signoff/` but the crossings, all of them
+at once with each log printed whole at the end, and prints `signoff/pending`.
 The sign-off runs the model bench at every corner, the sequencer bench and its reset test, and the
 sequencer's OpenROAD flow (about a minute). `tclsh tcl/seq_bench.tcl` and `tclsh flow/run.tcl` run the
 last two by hand into build/seq_bench and build/flow. `make sim` runs the wake-up bench at typical and prints its figures, and
@@ -400,13 +400,15 @@ extraction.
 specification, every gain-code row and every chopped row is built. One row stays open because of the
 sign-off tool itself: the kit's DRC deck does not flag two wide lines side by side, so the project's
 own wide-line check stands in for that case. Seven planted faults are in the sign-off configurations,
-and each run checks that they are caught:
+and each run checks that they are caught. A fault reruns its row at every corner with every sample,
+one run at a time, so each is aimed at a row of a short bench. rb1_units and tap26_wiring would fail
+gain_error and gain_error_g50 as well, but those rows take 90 dc runs each.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | miller_tenth | the Miller capacitor of wigsa_opamp cut to a tenth | pm_diff |
-| rb1_units | the code-00 switch of N1 on tap 21, one unit moved from Rb1 to Ra | gain_error (and the model's stage-1 gain) |
-| tap26_wiring | the code-01 switch of N2 on tap 25, so code 01 gives 100 V/V | gain_error_g50 |
+| rb1_units | the code-00 switch of N1 on tap 21, one unit moved from Rb1 to Ra | function_tt (and the model's stage-1 gain) |
+| tap26_wiring | the code-01 switch of N2 on tap 25, so code 01 gives 100 V/V | nonlinearity_g50 |
 | stage1_tie | a substrate tie of the first stage left out | drc LU.b of wigsa_stage1 |
 | clamp_release | the clamp released in the same cycle as bias enable | seq_bench |
 | ready_swap | READY kept high across a chopper swap | seq_bench |
