@@ -1,25 +1,26 @@
 // WIGSA real-number model
 
-// Defaults are the model bench's figures at tt, schematic, at each code. The
-// shared ones (difference stage, offsets, noise and wake) are those of code 00.
+// Defaults are the model bench's figures at tt at each code, with the first stage
+// extracted, from the CI run of commit 75a7cb5. The shared ones (difference stage,
+// offsets, noise and wake) are those of code 00.
 module wigsa_model #(
   parameter real STAGE1_GAIN_CODE0    = 9.9984,
   parameter real STAGE1_GAIN_CODE1    = 24.983,
   parameter real STAGE1_GAIN_CODE2    = 49.922,
-  parameter real POLE_HZ_CODE0        = 1110.8e3,
-  parameter real POLE_HZ_CODE1        = 519.33e3,
-  parameter real POLE_HZ_CODE2        = 281.19e3,
-  parameter real SECOND_POLE_HZ_CODE0 = 3512.9e3,
-  parameter real SECOND_POLE_HZ_CODE1 = 3950.8e3,
-  parameter real SECOND_POLE_HZ_CODE2 = 3859.5e3,
-  parameter real DELAY_S_CODE0        = 37.55e-9,
-  parameter real DELAY_S_CODE1        = 41.50e-9,
-  parameter real DELAY_S_CODE2        = 40.80e-9,
+  parameter real POLE_HZ_CODE0        = 805.89e3,
+  parameter real POLE_HZ_CODE1        = 370.68e3,
+  parameter real POLE_HZ_CODE2        = 197.73e3,
+  parameter real SECOND_POLE_HZ_CODE0 = 3762.1e3,
+  parameter real SECOND_POLE_HZ_CODE1 = 3793.9e3,
+  parameter real SECOND_POLE_HZ_CODE2 = 3633.3e3,
+  parameter real DELAY_S_CODE0        = 37.45e-9,
+  parameter real DELAY_S_CODE1        = 37.87e-9,
+  parameter real DELAY_S_CODE2        = 36.05e-9,
   parameter real DIFF_GAIN            = 2.0000,
   parameter real OFFSET_V             = 0.09e-6,
-  parameter real DIFF_OFFSET_V        = -587.7e-6,
-  parameter real NOISE_V_RTHZ         = 20.16e-9,
-  parameter real WAKE_S               = 0.210e-6,
+  parameter real DIFF_OFFSET_V        = -588.0e-6,
+  parameter real NOISE_V_RTHZ         = 20.30e-9,
+  parameter real WAKE_S               = 0.211e-6,
   parameter real STEP_S               = 10.0e-9,
   parameter int  SEED                 = 1
 ) (
