@@ -13,11 +13,11 @@
 .param vd_case={share * (gain_code == 2 ? 10m : gain_code == 1 ? 20m : 50m)}
 .csparam vd_case={vd_case}
 
-* awake amplifier, one crossed and one direct phase
+* awake amplifier, one crossed and one direct phase at each input
 .include bench/chop_fixture.inc
 
 .control
-save v(out) v(ref) v(chop)
+save v(out) v(ref) v(chop) v(inp) v(inn)
 set wr_singlescale
 set wr_vecnames
 
@@ -36,7 +36,9 @@ tran 20n $&t_stop
 let vout = v(out)
 let vref = v(ref)
 let chop = v(chop)
-wrdata chop_pos.txt vout vref chop
+let vinp = v(inp)
+let vinn = v(inn)
+wrdata chop_pos.txt vout vref chop vinp vinn
 
 * run -90% of full scale
 let vd_neg = -vd_case
@@ -47,7 +49,21 @@ tran 20n $&t_stop
 let vout = v(out)
 let vref = v(ref)
 let chop = v(chop)
-wrdata chop_neg.txt vout vref chop
+let vinp = v(inp)
+let vinn = v(inn)
+wrdata chop_neg.txt vout vref chop vinp vinn
+
+* run zero input, where OUT moves by the offset alone and a kick would show
+echo "case zero vd 0"
+echo "case zero vcm 1.1"
+alter vd dc = 0
+tran 20n $&t_stop
+let vout = v(out)
+let vref = v(ref)
+let chop = v(chop)
+let vinp = v(inp)
+let vinn = v(inn)
+wrdata chop_zero.txt vout vref chop vinp vinn
 .endc
 
 .end

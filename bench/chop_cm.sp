@@ -17,7 +17,7 @@
 .include bench/chop_fixture.inc
 
 .control
-save v(out) v(ref) v(chop)
+save v(out) v(ref) v(chop) v(inp) v(inn)
 set wr_singlescale
 set wr_vecnames
 
@@ -37,7 +37,9 @@ tran 20n $&t_stop
 let vout = v(out)
 let vref = v(ref)
 let chop = v(chop)
-wrdata chop_low.txt vout vref chop
+let vinp = v(inp)
+let vinn = v(inn)
+wrdata chop_low.txt vout vref chop vinp vinn
 
 * run it at Vcm 1.4 V
 echo "case high vd $&vd_case"
@@ -47,7 +49,9 @@ tran 20n $&t_stop
 let vout = v(out)
 let vref = v(ref)
 let chop = v(chop)
-wrdata chop_high.txt vout vref chop
+let vinp = v(inp)
+let vinn = v(inn)
+wrdata chop_high.txt vout vref chop vinp vinn
 .endc
 
 .end

@@ -231,6 +231,11 @@ bench weights the output density of ``.noise`` by sin^2(pi f tau) for two sample
 apart, which removes the flicker below the chopping rate, and refers the result to the input at the
 code's gain.
 
+At each swap the gates of the switches couple a short kick into your source. With the bench's 100 Ohm
+on each input, INP and INN move by about 10 mV for a few nanoseconds, and OUT goes under half a
+millivolt beyond its step. The second table gives these figures at each corner. A lower source
+impedance makes the kick smaller.
+
 The chopper's switches are hv NMOS alone, about 240 Ohm each at 3.0 V, slow and cold, and stay in
 series with the inputs with chopping off. INP and INN meet no junction to VDDA, so a live sense line
 draws only leakage while VDDA is absent (row inputs_without_vdda). CHOP passes a level shifter that

@@ -58,6 +58,28 @@ proc chop::check_phases {ts chop timing} {
     }
 }
 
+# Find how far a waveform goes outside the span between two levels
+proc chop::span_excursion {ts ys from to} {
+    set low [expr {min($from, $to)}]
+    set high [expr {max($from, $to)}]
+    set worst 0.0
+    foreach y $ys {
+        set worst [expr {max($worst, $y - $high, $low - $y)}]
+    }
+    return $worst
+}
+
+# Find the largest move of a pin from its level just before the first swap
+proc chop::kick {ts ys t_swap} {
+    set before [meas::value_at $ts $ys $t_swap]
+    lassign [meas::window $ts $ys $t_swap [lindex $ts end]] after_ts after_ys
+    set worst 0.0
+    foreach y $after_ys {
+        set worst [expr {max($worst, abs($y - $before))}]
+    }
+    return $worst
+}
+
 # Read OUT where READY would rise and at each phase's end
 proc chop::phase_reads {table timing} {
     variable settle_band
@@ -90,6 +112,14 @@ proc chop::phase_reads {table timing} {
     dict set reads settle_s [expr {max($settle_crossed, $settle_direct)}]
     dict set reads residue_v [expr {max(abs([dict get $reads crossed_end] - [dict get $reads crossed_ready]), \
         abs([dict get $reads direct_end] - [dict get $reads direct_ready]))}]
+
+    # Watch OUT beyond its step and each sense pin at the swaps
+    dict set reads excursion_v [expr {max( \
+        [span_excursion $crossed_ts $crossed_out [dict get $reads direct_start] [dict get $reads crossed_end]], \
+        [span_excursion $direct_ts $direct_out [dict get $reads crossed_end] [dict get $reads direct_end]])}]
+    dict set reads kick_v [expr {max([kick $ts [meas::column $table vinp] $t_swap], \
+        [kick $ts [meas::column $table vinn] $t_swap])}]
+    dict set reads ref_kick_v [kick $ts [meas::column $table vref] $t_swap]
     return $reads
 }
 
@@ -149,7 +179,24 @@ proc chop::cm_figures {low high vd vcm_low vcm_high} {
         chop_settle_us [expr {1e6 * max([dict get $low settle_s], [dict get $high settle_s])}]]
 }
 
+# Take the worst swap excursion and pin kicks over every case
+proc chop::swap_figures {reads} {
+    set excursion 0.0
+    set kick 0.0
+    set ref_kick 0.0
+    dict for {name read} $reads {
+        set excursion [expr {max($excursion, [dict get $read excursion_v])}]
+        set kick [expr {max($kick, [dict get $read kick_v])}]
+        set ref_kick [expr {max($ref_kick, [dict get $read ref_kick_v])}]
+    }
+    return [dict create swap_excursion_mv [expr {1e3 * $excursion}] input_kick_mv [expr {1e3 * $kick}] \
+        ref_kick_mv [expr {1e3 * $ref_kick}]]
+}
+
 # Compute the figures of a run folder from its log and the case tables
+# The chop deck runs +90% (pos) and -90% (neg) of full scale and zero input (zero),
+# where nothing but a kick at the swap moves OUT. The chop_cm deck runs +90% at
+# both ends of the common mode (low and high).
 proc chop::run_figures {dir log} {
     set timing [read_timing $log]
     set cases [read_cases $log]
@@ -158,17 +205,24 @@ proc chop::run_figures {dir log} {
         dict set reads $name [phase_reads [meas::read_table [file join $dir chop_$name.txt]] $timing]
     }
     set names [lsort [dict keys $cases]]
-    if {$names eq {neg pos}} {
-        return [sign_figures [dict get $reads pos] [dict get $reads neg] \
+    if {$names eq {neg pos zero}} {
+        if {[dict get $cases zero vd] != 0} {
+            error "the zero case has an input of [dict get $cases zero vd] V"
+        }
+        set figures [sign_figures [dict get $reads pos] [dict get $reads neg] \
             [dict get $cases pos vd] [dict get $cases neg vd] \
             [expr {[dict get $timing settle_cycles] * [dict get $timing t_clock]}]]
+        dict set figures zero_step_mv [expr {1e3 * abs([dict get $reads zero crossed_end] \
+            - [dict get $reads zero direct_start])}]
+        return [dict merge $figures [swap_figures $reads]]
     }
     if {$names eq {high low}} {
         if {[dict get $cases low vd] != [dict get $cases high vd]} {
             error "the common-mode cases have different inputs"
         }
-        return [cm_figures [dict get $reads low] [dict get $reads high] \
+        set figures [cm_figures [dict get $reads low] [dict get $reads high] \
             [dict get $cases low vd] [dict get $cases low vcm] [dict get $cases high vcm]]
+        return [dict merge $figures [swap_figures $reads]]
     }
-    error "cases '$names' are neither pos and neg nor low and high"
+    error "cases '$names' are neither pos, neg and zero nor low and high"
 }

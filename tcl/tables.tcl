@@ -27,6 +27,9 @@ namespace eval tables {
         {"Settling after a chopper swap at code 00" chop post.log chop_settle_us us}
         {"Settling after a chopper swap at code 01" chop post.log chop_settle_us us _gain_code_1}
         {"Settling after a chopper swap at code 10" chop post.log chop_settle_us us _gain_code_2}
+        {"OUT beyond its step at a chopper swap, code 10" chop post.log swap_excursion_mv mV _gain_code_2}
+        {"INP or INN kick at a chopper swap, code 10" chop post.log input_kick_mv mV _gain_code_2}
+        {"REF pin kick at a chopper swap, code 10" chop post.log ref_kick_mv mV _gain_code_2}
     }
 }
 

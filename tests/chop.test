@@ -8,7 +8,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl chop.tcl]
 
 set timing [dict create t_clock 100e-9 t_swap 0.5e-6 settle_cycles 75 phase_cycles 85 t_stop 17.5e-6]
-set columns {vout vref chop}
+set columns {vout vref chop vinp vinn}
 
 # Settling is read against OUT at the phase's end, where an exponential has not
 # quite arrived, hence the end term in the expected times below.
@@ -16,8 +16,11 @@ set columns {vout vref chop}
 # Build one case of a chopped run
 # OUT sits at REF + gain (vd + offset) in the direct phase and at REF + gain' (-vd +
 # offset) + shift in the crossed one, and moves between them with the time
-# constant tau of that swap. CHOP is high from 0.5 to 9 us.
-proc chop_table {vd gain crossed_gain offset shift tau_crossed tau_direct} {
+# constant tau of that swap. CHOP is high from 0.5 to 9 us. A bump takes one
+# sample of OUT beyond the span of its phase (at 3 us below it in the crossed
+# phase, at 12 us above it in the direct one), and a kick moves INP for 20 ns
+# from the swap at 9 us and REF by half as much from the swap at 0.5 us.
+proc chop_table {vd gain crossed_gain offset shift tau_crossed tau_direct {bump_crossed 0} {bump_direct 0} {kick 0}} {
     set ref 1.65
     set direct [expr {$ref + $gain * ($vd + $offset)}]
     set crossed [expr {$ref + $crossed_gain * (-$vd + $offset) + $shift}]
@@ -28,15 +31,23 @@ proc chop_table {vd gain crossed_gain offset shift tau_crossed tau_direct} {
             set out $direct
         } elseif {$t <= 9e-6} {
             set out [expr {$crossed + ($direct - $crossed) * exp(-($t - 0.5e-6) / $tau_crossed)}]
+            if {$bump_crossed != 0 && abs($t - 3e-6) < 1e-12} {
+                set out [expr {min($direct, $crossed) - $bump_crossed}]
+            }
         } else {
             set at_swap [expr {$crossed + ($direct - $crossed) * exp(-8.5e-6 / $tau_crossed)}]
             set out [expr {$direct + ($at_swap - $direct) * exp(-($t - 9e-6) / $tau_direct)}]
+            if {$bump_direct != 0 && abs($t - 12e-6) < 1e-12} {
+                set out [expr {max($direct, $crossed) + $bump_direct}]
+            }
         }
         set chop [expr {$t > 0.501e-6 && $t < 9.001e-6 ? 1.2 : 0.0}]
         dict lappend table time $t
         dict lappend table vout $out
-        dict lappend table vref $ref
+        dict lappend table vref [expr {$ref + ($t > 0.501e-6 && $t < 0.521e-6 ? 0.5 * $kick : 0.0)}]
         dict lappend table chop $chop
+        dict lappend table vinp [expr {1.1 + 0.5 * $vd + ($t > 9.001e-6 && $t < 9.021e-6 ? $kick : 0.0)}]
+        dict lappend table vinn [expr {1.1 - 0.5 * $vd}]
     }
     return $table
 }
@@ -57,12 +68,13 @@ proc write_run {dir cases timing} {
     close $channel
     dict for {name case} $cases {
         set table [dict get $case table]
+        set present [lmap column $columns {expr {[dict exists $table $column] ? $column : [continue]}}]
         set channel [open [file join $dir chop_$name.txt] w]
-        puts $channel " time  [join $columns {  }]"
+        puts $channel " time  [join $present {  }]"
         set count [llength [dict get $table time]]
         for {set i 0} {$i < $count} {incr i} {
             set row [list [lindex [dict get $table time] $i]]
-            foreach column $columns {
+            foreach column $present {
                 lappend row [format %.12e [lindex [dict get $table $column] $i]]
             }
             puts $channel " [join $row {  }]"
@@ -71,11 +83,12 @@ proc write_run {dir cases timing} {
     }
 }
 
-# Build the pos and neg cases of the chop deck
+# Build the pos, neg and zero cases of the chop deck
 proc sign_cases {args} {
     return [dict create \
         pos [dict create vd 0.009 vcm 1.1 table [chop_table 0.009 {*}$args]] \
-        neg [dict create vd -0.009 vcm 1.1 table [chop_table -0.009 {*}$args]]]
+        neg [dict create vd -0.009 vcm 1.1 table [chop_table -0.009 {*}$args]] \
+        zero [dict create vd 0 vcm 1.1 table [chop_table 0.0 {*}$args]]]
 }
 
 set scratch [file join [temporaryDirectory] chop_runs]
@@ -182,11 +195,57 @@ test chop-short-run "a run that ends before the last phase does fails" -body {
     chop::run_figures $dir [file join $dir run.log]
 } -returnCodes error -match glob -result "run ends at *"
 
-test chop-one-case "a log with one case fails" -body {
+test chop-one-case "a log without the neg case fails" -body {
     set dir [file join $scratch one_case]
     write_run $dir [dict remove [sign_cases 100.0 100.0 0.0 0.0 0.3e-6 0.3e-6] neg] $timing
     chop::run_figures $dir [file join $dir run.log]
-} -returnCodes error -match glob -result "cases 'pos' are neither*"
+} -returnCodes error -match glob -result "cases 'pos zero' are neither*"
+
+test chop-zero-step "at zero input OUT moves by the crossed phase's shift alone" -body {
+    set dir [file join $scratch zero_step]
+    write_run $dir [sign_cases 100.0 100.0 150e-6 2e-3 0.3e-6 0.3e-6] $timing
+    format %.4f [dict get [chop::run_figures $dir [file join $dir run.log]] zero_step_mv]
+} -result 2.0000
+
+test chop-excursion-crossed "OUT beyond its step in the crossed phase is the excursion" -body {
+    set dir [file join $scratch excursion_crossed]
+    write_run $dir [sign_cases 100.0 100.0 0.0 0.0 0.3e-6 0.3e-6 5e-3 2e-3] $timing
+    format %.4f [dict get [chop::run_figures $dir [file join $dir run.log]] swap_excursion_mv]
+} -result 5.0000
+
+test chop-excursion-direct "the larger excursion wins when it comes in the direct phase" -body {
+    set dir [file join $scratch excursion_direct]
+    write_run $dir [sign_cases 100.0 100.0 0.0 0.0 0.3e-6 0.3e-6 2e-3 5e-3] $timing
+    format %.4f [dict get [chop::run_figures $dir [file join $dir run.log]] swap_excursion_mv]
+} -result 5.0000
+
+test chop-excursion-none "a clean exponential step has no excursion" -body {
+    set dir [file join $scratch excursion_none]
+    write_run $dir [sign_cases 100.0 100.0 150e-6 0.0 0.3e-6 0.8e-6] $timing
+    dict get [chop::run_figures $dir [file join $dir run.log]] swap_excursion_mv
+} -result 0.0
+
+test chop-kick "a 3 mV move of INP at the swap is the pin kick" -body {
+    set dir [file join $scratch kick]
+    write_run $dir [sign_cases 100.0 100.0 0.0 0.0 0.3e-6 0.3e-6 0 0 3e-3] $timing
+    format %.4f [dict get [chop::run_figures $dir [file join $dir run.log]] input_kick_mv]
+} -result 3.0000
+
+test chop-ref-kick "REF moved by 1.5 mV at the first swap is the REF kick" -body {
+    set dir [file join $scratch ref_kick]
+    write_run $dir [sign_cases 100.0 100.0 0.0 0.0 0.3e-6 0.3e-6 0 0 3e-3] $timing
+    format %.4f [dict get [chop::run_figures $dir [file join $dir run.log]] ref_kick_mv]
+} -result 1.5000
+
+test chop-missing-pin "a table without INN fails" -body {
+    set dir [file join $scratch no_pin]
+    set cases [sign_cases 100.0 100.0 0.0 0.0 0.3e-6 0.3e-6]
+    dict with cases {
+        dict set pos table [dict remove [dict get $pos table] vinn]
+    }
+    write_run $dir $cases $timing
+    chop::run_figures $dir [file join $dir run.log]
+} -returnCodes error -match glob -result "no column vinn*"
 
 test chop-main-prints "the bench script prints every figure" -body {
     set dir [file join $scratch main]

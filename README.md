@@ -281,8 +281,10 @@ swings OUT by 1.8 V in SETTLE, and that READY edge counts too.
 
 The chopped rows run at code 10 on two short decks that start awake and drive BIAS_EN, CLAMP and CHOP
 from bench sources with 2 ns edges, timed by the sequencer's S and H, at reltol 1e-5. The chop bench
-crosses the inputs for one phase and returns them for the next at +90% and at -90% of full scale and a
-common mode of 1.1 V, and reads OUT where READY would rise. chop_offset is the intercept of the two
+crosses the inputs for one phase and returns them for the next at +90%, at -90% of full scale and at
+zero input, at a common mode of 1.1 V, and reads OUT where READY would rise. At every swap it also
+watches how far OUT goes beyond its step and how far the INP, INN and REF pins move, figures that
+the results give at each corner and no row holds. chop_offset is the intercept of the two
 chopped readings, referred to the input, over 5 mismatch samples. chop_error is the slope of the
 chopped readings against the unchopped slope of the same run (OUT settled before the first swap), so
 the gain error itself stays with the gain rows. chop_ready, chop_ready_g50 and chop_ready_g100 are the
