@@ -113,6 +113,7 @@ save v(xamp.xbias.xshiftbias.lat) v(xamp.xbias.xshiftbias.lat_n)
 save v(xamp.xbias.xshiftclamp.lat) v(xamp.xbias.xshiftclamp.lat_n)
 save v(xamp.xbias.xshiftgain1.lat) v(xamp.xbias.xshiftgain1.lat_n)
 save v(xamp.xbias.xshiftgain0.lat) v(xamp.xbias.xshiftgain0.lat_n)
+save v(xamp.xbias.xshiftchop.lat) v(xamp.xbias.xshiftchop.lat_n) v(xamp.chop_d) v(xamp.chop_x)
 save v(xamp.xbias.dvdd_down) v(xamp.tap_equal)
 tran 2n $&t_stop
 
@@ -123,8 +124,8 @@ let dvdd_absent_ua = 1e6 * abs(ivdda_absent)
 echo "dvdd_absent_ua = $&dvdd_absent_ua"
 
 * measure the shifters against their OFF rails once VDDA has settled
-* The bias and gain shifters hold lat low, the clamp shifter holds lat_n low, and the
-* decoder selects code 00.
+* The bias, gain and chopper shifters hold lat low, the clamp shifter holds lat_n low,
+* the decoder selects code 00 and the chopper's direct switches are on.
 let up_from = t_vdda + t_ramp + 0.5u
 let bias_lat = v(xamp.xbias.xshiftbias.lat)
 let bias_lat_n = v(vdda) - v(xamp.xbias.xshiftbias.lat_n)
@@ -139,8 +140,12 @@ let gain1_lat_n = v(vdda) - v(xamp.xbias.xshiftgain1.lat_n)
 let gain0_lat = v(xamp.xbias.xshiftgain0.lat)
 let gain0_lat_n = v(vdda) - v(xamp.xbias.xshiftgain0.lat_n)
 let tap_equal = v(vdda) - v(xamp.tap_equal)
+let chop_lat = v(xamp.xbias.xshiftchop.lat)
+let chop_lat_n = v(vdda) - v(xamp.xbias.xshiftchop.lat_n)
+let chop_d = v(vdda) - v(xamp.chop_d)
+let chop_x = v(xamp.chop_x)
 let rail_absent_v = 0
-foreach node bias_lat bias_lat_n clamp_lat clamp_lat_n bias_down bias_down_n clamp_on clamp_on_n gain1_lat gain1_lat_n gain0_lat gain0_lat_n tap_equal
+foreach node bias_lat bias_lat_n clamp_lat clamp_lat_n bias_down bias_down_n clamp_on clamp_on_n gain1_lat gain1_lat_n gain0_lat gain0_lat_n tap_equal chop_lat chop_lat_n chop_d chop_x
   let gap = abs($node)
   meas tran gap_max max gap from=$&up_from to=$&t_dvdd
   let rail_absent_v = (rail_absent_v + gap_max + abs(rail_absent_v - gap_max)) / 2
