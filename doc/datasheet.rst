@@ -236,8 +236,8 @@ on each input, INP and INN move by about 10 mV for a few nanoseconds, and OUT go
 millivolt beyond its step. The second table gives these figures at each corner. A lower source
 impedance makes the kick smaller.
 
-The chopper's switches are hv NMOS alone, about 240 Ohm each at 3.0 V, slow and cold, and stay in
-series with the inputs with chopping off. INP and INN meet no junction to VDDA, so a live sense line
+The chopper's switches are hv NMOS alone, about 240 Ohm each at 3.0 V, slow and cold (a scratch run
+of the switch alone), and stay in series with the inputs with chopping off. INP and INN meet no junction to VDDA, so a live sense line
 draws only leakage while VDDA is absent (row inputs_without_vdda). CHOP passes a level shifter that
 holds the direct phase while DVDD is absent, and a break-before-make stage that keeps both gate lines
 low for 10 ns or more around each swap (row chop_gap), so INP never meets INN.

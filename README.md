@@ -115,8 +115,8 @@ CHOP passes its own level shifter, which holds the direct phase while DVDD is ab
 break-before-make stage, which opens one pair of switches at once and closes the other only after a
 delay, so INP never meets INN. The switches are hv NMOS alone, so INP and INN meet no junction to
 VDDA, and a live sense line draws only leakage while VDDA is absent (row inputs_without_vdda). Each
-switch is 16 um by 0.45 um, about 240 Ohm at 1.45 V at 3.0 V, slow and cold, and sits in series with
-its input in every mode, chopping off included.
+switch is 16 um by 0.45 um, about 240 Ohm at 1.45 V at 3.0 V, slow and cold (a scratch run of the
+switch alone), and sits in series with its input in every mode, chopping off included.
 
 The noise of one chopped reading, referred to the input, is an estimate. ngspice has no periodic noise
 analysis, so the noise bench weights the output density of `.noise` by sin^2(pi f tau) for two
