@@ -207,24 +207,25 @@ which READY covers.
      - Phase length H
      - PHASE period
    * - 00
-     - 22 cycles (2.2 us)
-     - 32 cycles (3.2 us)
-     - 6.4 us
+     - 28 cycles (2.8 us)
+     - 38 cycles (3.8 us)
+     - 7.6 us
    * - 01
-     - 41 cycles (4.1 us)
-     - 51 cycles (5.1 us)
-     - 10.2 us
+     - 56 cycles (5.6 us)
+     - 66 cycles (6.6 us)
+     - 13.2 us
    * - 10
-     - 72 cycles (7.2 us)
-     - 82 cycles (8.2 us)
-     - 16.4 us
+     - 100 cycles (10.0 us)
+     - 110 cycles (11.0 us)
+     - 22.0 us
 
-S is the slowest settling to within 1 mV after a swap at any sign-off corner, plus 0.5 us, rounded up
-to whole cycles. H is S plus 10 cycles, so READY is high for 1 us of every phase. A change of CHOP_EN
-or GAIN in SETTLE or ON returns the sequencer to SETTLE with READY low and PHASE direct on the same
-clock edge. The chopped rows of the electrical table (chop_offset, chop_error, chop_cmrr and
-chop_ready) hold the readings at code 10, sampled where READY rises, and the second table gives the
-settling after a swap and the noise of one reading at each corner.
+S covers the slowest settling to within 1 mV after a swap at any sign-off corner or crossing of the
+corners by 0.5 us or more, and at code 10 it is longer still, so that the chopped reading holds its
+common-mode rejection at slow and hot. H is S plus 10 cycles, so READY is high for 1 us of every
+phase. A change of CHOP_EN or GAIN in SETTLE or ON returns the sequencer to SETTLE with READY low and
+PHASE direct on the same clock edge. The chopped rows of the electrical table (chop_offset,
+chop_error, chop_cmrr and chop_ready) hold the readings at code 10, sampled where READY rises, and
+the second table gives the settling after a swap and the noise of one reading at each corner.
 
 The noise of a chopped reading is an estimate. ngspice has no periodic noise analysis, so the noise
 bench weights the output density of ``.noise`` by sin^2(pi f tau) for two samples tau = H cycles

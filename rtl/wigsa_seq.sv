@@ -3,15 +3,17 @@
 `timescale 1ns/1ps
 
 // SETTLE_CYCLES is the slowest settling measured after a code change, 5.0 us to
-// within 5 mV after 00 to 10 at ff_hot, plus 1 us. Each chopped settling count is
-// the slowest swap of its code to within 1 mV at every corner (1.64, 3.55 and
-// 6.60 us, all at ff_hot), plus 0.5 us, rounded up to whole cycles.
+// within 5 mV after 00 to 10 at ff_hot, plus 1 us. Each chopped settling count
+// covers the slowest swap of its code to within 1 mV at every corner and crossing
+// (2.26, 4.74 and 8.69 us, all slow and hot) by 0.5 us or more. Code 10 waits
+// longer, because the chopped reading's common-mode change at slow and hot falls
+// under the 100 dB of its row only from about 10 us.
 module wigsa_seq #(
   parameter int WAKE_CYCLES = 30,
   parameter int SETTLE_CYCLES = 60,
-  parameter int CHOP_SETTLE_CYCLES_CODE0 = 22,
-  parameter int CHOP_SETTLE_CYCLES_CODE1 = 41,
-  parameter int CHOP_SETTLE_CYCLES_CODE2 = 72,
+  parameter int CHOP_SETTLE_CYCLES_CODE0 = 28,
+  parameter int CHOP_SETTLE_CYCLES_CODE1 = 56,
+  parameter int CHOP_SETTLE_CYCLES_CODE2 = 100,
   parameter int CHOP_READY_CYCLES = 10
 ) (
   input  logic       clk,

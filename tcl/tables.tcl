@@ -55,7 +55,7 @@ proc tables::read_report {path} {
 
 # Split a row's text into worst value, unit, limits, place and spread
 proc tables::parse_text {text} {
-    set pattern {^(\S+)(?: ([^(]*?))? \(([^)]*)\) at ([^;]+?)(?:; (\d+) values from (\S+) to (\S+))?$}
+    set pattern {^(\S+)(?: ([^(]*?))? \(([^)]*)\) at ([^;]+?)(?:; (\d+) values from (\S+) to (\S+)(?:, \d+ outside)?)?$}
     if {![regexp $pattern $text -> value unit limits where count least greatest]} {
         error "unread row text '$text'"
     }

@@ -149,6 +149,10 @@ test tables-corners {figures of each corner, typical, slow, then fast, offsets l
     list [lindex $rows 0] [lindex $rows 4] [lindex $rows end]
 } -result {{Figure tt ss_cold ff_hot} {{Active power} {2.06 mW} {1.85 mW} {2.31 mW}} {{Input offset at code 10, sigma of the samples} {28 uV} {not run} {not run}}}
 
+test tables-parse-missed {a missed row's text with its count outside is read} -body {
+    dict get [tables::parse_text {0.578085 % of 2 V (at most 0.5) at ss_hot; 8 values from 0.0030194 to 0.57808, 1 outside}] value
+} -result 0.578085
+
 test tables-corners-code {a figure of a gain code comes from that code's run folder} -body {
     set rows [tables::corner_table [file join $cases tables_run spec] \
         [tables::offsets [file join $cases tables_run spec]]]

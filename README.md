@@ -96,14 +96,16 @@ at every swap, and READY covers that step.
 
 | GAIN | READY low for S | Phase length H | PHASE period |
 |---|---|---|---|
-| 00 | 22 cycles (2.2 us) | 32 cycles (3.2 us) | 6.4 us |
-| 01 | 41 cycles (4.1 us) | 51 cycles (5.1 us) | 10.2 us |
-| 10 | 72 cycles (7.2 us) | 82 cycles (8.2 us) | 16.4 us |
+| 00 | 28 cycles (2.8 us) | 38 cycles (3.8 us) | 7.6 us |
+| 01 | 56 cycles (5.6 us) | 66 cycles (6.6 us) | 13.2 us |
+| 10 | 100 cycles (10.0 us) | 110 cycles (11.0 us) | 22.0 us |
 
-S is the slowest settling to within 1 mV after a swap at any sign-off corner, plus 0.5 us, rounded up
-to whole cycles, and H is S plus 10 cycles, so READY is high for 1 us of every phase. The settling
-after a swap at each corner is in the results below, and the rows chop_ready hold the 0.5 us. The
-counts are parameters of wigsa_seq, and `make` writes them into build/seq_timing.inc, from which every
+S covers the slowest settling to within 1 mV after a swap at any sign-off corner or crossing of the
+corners by 0.5 us or more, and H is S plus 10 cycles, so READY is high for 1 us of every phase. At
+code 10 S is longer still, because at slow and hot the chopped reading's change over the common-mode
+range falls under the 100 dB of row chop_cmrr only from about 10 us. The settling after a swap at
+each corner is in the results below, and the rows chop_ready hold the 0.5 us. The counts are
+parameters of wigsa_seq, and `make` writes them into build/seq_timing.inc, from which every
 deck takes them.
 
 A change of CHOP_EN is taken at once in OFF and WAKE. In SETTLE or ON it returns the sequencer to
@@ -368,9 +370,9 @@ rtl/wigsa_seq.sv is the sequencer. Its counts are parameters.
 |---|---|---|
 | WAKE_CYCLES | 30 | WAKE, bias on with OUT clamped |
 | SETTLE_CYCLES | 60 | SETTLE, after the clamp opens or a change of GAIN or CHOP_EN |
-| CHOP_SETTLE_CYCLES_CODE0 | 22 | READY low after a swap at code 00 (and 11) |
-| CHOP_SETTLE_CYCLES_CODE1 | 41 | READY low after a swap at code 01 |
-| CHOP_SETTLE_CYCLES_CODE2 | 72 | READY low after a swap at code 10 |
+| CHOP_SETTLE_CYCLES_CODE0 | 28 | READY low after a swap at code 00 (and 11) |
+| CHOP_SETTLE_CYCLES_CODE1 | 56 | READY low after a swap at code 01 |
+| CHOP_SETTLE_CYCLES_CODE2 | 100 | READY low after a swap at code 10 |
 | CHOP_READY_CYCLES | 10 | READY high at the end of each phase |
 
 bench/seq_bench.sv checks it around the model in Verilator and
@@ -418,7 +420,10 @@ extraction.
 `signoff/pending` lists what is not met or not built, and CI prints it. Every row of the
 specification, every gain-code row and every chopped row is built. One row stays open because of the
 sign-off tool itself: the kit's DRC deck does not flag two wide lines side by side, so the project's
-own wide-line check stands in for that case. Seven planted faults are in the sign-off configurations,
+own wide-line check stands in for that case. One case of the crossings run is listed as well: at slow
+and hot, OUT at READY after chopping ends in a crossed phase at code 10 is 0.58% of 2 V from its
+final value, over the 0.5% of row gain_change, which the sign-off corners meet (doc/design_notes.rst,
+Crossings). Seven planted faults are in the sign-off configurations,
 and each run checks that they are caught. A fault reruns its row at every corner with every sample,
 one run at a time, so each is aimed at a row of a short bench. rb1_units and tap26_wiring would fail
 gain_error and gain_error_g50 as well, but those rows take 90 dc runs each.
