@@ -234,7 +234,8 @@ code's gain.
 
 At each swap the gates of the switches couple a short kick into your source. With the bench's 100 Ohm
 on each input, INP and INN move by about 10 mV for a few nanoseconds, and OUT goes under half a
-millivolt beyond its step. The second table gives these figures at each corner. A lower source
+millivolt beyond its step (chop bench of the sign-off run of |run|, extracted first stage). The
+second table gives these figures at each corner. A lower source
 impedance makes the kick smaller.
 
 The chopper's switches are hv NMOS alone, about 240 Ohm each at 3.0 V, slow and cold (a scratch run
