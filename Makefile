@@ -118,6 +118,8 @@ AC_DATA = $(addprefix $(SPEC_DIR)/ac/ss_cold/,ac_diff_low.txt ac_diff_high.txt a
 NOISE_DATA = $(SPEC_DIR)/noise/tt/noise_low.txt $(SPEC_DIR)/noise/tt/noise_high.txt
 WAKE_DATA = $(SPEC_DIR)/wake/tt/wake.txt $(SPEC_DIR)/wake/tt/run.log
 CHOP_DATA = $(SPEC_DIR)/chop/tt_gain_code_2/chop_pos.txt $(SPEC_DIR)/chop/tt_gain_code_2/run.log
+RELEASE_DIR = $(firstword $(wildcard $(SPEC_DIR)/release/tt_gain_code_0*_share_-0.9_vcm_0.8) $(SPEC_DIR)/release/tt_gain_code_0_share_-0.9_vcm_0.8)
+RELEASE_DATA = $(RELEASE_DIR)/release.txt
 
 .PHONY: plot-tool plots table-tool tables
 
@@ -128,13 +130,14 @@ plot-tool:
 		$$sudo apt-get update -q && \
 		$$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 
-# Plot the dc, ac, noise, wake and chopped curves into doc/
-plots: plot-tool $(DC_DATA) $(AC_DATA) $(NOISE_DATA) $(WAKE_DATA) $(CHOP_DATA)
+# Plot the dc, ac, noise, wake, chopped and release curves into doc/
+plots: plot-tool $(DC_DATA) $(AC_DATA) $(NOISE_DATA) $(WAKE_DATA) $(CHOP_DATA) $(RELEASE_DATA)
 	$(GNUPLOT) -e "dir='$(SPEC_DIR)/dc/tt'; output='doc/wigsa_dc.png'" doc/plots/dc.gp
 	$(GNUPLOT) -e "dir='$(SPEC_DIR)/ac/ss_cold'; output='doc/wigsa_ac.png'" doc/plots/ac.gp
 	$(GNUPLOT) -e "dir='$(SPEC_DIR)/noise/tt'; output='doc/wigsa_noise.png'" doc/plots/noise.gp
 	$(GNUPLOT) -e "dir='$(SPEC_DIR)/wake/tt'; output='doc/wigsa_wake.png'" doc/plots/wake.gp
 	$(GNUPLOT) -e "dir='$(SPEC_DIR)/chop/tt_gain_code_2'; output='doc/wigsa_chop.png'" doc/plots/chop.gp
+	$(GNUPLOT) -e "dir='$(RELEASE_DIR)'; output='doc/wigsa_release.png'" doc/plots/release.gp
 
 # Install tcllib when its json package is missing
 table-tool:

@@ -27,19 +27,23 @@ vib2 vdda ib2 pwl(0 0 6u 0 6.1u 1.2 14u 1.2 14.1u 0)
 vib3 vdda ib3 pwl(0 0 6u 0 6.1u 1.2 14u 1.2 14.1u 0)
 vib4 vdda ib4 pwl(0 0 6u 0 6.1u 1.2 14u 1.2 14.1u 0)
 
-* REF, OUT pulled 1 V above it, REFB pulled 0.25 V above it
+* REF, OUT pulled 1 V above it
 vref ref 0 1.65
 vdrive drive 0 2.65
 rdrive drive out 100k
-vrefbdrive refbdrive 0 1.9
-rrefbdrive refbdrive refb 100k
 cout out 0 5p
 
-* power-down switch gates of A1, A2, A4 and of A3
-cbias_down bias_down 0 0.6p
-cbias_down_n bias_down_n 0 0.6p
-cclamp_on clamp_on 0 0.2p
-cclamp_on_n clamp_on_n 0 0.2p
+* power-down switch gates of A1 and A2, and of A3 and A4
+cbias_down bias_down 0 0.4p
+cbias_down_n bias_down_n 0 0.4p
+chold_down hold_down 0 0.4p
+chold_down_n hold_down_n 0 0.4p
+
+* follower and output switch gates of the difference stage
+cfollow follow 0 0.1p
+cfollow_n follow_n 0 0.1p
+cconnect connect 0 0.15p
+cconnect_n connect_n 0 0.25p
 
 * tap switch gates of the first stage
 ctap_equal tap_equal 0 0.1p
@@ -51,7 +55,7 @@ ctap26 tap26 0 0.1p
 cchop_d chop_d 0 0.15p
 cchop_x chop_x 0 0.15p
 
-xbias vdda 0 dvdd ibias bias_en clamp gain_sel1 gain_sel0 chop ref refb out ib1 ib2 ib3 ib4 bias_down bias_down_n clamp_on clamp_on_n vdda_ok
+xbias vdda 0 dvdd ibias bias_en clamp gain_sel1 gain_sel0 chop ref out ib1 ib2 ib3 ib4 bias_down bias_down_n hold_down hold_down_n follow follow_n connect connect_n vdda_ok
 + tap_equal tap_differ tap25 tap26 chop_d chop_x wigsa_bias
 
 .tran 2n 18u
@@ -78,19 +82,15 @@ echo "ib2_ua = $&ib2_ua"
 echo "ib3_ua = $&ib3_ua"
 echo "ib4_ua = $&ib4_ua"
 
-* clamp on-resistance in WAKE, REFB gate on-resistance in OFF
+* clamp on-resistance in WAKE
 meas tran vout_wake find v(out) at=8.9u
 let iclamp = (2.65 - vout_wake) / 100e3
 let clamp_offset_mv = 1e3 * (vout_wake - 1.65)
 let clamp_ron_ohm = (vout_wake - 1.65) / iclamp
 echo "clamp_offset_mv = $&clamp_offset_mv"
 echo "clamp_ron_ohm = $&clamp_ron_ohm"
-meas tran vrefb_off find v(refb) at=5.9u
-let irefgate = (1.9 - vrefb_off) / 100e3
-let refgate_ron_ohm = (vrefb_off - 1.65) / irefgate
-echo "refgate_ron_ohm = $&refgate_ron_ohm"
 
-* gate leakage into REF with both gates off
+* clamp leakage into REF with the clamp open
 meas tran ileak avg i(vref) from=13u to=13.9u
 let gate_leak_na = abs(1e9 * ileak)
 echo "gate_leak_na = $&gate_leak_na"
@@ -98,17 +98,65 @@ echo "gate_leak_na = $&gate_leak_na"
 * shifter delays
 meas tran delay_bias_down_n_rise trig v(bias_en) val=0.5 rise=1 targ v(bias_down_n) val=1.5 rise=1 td=2u
 meas tran delay_bias_down_fall trig v(bias_en) val=0.5 rise=1 targ v(bias_down) val=1.5 fall=1 td=2u
-meas tran delay_clamp_on_fall trig v(clamp) val=0.5 fall=1 targ v(clamp_on) val=1.5 fall=1 td=2u
-meas tran delay_clamp_on_n_rise trig v(clamp) val=0.5 fall=1 targ v(clamp_on_n) val=1.5 rise=1 td=2u
+meas tran delay_clamp_on_fall trig v(clamp) val=0.5 fall=1 targ v(xbias.clamp_on) val=1.5 fall=1 td=2u
+meas tran delay_clamp_on_n_rise trig v(clamp) val=0.5 fall=1 targ v(xbias.clamp_on_n) val=1.5 rise=1 td=2u
 meas tran delay_bias_down_n_fall trig v(bias_en) val=0.5 fall=1 targ v(bias_down_n) val=1.5 fall=1 td=2u
-meas tran delay_bias_down_rise trig v(bias_en) val=0.5 fall=1 targ v(bias_down) val=1.5 rise=1 td=10u
-meas tran delay_clamp_on_rise trig v(clamp) val=0.5 rise=1 targ v(clamp_on) val=1.5 rise=1 td=10u
-meas tran delay_clamp_on_n_fall trig v(clamp) val=0.5 rise=1 targ v(clamp_on_n) val=1.5 fall=1 td=10u
+meas tran delay_bias_off_rise trig v(bias_en) val=0.5 fall=1 targ v(xbias.bias_off) val=1.5 rise=1 td=10u
+meas tran delay_clamp_on_rise trig v(clamp) val=0.5 rise=1 targ v(xbias.clamp_on) val=1.5 rise=1 td=10u
+meas tran delay_clamp_on_n_fall trig v(clamp) val=0.5 rise=1 targ v(xbias.clamp_on_n) val=1.5 fall=1 td=10u
 let shift_delay_ns = 0
-foreach delay delay_bias_down_n_rise delay_bias_down_fall delay_clamp_on_fall delay_clamp_on_n_rise delay_bias_down_n_fall delay_bias_down_rise delay_clamp_on_rise delay_clamp_on_n_fall
+foreach delay delay_bias_down_n_rise delay_bias_down_fall delay_clamp_on_fall delay_clamp_on_n_rise delay_bias_off_rise delay_clamp_on_rise delay_clamp_on_n_fall
   let shift_delay_ns = (shift_delay_ns + 1e9 * $delay + abs(shift_delay_ns - 1e9 * $delay)) / 2
 end
 echo "shift_delay_ns = $&shift_delay_ns"
+
+* order of the clamp, output and follower switches, at half VDDA
+* On release the clamp opens, then the output switch closes, then the P and M
+* switches open. On entry the P and M switches close at once, the output switch
+* opens once A3 has walked OUT to REFB, then the clamp closes and the bias goes down.
+let half = v(vdda) / 2
+let clamp_gate = v(xbias.clamp_gate) - half
+let connect_gate = v(connect) - half
+let follow_gate = v(follow) - half
+let down_gate = v(bias_down) - half
+let hold_gate = v(hold_down) - half
+meas tran release_clamp_off when clamp_gate=0 fall=1 td=9u
+meas tran release_connect_on when connect_gate=0 rise=1 td=9u
+meas tran release_follow_off when follow_gate=0 fall=1 td=9u
+meas tran entry_follow_on when follow_gate=0 rise=1 td=14u
+meas tran entry_connect_off when connect_gate=0 fall=1 td=14u
+meas tran entry_clamp_on when clamp_gate=0 rise=1 td=14u
+meas tran entry_down when down_gate=0 rise=1 td=14u
+meas tran entry_hold when hold_gate=0 rise=1 td=14u
+meas tran vtop find v(vdda) at=13.9u
+let ramp_low = 0.1 * vtop
+let ramp_high = 0.9 * vtop
+meas tran follow_ramp_start when v(follow)=$&ramp_low rise=1 td=14u
+meas tran follow_ramp_end when v(follow)=$&ramp_high rise=1 td=14u
+let release_connect_gap_ns = 1e9 * (release_connect_on - release_clamp_off)
+let release_follow_gap_ns = 1e9 * (release_follow_off - release_connect_on)
+let entry_clamp_gap_ns = 1e9 * (entry_clamp_on - entry_connect_off)
+let entry_down_gap_ns = 1e9 * (entry_down - entry_clamp_on)
+let walk_us = 1e6 * (entry_connect_off - entry_follow_on)
+let hold_us = 1e6 * (entry_hold - entry_down)
+let entry_follow_ns = 1e9 * (entry_follow_on - 14u)
+let gaps = vector(4)
+let gaps[0] = release_connect_gap_ns
+let gaps[1] = release_follow_gap_ns
+let gaps[2] = entry_clamp_gap_ns
+let gaps[3] = entry_down_gap_ns
+let switch_gap_ns = vecmin(gaps)
+echo "release_connect_gap_ns = $&release_connect_gap_ns"
+echo "release_follow_gap_ns = $&release_follow_gap_ns"
+echo "entry_follow_ns = $&entry_follow_ns"
+echo "walk_us = $&walk_us"
+echo "hold_us = $&hold_us"
+let follow_ramp_ns = 1e9 * (follow_ramp_end - follow_ramp_start)
+echo "follow_ramp_ns = $&follow_ramp_ns"
+echo "entry_clamp_gap_ns = $&entry_clamp_gap_ns"
+echo "entry_down_gap_ns = $&entry_down_gap_ns"
+echo "switch_gap_ns = $&switch_gap_ns"
+
 
 * gap between the chopper gates at 0.5 V, below which no switch conducts
 meas tran direct_off when v(chop_d)=0.5 fall=1 td=9u
@@ -133,8 +181,12 @@ foreach time 5.9u 8.9u 11.9u 13.9u 17.9u
   meas tran clamp_now find v(clamp) at=$time
   meas tran bias_down_n_now find v(bias_down_n) at=$time
   meas tran bias_down_now find v(bias_down) at=$time
-  meas tran clamp_on_now find v(clamp_on) at=$time
-  meas tran clamp_on_n_now find v(clamp_on_n) at=$time
+  meas tran clamp_on_now find v(xbias.clamp_on) at=$time
+  meas tran clamp_on_n_now find v(xbias.clamp_on_n) at=$time
+  meas tran follow_now find v(follow) at=$time
+  meas tran follow_n_now find v(follow_n) at=$time
+  meas tran connect_now find v(connect) at=$time
+  meas tran connect_n_now find v(connect_n) at=$time
   meas tran bias_lat_now find v(xbias.xshiftbias.lat) at=$time
   meas tran bias_lat_n_now find v(xbias.xshiftbias.lat_n) at=$time
   meas tran clamp_lat_now find v(xbias.xshiftclamp.lat) at=$time
@@ -155,7 +207,7 @@ foreach time 5.9u 8.9u 11.9u 13.9u 17.9u
   let code_one = (gain1_now lt 0.5) * (gain0_now gt 0.5)
   let code_two = (gain1_now gt 0.5) * (gain0_now lt 0.5)
   let high_chop = vsupply * (chop_now gt 0.5)
-  let errors = vector(16)
+  let errors = vector(20)
   let errors[0] = abs(bias_down_n_now - high_bias)
   let errors[1] = abs(bias_down_now - vsupply + high_bias)
   let errors[2] = abs(bias_lat_now - high_bias)
@@ -172,6 +224,11 @@ foreach time 5.9u 8.9u 11.9u 13.9u 17.9u
   let errors[13] = abs(chop_lat_n_now - vsupply + high_chop)
   let errors[14] = abs(chop_x_now - high_chop)
   let errors[15] = abs(chop_d_now - vsupply + high_chop)
+  let high_follow = high_clamp * (enable_now gt 0.5)
+  let errors[16] = abs(follow_now - high_follow)
+  let errors[17] = abs(follow_n_now - vsupply + high_follow)
+  let errors[18] = abs(connect_now - vsupply + high_clamp)
+  let errors[19] = abs(connect_n_now - high_clamp)
   let worst = vecmax(errors)
   let rail_error_v = (rail_error_v + worst + abs(rail_error_v - worst)) / 2
 end

@@ -43,7 +43,9 @@ module model_chop_tb;
     .OFFSET_V             (OFFSET_V),
     .DIFF_OFFSET_V        (DIFF_OFFSET_V),
     .NOISE_V_RTHZ         (0.0),
-    .WAKE_S               (WAKE_S),
+    .WAKE_S_CODE0         (WAKE_S),
+    .WAKE_S_CODE1         (WAKE_S),
+    .WAKE_S_CODE2         (WAKE_S),
     .STEP_S               (STEP_S),
     .SEED                 (SEED)
   ) model (

@@ -39,8 +39,8 @@ module model_tb;
     .phase    (phase)
   );
 
-  // The codes not under test get no gain, so that a wrong decode shows as a
-  // gross gain error.
+  // The codes not under test get no gain and ten times the wake time, so that a
+  // wrong decode shows as a gross gain or wake error.
   wigsa_model #(
     .STAGE1_GAIN_CODE0    ((GAIN_CODE == 0) ? STAGE1_GAIN : 0.0),
     .STAGE1_GAIN_CODE1    ((GAIN_CODE == 1) ? STAGE1_GAIN : 0.0),
@@ -58,7 +58,9 @@ module model_tb;
     .OFFSET_V             (OFFSET_V),
     .DIFF_OFFSET_V        (DIFF_OFFSET_V),
     .NOISE_V_RTHZ         (NOISE_V_RTHZ),
-    .WAKE_S               (WAKE_S),
+    .WAKE_S_CODE0         ((GAIN_CODE == 0) ? WAKE_S : 10.0 * WAKE_S),
+    .WAKE_S_CODE1         ((GAIN_CODE == 1) ? WAKE_S : 10.0 * WAKE_S),
+    .WAKE_S_CODE2         ((GAIN_CODE == 2) ? WAKE_S : 10.0 * WAKE_S),
     .STEP_S               (STEP_S),
     .SEED                 (SEED)
   ) model (
@@ -109,13 +111,36 @@ module model_tb;
     return from + (to - from) * (now - T_MOVE) / T_EDGE;
   endfunction
 
+  // Write the waveforms as the wake deck does, logic at DVDD
+  // Rows fall halfway between nanoseconds, where no clock edge lies, so a CLAMP
+  // or READY edge interpolates to its own time.
+  localparam real DVDD = 1.2;
+
+  function automatic real level(input logic value);
+    return value ? DVDD : 0.0;
+  endfunction
+
+  int table_file;
+
+  task automatic write_row;
+    $fwrite(table_file, "%.9e %.9e %.9e %.9e %.3f %.3f %.3f %.9e\n",
+            $realtime / NS, out, ref_level, inp - inn, level(ready), level(clamp), DVDD, model.amplified);
+  endtask
+
   initial begin
     real now;
+    table_file = $fopen("model_wake.txt", "w");
+    if (table_file == 0) begin
+      $display("model_tb: cannot write model_wake.txt");
+      $fatal(1);
+    end
+    $fwrite(table_file, "time vout vref vdiff ready clamp dvdd vsettled\n");
     #0.5;
     forever begin
       now = $realtime / NS;
       inp = ramp(VCM1 + VD1 / 2.0, VCM2 + VD2 / 2.0, now);
       inn = ramp(VCM1 - VD1 / 2.0, VCM2 - VD2 / 2.0, now);
+      write_row();
       #1.0;
     end
   end
@@ -141,6 +166,10 @@ module model_tb;
     end
     $display("out_end = %.9e", out);
     $display("vd_end = %.9e", inp - inn);
+
+    // End the table at T_STOP, which the wake reads require of a run
+    write_row();
+    $fclose(table_file);
     $finish;
   end
 

@@ -44,7 +44,9 @@ module model_tone_tb;
     .OFFSET_V             (0.0),
     .DIFF_OFFSET_V        (0.0),
     .NOISE_V_RTHZ         (0.0),
-    .WAKE_S               (WAKE_S),
+    .WAKE_S_CODE0         (WAKE_S),
+    .WAKE_S_CODE1         (WAKE_S),
+    .WAKE_S_CODE2         (WAKE_S),
     .STEP_S               (STEP_S),
     .SEED                 (SEED)
   ) model (

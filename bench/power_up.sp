@@ -108,7 +108,8 @@ cready ready 0 50f
 
 .control
 save v(vdda) v(dvdd) v(out) v(ref) v(xamp.refb) v(ready) i(vvdda)
-save v(xamp.bias_down) v(xamp.bias_down_n) v(xamp.clamp_on) v(xamp.clamp_on_n)
+save v(xamp.bias_down) v(xamp.bias_down_n) v(xamp.xbias.clamp_on) v(xamp.xbias.clamp_on_n)
+save v(xamp.follow) v(xamp.follow_n) v(xamp.connect) v(xamp.connect_n)
 save v(xamp.xbias.xshiftbias.lat) v(xamp.xbias.xshiftbias.lat_n)
 save v(xamp.xbias.xshiftclamp.lat) v(xamp.xbias.xshiftclamp.lat_n)
 save v(xamp.xbias.xshiftgain1.lat) v(xamp.xbias.xshiftgain1.lat_n)
@@ -125,7 +126,8 @@ echo "dvdd_absent_ua = $&dvdd_absent_ua"
 
 * measure the shifters against their OFF rails once VDDA has settled
 * The bias, gain and chopper shifters hold lat low, the clamp shifter holds lat_n low,
-* the decoder selects code 00 and the chopper's direct switches are on.
+* the decoder selects code 00, the chopper's direct switches are on, and the
+* follower and output switches of the difference stage are open.
 let up_from = t_vdda + t_ramp + 0.5u
 let bias_lat = v(xamp.xbias.xshiftbias.lat)
 let bias_lat_n = v(vdda) - v(xamp.xbias.xshiftbias.lat_n)
@@ -133,8 +135,12 @@ let clamp_lat = v(vdda) - v(xamp.xbias.xshiftclamp.lat)
 let clamp_lat_n = v(xamp.xbias.xshiftclamp.lat_n)
 let bias_down = v(vdda) - v(xamp.bias_down)
 let bias_down_n = v(xamp.bias_down_n)
-let clamp_on = v(vdda) - v(xamp.clamp_on)
-let clamp_on_n = v(xamp.clamp_on_n)
+let clamp_on = v(vdda) - v(xamp.xbias.clamp_on)
+let clamp_on_n = v(xamp.xbias.clamp_on_n)
+let follow = v(xamp.follow)
+let follow_n = v(vdda) - v(xamp.follow_n)
+let connect = v(xamp.connect)
+let connect_n = v(vdda) - v(xamp.connect_n)
 let gain1_lat = v(xamp.xbias.xshiftgain1.lat)
 let gain1_lat_n = v(vdda) - v(xamp.xbias.xshiftgain1.lat_n)
 let gain0_lat = v(xamp.xbias.xshiftgain0.lat)
@@ -145,7 +151,7 @@ let chop_lat_n = v(vdda) - v(xamp.xbias.xshiftchop.lat_n)
 let chop_d = v(vdda) - v(xamp.chop_d)
 let chop_x = v(xamp.chop_x)
 let rail_absent_v = 0
-foreach node bias_lat bias_lat_n clamp_lat clamp_lat_n bias_down bias_down_n clamp_on clamp_on_n gain1_lat gain1_lat_n gain0_lat gain0_lat_n tap_equal chop_lat chop_lat_n chop_d chop_x
+foreach node bias_lat bias_lat_n clamp_lat clamp_lat_n bias_down bias_down_n clamp_on clamp_on_n follow follow_n connect connect_n gain1_lat gain1_lat_n gain0_lat gain0_lat_n tap_equal chop_lat chop_lat_n chop_d chop_x
   let gap = abs($node)
   meas tran gap_max max gap from=$&up_from to=$&t_dvdd
   let rail_absent_v = (rail_absent_v + gap_max + abs(rail_absent_v - gap_max)) / 2

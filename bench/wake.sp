@@ -25,6 +25,7 @@
 * gain code, 0 to 2, and its full scale at the input
 .param gain_code=0
 .param full_scale={gain_code == 2 ? 10m : gain_code == 1 ? 20m : 50m}
+.csparam gain_code={gain_code}
 
 * plateaus at full scale
 * The first plateau puts V2 at the bottom of its range, so the REF pin carries its
@@ -100,6 +101,7 @@ echo "timing t_clock $&t_clock"
 echo "timing t_release $&t_release"
 echo "timing t_move $&t_move"
 echo "timing t_stop $&t_stop"
+echo "timing gain_code $&gain_code"
 
 * write waveforms for tcl/wake.tcl
 let vout = v(out)

@@ -373,19 +373,51 @@ state to OFF, and RST_N low forces OFF at once.
      - toggles every H cycles while chopping
      - PD is high, or GAIN or CHOP_EN changes
 
-In WAKE the bias is on and OUT is held at the REF pin while the output op-amp is off. When CLAMP falls
-the output op-amp takes OUT from REF to its value, and READY rises once SETTLE has counted out. The
-counts are the parameters WAKE_CYCLES and SETTLE_CYCLES of wigsa_seq. The SETTLE count covers the
-slowest change of code, from 00 to 10 with a 1.8 V step at OUT, which settles within 5 mV in 5.0 us at
-ff_hot, plus 1 us. Read OUT only while READY is high. The times from PD release to clamp release and to READY, the settling time and the REF pin
+In WAKE the bias is on and OUT is held at the REF pin, while the output op-amp A3 wakes as a follower
+of the internal reference REFB, with its output apart from OUT. When CLAMP falls the clamp opens, the
+output switch joins A3 to OUT, and about 50 ns later the follower's switches let A3 take OUT from REF
+to its value. READY rises once SETTLE has counted out. The counts are the parameters WAKE_CYCLES and
+SETTLE_CYCLES of wigsa_seq. The SETTLE count covers the slowest change of code, from 00 to 10 with a
+1.8 V step at OUT, which settles within 5 mV in 5.0 us at ff_hot, plus 1 us. Read OUT only while READY
+is high. The times from PD release to clamp release and to READY, the settling time and the REF pin
 currents at each corner are in the second table above.
 
-While CLAMP is high the REF pin carries the difference-stage string current. When BIAS_EN rises it
-also sees a short pulse while the REF buffer takes over, and when the clamp gates open, about 50 ns
-after CLAMP falls, a pulse of up to about 80 uA for some 20 ns while the output op-amp takes OUT over
-from the clamp (wake waveforms of the sign-off run). Once the macro is awake, REF drives only
-gates. With a source impedance Rs your REF pin moves by Rs times the REF pin current while CLAMP is
-high, and OUT moves with it. The benches drive REF through 1 kOhm.
+When PD rises, A3 first walks OUT back to REFB for about 0.3 us. Then the clamp closes, the first
+stage powers down, and A3 and the REF buffer follow about 0.3 us later. The order comes from analog
+delays in the macro, so it also holds when RST_N or a loss of DVDD forces OFF. OUT therefore reaches
+REF before the clamp closes, and you can expect OFF about 0.7 us after PD rises.
+
+The REF pin carries these currents through 1 kOhm from 1.65 V (release bench, every code, input at
+-90%, 0 and +90% of full scale, common mode 0.8 and 1.4 V):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - State
+     - What flows
+     - Largest figure
+   * - OFF
+     - nothing once settled, every amplifier is off and OUT sits on the pin through the clamp
+     - below 1 nA
+   * - WAKE
+     - the amplifiers' wake through R2 and the REF buffer's input, for some 0.2 us after BIAS_EN rises
+     - ref_wake_ua in the release table
+   * - release
+     - the clamp gates' charge as they ramp over about 10 ns
+     - ref_release_ua in the release table
+   * - entry
+     - the fall of M as the first stage powers down, through R2
+     - ref_entry_ua in the release table
+
+Once the macro is awake, REF drives only gates. With a source impedance Rs your REF pin moves by Rs
+times the REF pin current, and OUT moves with it while CLAMP is high. The benches drive REF through
+1 kOhm.
+
+.. figure:: wigsa_release.png
+
+   OUT, the REF pin and the current into it from OFF through WAKE, release, ON and entry at code 00,
+   -90% of full scale and 0.8 V of common mode (release bench, tt, the sign-off run).
 
 VDDA and DVDD can come up or go down in either order. While DVDD is absent, a detector on VDDA holds
 the macro off. While VDDA is absent, VDDA_OK reads low and the sequence starts only once VDDA is up.
@@ -479,9 +511,10 @@ as the macro's pins.
    * - NOISE_V_RTHZ
      - V/rtHz
      - input-referred white noise density
-   * - WAKE_S
+   * - WAKE_S_CODE0, _CODE1, _CODE2
      - s
-     - time from clamp release until OUT is within 0.5%
+     - time in which the gap from REF to the settled path shrinks to 0.5% after clamp release, at each
+       code, fitted so that OUT enters 0.5% of its step when the transistors' OUT does
    * - STEP_S
      - s
      - CLK period
@@ -495,7 +528,7 @@ through that code's two poles and excess delay, so its phase follows the transis
 bandwidth. Code 11 reads as 00. While CHOP is high the input difference changes sign and the offsets
 do not, so the model's chopped reading is its gain times the input. The noise is white up to half the step rate and comes from a seeded generator, so a
 run repeats exactly for one SEED. After CLAMP falls, OUT starts at REF and the distance to its settled
-value decays exponentially to 0.5% in WAKE_S. Note that the pole, noise and wake coefficients are
+value decays exponentially to 0.5% in the selected code's WAKE_S. Note that the pole, noise and wake coefficients are
 computed from STEP_S, so your CLK period must equal STEP_S.
 
 The defaults are the model bench's figures at tt. The model bench (tcl/model_bench.tcl) takes them at

@@ -191,7 +191,7 @@ its wake and noise waveforms.
      - serious
      - The clamp gates open about 50 ns after CLAMP_ON falls, through a MIM discharged by a unit of the
        reference mirror, while A3's power-down still follows CLAMP_ON.
-     - project row release_excursion (wake.release_excursion_mv), every corner
+     - project row release_excursion, since moved to the release bench (finding 27), every corner
      - yes
    * - 17
      - The input pairs ran at a gm/Id of 11.9 to 17.6, in moderate inversion, and gave 72% of the
@@ -280,4 +280,83 @@ its wake and noise waveforms.
        3.0 V, slow and cold, under the plan's 1 kOhm.
      - dc bench at codes 01 and 10: rows gain_error_g50, gain_error_g100, cmrr_g50 and cmrr_g100, 30
        samples at every corner
+     - yes
+
+Fourth review
+-------------
+
+The fourth round covers the clamp release and power-down entry. Findings 26 and 27 come from reading
+the circuit and its wake waveforms with the first plateau moved to -50 mV. Findings 32 and 33 concern
+the drawn difference stage, which is not drawn yet, and are left out of this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 16 12
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Runs now
+   * - 26
+     - A3 woke with its load 20 to 40 ns ahead of its driver gate, so at CLAMP fall OUT went about
+       0.6 V above REF whenever the final value was at or below REF.
+     - serious
+     - wigsa_opamp filters its load's gate from IB through about 200 kOhm and parks its tail at INP
+       in power-down. A3 wakes with BIAS_EN as a follower of REFB, with OUT still clamped, so its wake
+       never reaches OUT.
+     - release bench at -90%, 0 and +90% in every code at 0.8 and 1.4 V (rows release_excursion and
+       ref_pulse, every corner); planted fault follow_order
+     - yes
+   * - 27
+     - The wake bench's first plateau pointed the push toward the final value, ref_peak_ua stopped at
+       the CLAMP edge, and the wake figures took the gain as 20 in every code.
+     - serious
+     - The release deck starts in OFF and covers every sign, code and common-mode end, reading the REF
+       current to 1 us after CLAMP falls and through entry. The wake figures take the gain from the
+       code.
+     - rows release_excursion and ref_pulse; tests release.test (negative plateau) and wake.test
+       (excursion at a negative plateau, nominal gain by code)
+     - yes
+   * - 28
+     - Entering power-down closed the clamp on OUT at up to 2.55 V, about 4.6 pC into the REF pin.
+     - serious
+     - On entry the P and M switches close at once and A3 walks OUT to REFB for about 0.3 us (an rhigh
+       and MIM delay). Then the output switch opens, the clamp closes, A1 and A2 go down, and A3 and
+       A4 follow about 0.3 us later, after the P and M switches have opened again.
+     - ref_pulse through entry from +-90% and 0 (release bench, every corner); switch_gap in the bias
+       bench
+     - yes
+   * - 29
+     - The follower only works in one switch order.
+     - serious
+     - The order comes from analog delays in wigsa_bias (break before make between the clamp and the
+       output switch, the P and M switches on a later copy), so RST_N and the DVDD detector follow it
+       too. The P and M switches share one pair of gate nets. The 50 ns clamp inverters are gone.
+     - row switch_gap (bias bench at both supply ends, every corner); row release_excursion; planted
+       fault follow_order
+     - yes
+   * - 30
+     - A4's wake put 27 to 33 uA into the REF pin when BIAS_EN rose.
+     - serious
+     - Besides the op-amp's own repair, A4 takes REF through a 110 kOhm rhigh resistor, which limits
+       what its input pair passes back into the pin.
+     - row ref_pulse from BIAS_EN rising
+     - yes
+   * - 31
+     - The follower is a loop of its own, and a strap of O3 to OUT in wigsa_amp would have hidden the
+       output switch's pole.
+     - minor
+     - wigsa_diffamp has O3, O3S (where the switches meet O3), OUT after the output switch and RTOP,
+       the top of R2. The stability bench probes pm_diff between OUT and RTOP and the follower between
+       O3 and O3S, in WAKE and in the walk of entry.
+     - rows pm_diff and pm_follower, every corner
+     - yes
+   * - 34
+     - The model took one wake time for every code.
+     - minor
+     - WAKE_S is set for each code. The model bench fits it on the model's own settled path, so that
+       the model enters the 0.5% band when the transistors do.
+     - row model_wake at codes 00, 01 and 10, every corner; tests model.test (the fit)
      - yes

@@ -2,7 +2,8 @@
 
 // Defaults are the model bench's figures at tt at each code, with the first stage
 // extracted, from the CI run of commit 75a7cb5. The shared ones (difference stage,
-// offsets, noise and wake) are those of code 00.
+// offsets and noise) are those of code 00. The wake times come from the model bench
+// at tt, extracted first stage, on the working tree of 2026-12-26.
 module wigsa_model #(
   parameter real STAGE1_GAIN_CODE0    = 9.9984,
   parameter real STAGE1_GAIN_CODE1    = 24.983,
@@ -20,7 +21,9 @@ module wigsa_model #(
   parameter real OFFSET_V             = 0.09e-6,
   parameter real DIFF_OFFSET_V        = -588.0e-6,
   parameter real NOISE_V_RTHZ         = 20.30e-9,
-  parameter real WAKE_S               = 0.211e-6,
+  parameter real WAKE_S_CODE0         = 0.2114e-6,
+  parameter real WAKE_S_CODE1         = 0.4583e-6,
+  parameter real WAKE_S_CODE2         = 1.941e-6,
   parameter real STEP_S               = 10.0e-9,
   parameter int  SEED                 = 1
 ) (
@@ -43,16 +46,21 @@ module wigsa_model #(
     return 1.0 - $exp(-2.0 * PI * pole_hz * STEP_S);
   endfunction
 
+  // Share of the wake error that is left after one step
+  function automatic real wake_share(input real wake_s);
+    return $exp(-$ln(200.0) * STEP_S / wake_s);
+  endfunction
+
   // Per-step coefficients
   // The noise is white up to half the step rate, so its sigma per step is the
   // density times sqrt(1 / (2 STEP_S)). The wake error shrinks to 0.5% (1/200)
-  // of its start in WAKE_S.
+  // of its start in the code's WAKE_S.
   real first_share [3];
   real second_share [3];
   real stage1_gain [3];
   int  delay_steps [3];
   real delay_share [3];
-  real wake_decay;
+  real wake_decay [3];
   real noise_sigma;
 
   // Split an excess delay into whole steps and a share of the next
@@ -81,7 +89,9 @@ module wigsa_model #(
         $fatal(1, "wigsa_model: excess delay of code %0d outside 0 to %0d steps", i, DELAY_DEPTH - 2);
       end
     end
-    wake_decay      = $exp(-$ln(200.0) * STEP_S / WAKE_S);
+    wake_decay[0]   = wake_share(WAKE_S_CODE0);
+    wake_decay[1]   = wake_share(WAKE_S_CODE1);
+    wake_decay[2]   = wake_share(WAKE_S_CODE2);
     noise_sigma     = NOISE_V_RTHZ * $sqrt(0.5 / STEP_S);
   end
 
@@ -183,7 +193,7 @@ module wigsa_model #(
     if (!BIAS_EN || CLAMP) begin
       wake_error <= REF - amplified;
     end else begin
-      wake_error <= wake_error * wake_decay;
+      wake_error <= wake_error * wake_decay[code];
     end
   end
 

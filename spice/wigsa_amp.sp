@@ -6,18 +6,23 @@
 xstage1 VDDA VSS INP INN V1 V2 V1 V2 IB1 IB2 BIAS_DOWN BIAS_DOWN_N
 + TAP_EQUAL TAP_DIFFER TAP25 TAP26 TAP_EQUAL CHOP_D CHOP_X wigsa_stage1
 
-* difference stage, gain 2, strapped to R2
-xdiff VDDA VSS V1 V2 REFB OUT OUT IB3 CLAMP_ON CLAMP_ON_N wigsa_diffamp
+* difference stage, gain 2, its output switch strapped to R2
+xdiff VDDA VSS V1 V2 REFB O3 O3 OUT OUT IB3 HOLD_DOWN HOLD_DOWN_N FOLLOW FOLLOW_N CONNECT CONNECT_N wigsa_diffamp
 
 * REF buffer
-xref VDDA VSS REF REFB REFB IB4 BIAS_DOWN BIAS_DOWN_N wigsa_opamp
+* Feed A4 from the REF pin through a resistor, because its input pair passes the
+* steps of its tail node into its gates when it wakes and powers down. The pole
+* with the pair's gates lies near 3 MHz, outside A4's loop.
+xref VDDA VSS ref_a4 REFB REFB IB4 HOLD_DOWN HOLD_DOWN_N wigsa_opamp
+xref_filter REF ref_a4 VSS rhigh w=1u l=80u $ about 110 kOhm, holds the kicks under 5 uA, 50 nV/rtHz at 125 C
 
 * bias, power-down, clamp gates, gain decoder, chopper drive and supply detectors
-xbias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 CHOP REF REFB OUT IB1 IB2 IB3 IB4
-+ BIAS_DOWN BIAS_DOWN_N CLAMP_ON CLAMP_ON_N VDDA_OK TAP_EQUAL TAP_DIFFER TAP25 TAP26 CHOP_D CHOP_X wigsa_bias
+xbias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 CHOP REF OUT IB1 IB2 IB3 IB4
++ BIAS_DOWN BIAS_DOWN_N HOLD_DOWN HOLD_DOWN_N FOLLOW FOLLOW_N CONNECT CONNECT_N VDDA_OK TAP_EQUAL TAP_DIFFER TAP25 TAP26 CHOP_D CHOP_X wigsa_bias
 
 * wire loads, estimates
 cwire_out OUT VSS 100f
+cwire_o3 O3 VSS 50f
 cwire_refb REFB VSS 80f
 cwire_v1 V1 VSS 60f
 cwire_v2 V2 VSS 60f

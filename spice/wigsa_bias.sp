@@ -1,14 +1,14 @@
 * WIGSA bias distributor
 
-.subckt wigsa_bias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 CHOP REF REFB OUT IB1 IB2 IB3 IB4 BIAS_DOWN BIAS_DOWN_N CLAMP_ON CLAMP_ON_N VDDA_OK
+.subckt wigsa_bias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 CHOP REF OUT IB1 IB2 IB3 IB4 BIAS_DOWN BIAS_DOWN_N HOLD_DOWN HOLD_DOWN_N FOLLOW FOLLOW_N CONNECT CONNECT_N VDDA_OK
 + TAP_EQUAL TAP_DIFFER TAP25 TAP26 CHOP_D CHOP_X
 
 * level shifters
-* BIAS_DOWN is high in power-down, CLAMP_ON is high while OUT is clamped. dvdd_down
-* forces every shifter into its OFF state while DVDD is absent, code 00 for the gain
-* and the direct phase for the chopper.
-xshiftbias VDDA VSS DVDD BIAS_EN BIAS_DOWN_N BIAS_DOWN dvdd_down VSS wigsa_lvlshift
-xshiftclamp VDDA VSS DVDD CLAMP CLAMP_ON CLAMP_ON_N VSS dvdd_down wigsa_lvlshift
+* bias_off asks for power-down and clamp_on for the clamp. dvdd_down forces every
+* shifter into its OFF state while DVDD is absent, code 00 for the gain and the
+* direct phase for the chopper.
+xshiftbias VDDA VSS DVDD BIAS_EN bias_off_n bias_off dvdd_down VSS wigsa_lvlshift
+xshiftclamp VDDA VSS DVDD CLAMP clamp_on clamp_on_n VSS dvdd_down wigsa_lvlshift
 xshiftgain1 VDDA VSS DVDD GAIN_SEL1 gain1 gain1_n dvdd_down VSS wigsa_lvlshift
 xshiftgain0 VDDA VSS DVDD GAIN_SEL0 gain0 gain0_n dvdd_down VSS wigsa_lvlshift
 xshiftchop VDDA VSS DVDD CHOP crossed crossed_n dvdd_down VSS wigsa_lvlshift
@@ -109,35 +109,140 @@ xsink4 IB4 IBIAS VSS VSS sg13_hv_nmos w=8u l=8u ng=1 $ unit of xdiode
 
 * Ground the mirror gate in power-down, because IBIAS floats once the reference
 * current is removed and would otherwise leave the sinks half on.
-xgateoff IBIAS BIAS_DOWN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ L of 1 um for low leakage, speed is not needed
+xgateoff IBIAS HOLD_DOWN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ L of 1 um for low leakage, speed is not needed
 
-* clamp release delay
-* Open the clamp about 50 ns after CLAMP_ON falls, because A3 takes its power-down
-* from CLAMP_ON and its load needs about 30 ns to come up. Until then the R1-R2 string
-* would pull OUT below REF. A unit of the reference mirror discharges a MIM, so the
-* delay holds over the corners, and the closing edge stays fast.
-xdelay_p delay_ramp CLAMP_ON_N VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 $ fast charge closes the clamp at once
-xdelay_switch delay_ramp CLAMP_ON_N delay_sink VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ switch only, the sink sets the slope
-xdelay_sink delay_sink IBIAS VSS VSS sg13_hv_nmos w=8u l=8u ng=1 $ unit of xdiode, 10 uA
-xdelay_c delay_ramp VSS cap_cmim w=14u l=14u $ about 0.3 pF, 50 ns to half VDDA at 10 uA
-xslow_p clamp_gate_p delay_ramp VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ drives the clamp PMOS gate, low while clamped
-xslow_n clamp_gate_p delay_ramp VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ pairs with xslow_p
-xgate_p clamp_gate clamp_gate_p VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ drives the clamp NMOS gate, high while clamped
-xgate_n clamp_gate clamp_gate_p VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ pairs with xgate_p
+* walk delay
+* On entry the follower walks OUT to REFB before the clamp closes. The ramp charges
+* through a poly resistor, so the walk needs no reference current and ends in OFF
+* whatever IBIAS does. Its capacitor hangs from VDDA, so the ramp rises with VDDA at
+* power-up and the macro starts clamped and biased down.
+xwalk_on walk_top clamp_on_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ switch only, L 1 um against leakage
+xwalk_r walk_top walk_ramp VSS rhigh w=1u l=200u $ about 270 kOhm, with xwalk_c about 0.3 us to half VDDA at tt
+xwalk_reset walk_ramp clamp_on_n VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ empties the ramp in about 10 ns on release
+xwalk_c VDDA walk_ramp cap_cmim w=32u l=32u $ about 1.5 pF
+xwalk_inv_p walk_n walk_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ slow input edge, L 1 um against leakage
+xwalk_inv_n walk_n walk_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xwalk_inv_p
+xwalk_buf_p walk walk_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ restores the edge
+xwalk_buf_n walk walk_n VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xwalk_buf_p
 
-* OUT to REF while CLAMP is high
+* two late copies of walk
+* Each copy lags by a slow inverter into a MIM. The clamp and the output switch
+* move on walk and its first copy, break before make, and the P and M switches and
+* the bias follow the second.
+xlate1_slow_p late1_ramp walk VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 $ slow inverter charges the ramp MIM
+xlate1_slow_n late1_ramp walk VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ twice the PMOS length, so both edges take about as long
+xlate1_c late1_ramp VSS cap_cmim w=26u l=26u $ about 1 pF, lag longer than a clamp gate ramp
+xlate1_p late1 late1_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ restores the edge
+xlate1_n late1 late1_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xlate1_p
+xlate2_slow_p late2_ramp late1 VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 $ same as xlate1_slow_p
+xlate2_slow_n late2_ramp late1 VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ same as xlate1_slow_n
+xlate2_c late2_ramp VSS cap_cmim w=26u l=26u $ same as xlate1_c
+xlate2_p late2 late2_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ restores the edge, high once the clamp has closed
+xlate2_n late2 late2_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xlate2_p
+
+* clamp gates, on while walk and its copy are high
+xclamp_nand_p1 clamp_gate_pre walk VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ NAND, L 1 um against leakage
+xclamp_nand_p2 clamp_gate_pre late1 VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second input of the NAND
+xclamp_nand_n1 clamp_gate_pre walk clamp_nand_mid VSS sg13_hv_nmos w=2u l=1u ng=1 $ series pair of the NAND
+xclamp_nand_n2 clamp_nand_mid late1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ second of the series pair
+xclamp_fast_p clamp_fast clamp_gate_pre VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ complement of clamp_gate_pre for the PMOS gate
+xclamp_fast_n clamp_fast clamp_gate_pre VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xclamp_fast_p
+
+* Ramp both clamp gates together, because a fast edge on the clamp's gates puts
+* its overlap charge into the REF pin.
+xclamp_gate_p clamp_gate clamp_gate_pre VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 $ slow inverter, sets the ramp with xclamp_gate_c
+xclamp_gate_n clamp_gate clamp_gate_pre VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ twice the PMOS length, so both edges take about as long
+xclamp_gate_c clamp_gate VSS cap_cmim w=12u l=12u $ about 0.2 pF beside the clamp's own gate
+xclamp_gate_p_p clamp_gate_p clamp_fast VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 $ same as xclamp_gate_p, ramps with clamp_gate
+xclamp_gate_p_n clamp_gate_p clamp_fast VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ same as xclamp_gate_n
+xclamp_gate_p_c clamp_gate_p VSS cap_cmim w=12u l=12u $ same as xclamp_gate_c
+
+* output switch gates, on while walk and its copy are low
+xconnect_nor_p1 connect_nor_mid walk VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 $ series pair of a NOR, L 1 um against leakage
+xconnect_nor_p2 connect_pre late1 connect_nor_mid VDDA sg13_hv_pmos w=4u l=1u ng=1 $ second of the series pair
+xconnect_nor_n1 connect_pre walk VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xconnect_nor_n2 connect_pre late1 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xconnect_n_p CONNECT_N connect_pre VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ drives the switch's PMOS gate
+xconnect_n_n CONNECT_N connect_pre VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ pairs with xconnect_n_p
+xconnect_p CONNECT CONNECT_N VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ drives the switch's NMOS gate
+xconnect_n CONNECT CONNECT_N VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ pairs with xconnect_p
+
+* P and M switch gates
+* One driver closes both switches as soon as CLAMP rises and opens them only once
+* the output switch has closed, so A3 is never out of a loop. They also open while
+* A3 is powered down, so that M and P fall back to REF through R1 to R4 rather than
+* follow A3's and A4's outputs as those let go.
+xfollow_nor_p1 follow_nor_mid clamp_on VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ series pair of a NOR, L 1 um against leakage
+xfollow_nor_p2 follow_release late2 follow_nor_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second of the series pair
+xfollow_nor_n1 follow_release clamp_on VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xfollow_nor_n2 follow_release late2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xfollow_hold_p1 follow_hold_mid follow_release VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xfollow_nor_p1
+xfollow_hold_p2 follow_closed hold_start follow_hold_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xfollow_nor_p2
+xfollow_hold_n1 follow_closed follow_release VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xfollow_nor_n1
+xfollow_hold_n2 follow_closed hold_start VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xfollow_nor_n2
+xfollow_open_p follow_open follow_closed VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ complement of follow_closed for the NMOS gates
+xfollow_open_n follow_open follow_closed VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xfollow_open_p
+
+* Ramp both gates over some tens of ns, because closing P onto REFB in one edge
+* shorts Clr and kicks REFB.
+xfollow_p FOLLOW follow_open VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 $ slow inverter, sets the ramp with xfollow_c
+xfollow_n FOLLOW follow_open VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ twice the PMOS length, so both edges take about as long
+xfollow_c FOLLOW VSS cap_cmim w=18u l=18u $ about 0.5 pF
+xfollow_n_p FOLLOW_N follow_closed VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 $ same as xfollow_p, ramps with FOLLOW
+xfollow_n_n FOLLOW_N follow_closed VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ same as xfollow_n
+xfollow_n_c FOLLOW_N VSS cap_cmim w=18u l=18u $ same as xfollow_c
+
+* first-stage power-down, held until the clamp has closed
+xdown_nand_p1 bias_down_pre bias_off VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ NAND, L 1 um against leakage
+xdown_nand_p2 bias_down_pre late2 VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second input of the NAND
+xdown_nand_n1 bias_down_pre bias_off down_nand_mid VSS sg13_hv_nmos w=2u l=1u ng=1 $ series pair of the NAND
+xdown_nand_n2 down_nand_mid late2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ second of the series pair
+xdown_p BIAS_DOWN bias_down_pre VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ power-down gates of A1 and A2 and the hold ramp
+xdown_n BIAS_DOWN bias_down_pre VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ pairs with xdown_p
+xdown_n_p BIAS_DOWN_N BIAS_DOWN VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ same as xdown_p
+xdown_n_n BIAS_DOWN_N BIAS_DOWN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ same as xdown_n
+
+* OUT to REF while clamped
 xclampn OUT clamp_gate REF VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ body effect leaves it little overdrive at 1.65 V, helps toward VSS
 xclampp OUT clamp_gate_p REF VDDA sg13_hv_pmos w=40u l=0.4u ng=4 $ about 200 Ohm with xclampn at 1.65 V, ss -40 C, 3.0 V
 
-* REFB to REF while BIAS_EN is low
-xrefn REFB BIAS_DOWN REF VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ no current in power-down, minimum useful width
-xrefp REFB BIAS_DOWN_N REF VDDA sg13_hv_pmos w=4u l=0.4u ng=1 $ pairs with xrefn
+* hold delay
+* A3 and A4 and the reference mirror go down about 0.3 us after A1 and A2, so that
+* they take up the currents of R1 and R3 while V1 and V2 fall back to REF, and
+* the REF pin sees none of it. Built like the walk delay.
+xhold_on hold_top BIAS_DOWN_N VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ switch only, L 1 um against leakage
+xhold_r hold_top hold_ramp VSS rhigh w=1u l=200u $ same as xwalk_r
+xhold_reset hold_ramp BIAS_DOWN_N VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ same as xwalk_reset
+xhold_c VDDA hold_ramp cap_cmim w=32u l=32u $ same as xwalk_c
+xhold_inv_p hold_n hold_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ slow input edge, L 1 um against leakage
+xhold_inv_n hold_n hold_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xhold_inv_p
+xhold_buf_p hold_start hold_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ opens the P and M switches
+xhold_buf_n hold_start hold_n VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xhold_buf_p
+
+* A3 and A4 go down only once the P and M switches are open, and wake at once.
+xhold_slow_p hold_late_ramp hold_start VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 $ slow inverter charges the ramp MIM
+xhold_slow_n hold_late_ramp hold_start VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ twice the PMOS length, so both edges take about as long
+xhold_slow_c hold_late_ramp VSS cap_cmim w=26u l=26u $ about 1 pF, longer than the switches' ramp
+xhold_late_p hold_late hold_late_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ restores the edge
+xhold_late_n hold_late hold_late_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xhold_late_p
+xhold_nand_p1 hold_down_pre hold_start VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ NAND, L 1 um against leakage
+xhold_nand_p2 hold_down_pre hold_late VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second input of the NAND
+xhold_nand_n1 hold_down_pre hold_start hold_nand_mid VSS sg13_hv_nmos w=2u l=1u ng=1 $ series pair of the NAND
+xhold_nand_n2 hold_nand_mid hold_late VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ second of the series pair
+xhold_p HOLD_DOWN hold_down_pre VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ power-down gates of A3 and A4 and the mirror
+xhold_n HOLD_DOWN hold_down_pre VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ pairs with xhold_p
+xhold_n_p HOLD_DOWN_N HOLD_DOWN VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ same as xhold_p
+xhold_n_n HOLD_DOWN_N HOLD_DOWN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ same as xhold_n
 
 * wire loads, estimates
 cwire_bias_down BIAS_DOWN VSS 0.1p
 cwire_bias_down_n BIAS_DOWN_N VSS 0.1p
-cwire_clamp_on CLAMP_ON VSS 0.1p
-cwire_clamp_on_n CLAMP_ON_N VSS 0.1p
+cwire_hold_down HOLD_DOWN VSS 0.1p
+cwire_hold_down_n HOLD_DOWN_N VSS 0.1p
+cwire_follow FOLLOW VSS 0.1p
+cwire_follow_n FOLLOW_N VSS 0.1p
+cwire_connect CONNECT VSS 0.1p
+cwire_connect_n CONNECT_N VSS 0.1p
 cwire_dvdd_down dvdd_down VSS 0.05p
 cwire_tap_equal TAP_EQUAL VSS 0.1p
 cwire_tap_differ TAP_DIFFER VSS 0.1p

@@ -1,11 +1,26 @@
 * WIGSA difference stage
 
-* O3 is the op-amp output and OUT the top of R2. The macro joins them, so that a
-* stability bench can open the loop on the cell itself.
-.subckt wigsa_diffamp VDDA VSS V1 V2 REFB O3 OUT IB PD PD_N
+* O3 is the op-amp output and O3S the node where both of its switches meet it. OUT
+* lies beyond the output switch and RTOP is the top of R2. The macro joins O3 to O3S
+* and OUT to RTOP, so that a stability bench can open either loop on the cell itself.
+.subckt wigsa_diffamp VDDA VSS V1 V2 REFB O3 O3S OUT RTOP IB PD PD_N FOLLOW FOLLOW_N CONNECT CONNECT_N
 
 * difference op-amp
 xa3 VDDA VSS P M O3 IB PD PD_N wigsa_opamp
+
+* output switch
+* It sits inside A3's loop, so its resistance costs no gain, only a pole with the load.
+xconnect_n O3S CONNECT OUT VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ conducts toward the bottom of the output range
+xconnect_p O3S CONNECT_N OUT VDDA sg13_hv_pmos w=40u l=0.4u ng=4 $ under 200 Ohm with xconnect_n over 0.5 to 2.8 V, ss -40 C, 3.0 V
+
+* follower switches
+* While OUT is clamped, A3 follows REFB with P tied to REFB and M to its own output.
+* Both switches are the same size and move on the same gates, so P and M see the
+* same load and the same charge when they open.
+xfollow_pn P FOLLOW REFB VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ about 1 kOhm with xfollow_pp near 1.65 V, small against R3 parallel R4
+xfollow_pp P FOLLOW_N REFB VDDA sg13_hv_pmos w=8u l=0.4u ng=1 $ pairs with xfollow_pn
+xfollow_mn M FOLLOW O3S VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ same as xfollow_pn, on M
+xfollow_mp M FOLLOW_N O3S VDDA sg13_hv_pmos w=8u l=0.4u ng=1 $ same as xfollow_pp, on M
 
 * R3, 12 units, typed out by tcl/rstring.tcl
 xr3_1 V1 r3_1 VSS rppd w=4u l=40u
@@ -85,12 +100,12 @@ xr2_20 r2_19 r2_20 VSS rppd w=4u l=40u
 xr2_21 r2_20 r2_21 VSS rppd w=4u l=40u
 xr2_22 r2_21 r2_22 VSS rppd w=4u l=40u
 xr2_23 r2_22 r2_23 VSS rppd w=4u l=40u
-xr2_24 r2_23 OUT VSS rppd w=4u l=40u
+xr2_24 r2_23 RTOP VSS rppd w=4u l=40u
 
 * lead capacitors
 * Clf across R2 cancels the pole of R1 and R2 with the input capacitance at M, and Clr
 * across R4 keeps P and M balanced at high frequency.
-xclf OUT M cap_cmim w=18u l=18u $ about 0.5 pF against the input capacitance at M
+xclf RTOP M cap_cmim w=18u l=18u $ about 0.5 pF against the input capacitance at M
 xclr REFB P cap_cmim w=18u l=18u $ matches xclf
 
 * wire loads, estimates

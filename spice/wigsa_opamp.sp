@@ -7,10 +7,13 @@ xpb IB IB VDDA VDDA sg13_hv_pmos w=20u l=1u ng=2 $ W/L 20 per 10 uA keeps mirror
 xpu IB PD_N VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 $ small switch, L 1 um against leakage
 
 * tail and input pair
-* The pair sits in its own n-well tied to the common source.
+* The pair sits in its own n-well tied to the common source. The tail is parked at INP
+* in power-down, because a floating tail sinks toward VSS and its climb at wake-up drives
+* about 30 uA through the pair's gate capacitance into INP.
 xtail tail IB VDDA VDDA sg13_hv_pmos w=40u l=1u ng=4 $ two bias units for 20 uA
-xinp x INP tail tail sg13_hv_pmos w=160u l=2u ng=16 $ large area for flicker, weak inversion for gm
+xinp x INP tail tail sg13_hv_pmos w=160u l=2u ng=16 $ large area for flicker, gm/Id about 15/V at tt, 18 ss_cold, 12 ff_hot
 xinn d INN tail tail sg13_hv_pmos w=160u l=2u ng=16 $ matches xinp
+xpark tail PD INP VSS sg13_hv_nmos w=0.5u l=1u ng=1 $ carries no current, narrow to put little charge into INP when it opens
 
 * degenerated mirror load
 * Degenerate the mirror, because its flicker noise set the dynamic range. About 26 kOhm
@@ -25,7 +28,22 @@ xrso_2 rso VSS VSS rppd w=1u l=50u $ second unit of xrso
 * second stage
 * xdrv runs at a shorter L than the mirror for gm, so the first stage sits below the diode voltage.
 xdrv OUT x VSS VSS sg13_hv_nmos w=120u l=1u ng=12 $ gm near 1.2 mS at 120 uA for the loaded loop gain
-xload OUT IB VDDA VDDA sg13_hv_pmos w=240u l=1u ng=24 $ twelve bias units for 120 uA
+xload OUT load_gate VDDA VDDA sg13_hv_pmos w=240u l=1u ng=24 $ twelve bias units for 120 uA
+
+* load gate filter
+* The load's gate follows IB through about 200 kOhm, so that the load conducts only once
+* the first stage has raised the driver's gate. A load that wakes with IB throws OUT up
+* by about 0.6 V. The gate's own pull-up still turns the load off at once on entry to
+* power-down.
+xpu_load load_gate PD_N VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 $ same as xpu
+xrload_1 IB rload_1 VSS rppd w=0.5u l=50u $ eight 26 kOhm units, about 0.1 us with the load's gate
+xrload_2 rload_1 rload_2 VSS rppd w=0.5u l=50u $ unit of xrload
+xrload_3 rload_2 rload_3 VSS rppd w=0.5u l=50u $ unit of xrload
+xrload_4 rload_3 rload_4 VSS rppd w=0.5u l=50u $ unit of xrload
+xrload_5 rload_4 rload_5 VSS rppd w=0.5u l=50u $ unit of xrload
+xrload_6 rload_5 rload_6 VSS rppd w=0.5u l=50u $ unit of xrload
+xrload_7 rload_6 rload_7 VSS rppd w=0.5u l=50u $ unit of xrload
+xrload_8 rload_7 load_gate VSS rppd w=0.5u l=50u $ unit of xrload
 
 * Miller compensation
 xcc OUT comp cap_cmim w=37u l=37u $ about 2 pF for 8 MHz unity-gain bandwidth fast and hot

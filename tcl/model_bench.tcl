@@ -14,6 +14,7 @@ namespace eval model {
     variable higher_cells {wigsa_diffamp wigsa_bias wigsa_amp}
     variable needed_cells {wigsa_opamp wigsa_stage1}
     variable wake_names {t_clock t_release t_move t_stop t_edge vcm1 vd1 vcm2 vd2}
+    variable wake_fit_steps 40
     variable bias_current 10e-6
     variable step_s 10e-9
     variable seed 1
@@ -337,11 +338,92 @@ proc model::gain_diff {model_gain transistor_gain} {
     return [expr {100.0 * ($model_gain / $transistor_gain - 1.0)}]
 }
 
-# Read the transistor wake run: gain from the plateaus and wake time after the clamp
-proc model::transistor_reads {table timing} {
+# Read a wake run: gain from the plateaus and wake time after the clamp
+# The transistors' table and the model's are read alike, so both wake times run
+# from the CLAMP edge to OUT's entry into 0.5% of its own step.
+proc model::wake_reads {table timing} {
     set reads [wake::reads $table $timing]
     dict set reads wake_s [wake::settle $table $timing [dict get $reads t_clamp]]
     return $reads
+}
+
+# Check that the wake run ran at the bench's gain code
+proc model::check_wake_code {timing code} {
+    if {![dict exists $timing gain_code]} {
+        error "the wake run echoes no gain code"
+    }
+    set echoed [dict get $timing gain_code]
+    if {![string is double -strict $echoed] || $echoed != $code} {
+        error "the wake run echoes gain code '$echoed', not $code"
+    }
+}
+
+# Fit the model's wake time to the transistors'
+# The model's OUT after the clamp opens is its settled path plus the gap caught at
+# the clamp, which shrinks to 1/200 in WAKE_S. The settled path still carries the
+# first stage's slow pole at code 10, so WAKE_S is searched for, from a model run's
+# settled path, until OUT enters the transistors' band at the transistors' time.
+# Returns the shortest WAKE_S of one step when the path alone is slower.
+proc model::fit_wake {table timing target_s step_s} {
+    variable wake_fit_steps
+    meas::check_finite target_wake $target_s
+    if {$target_s <= 0} {
+        error "the transistors' wake time $target_s is not positive"
+    }
+    set reads [wake::reads $table $timing]
+    set t_clamp [dict get $reads t_clamp]
+    set t_move [dict get $timing t_move]
+    set ts [meas::column $table time]
+    set out [meas::column $table vout]
+    set settled [meas::column $table vsettled]
+    set final [meas::value_at $ts $out $t_move]
+    set band [expr {$::wake::settle_share * abs($final - [meas::value_at $ts [meas::column $table vref] $t_move])}]
+    set gap {}
+    foreach t $ts y $out path $settled {
+        if {$t >= $t_clamp} {
+            set gap [expr {$y - $path}]
+            break
+        }
+    }
+    if {$gap eq ""} {
+        error "the model's table has no sample after the clamp opens"
+    }
+    lassign [meas::window $ts $settled $t_clamp $t_move] window_ts window_path
+    set low $step_s
+    set high [expr {20.0 * $target_s}]
+    if {[fitted_settle $window_ts $window_path $t_clamp $gap $low $final $band] >= $target_s} {
+        return $low
+    }
+    for {set i 0} {$i < $wake_fit_steps} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[fitted_settle $window_ts $window_path $t_clamp $gap $middle $final $band] < $target_s} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Settling time of the settled path plus a gap that shrinks to 1/200 in wake_s
+# A trial that is still outside the band when the plateau ends counts as slower
+# than any time inside it.
+proc model::fitted_settle {ts path t_clamp gap wake_s final band} {
+    set ys {}
+    foreach t $ts y $path {
+        lappend ys [expr {$y + $gap * pow(200.0, -($t - $t_clamp) / $wake_s)}]
+    }
+    if {abs([lindex $ys end] - $final) > $band} {
+        return [expr {[lindex $ts end] - $t_clamp}]
+    }
+    return [meas::settle_time $ts $ys $t_clamp $final $band]
+}
+
+# Model wake time less the transistors', in us
+proc model::wake_diff {model_s transistor_s} {
+    meas::check_finite model_wake $model_s
+    meas::check_finite transistor_wake $transistor_s
+    return [expr {1e6 * ($model_s - $transistor_s)}]
 }
 
 # Load the measurement of the chopped readings
@@ -418,8 +500,9 @@ proc model::write_params {dir params wake tones corner code} {
         "localparam real TONE_HZ \[TONE_COUNT\] = '\{[join $values {, }]\};"]
 }
 
-# Build a testbench with the model in Verilator and run it
+# Build a testbench with the model in Verilator and run it in the run folder
 proc model::verilate {dir top sources} {
+    set dir [file normalize $dir]
     set objects [file join $dir ${top}_obj]
     file delete -force $objects
     puts "model: verilator $top"
@@ -427,7 +510,11 @@ proc model::verilate {dir top sources} {
             --top-module $top -o $top {*}$sources >& [file join $dir $top.verilator.log]} message]} {
         error "verilator failed on $top: $message (see $top.verilator.log)"
     }
-    if {[catch {exec [file join $objects $top] 2>@1} output]} {
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec [file join $objects $top] 2>@1} output]
+    cd $here
+    if {$failed} {
         error "the testbench $top failed: $output"
     }
     return $output
@@ -570,6 +657,10 @@ proc model::diffamp_deck {header netlist wake span} {
 vdda vdda 0 {vdd}
 vpd pd 0 0
 vpd_n pd_n 0 {vdd}
+vfollow follow 0 0
+vfollow_n follow_n 0 {vdd}
+vconnect connect 0 {vdd}
+vconnect_n connect_n 0 0
 iib ib 0 @BIAS@
 vrefb refb 0 @REF@
 
@@ -579,7 +670,7 @@ vs vs 0 0
 ev1 v1 cm vs 0 0.5
 ev2 v2 cm vs 0 -0.5
 
-xdiff vdda 0 v1 v2 refb out out ib pd pd_n wigsa_diffamp
+xdiff vdda 0 v1 v2 refb o3 o3 out out ib pd pd_n follow follow_n connect connect_n wigsa_diffamp
 cout out 0 5p
 
 @CONTROL@
@@ -945,7 +1036,8 @@ proc model::main {} {
         $listed $header $netlist $code $vvp]
     ngspice $dir wake.sp wake.txt
     set timing [wake::read_timing [file join $dir wake.log]]
-    set reads [transistor_reads [meas::read_table [file join $dir wake.txt]] $timing]
+    check_wake_code $timing $code
+    set reads [wake_reads [meas::read_table [file join $dir wake.txt]] $timing]
 
     # Write the model parameters
     set params [dict create \
@@ -964,7 +1056,10 @@ proc model::main {} {
     write_params $dir $params $wake $tones $corner $code
 
     # Run the model through the wake-up
+    # The testbench writes model_wake.txt, from which the model's wake time is
+    # taken with the transistors' timing.
     set sources [list [file join $root rtl wigsa_seq.sv] [file join $root model wigsa_model.sv]]
+    file delete -force [file join $dir model_wake.txt]
     set output [verilate $dir model_tb [linsert $sources 0 [file join $root $testbench]]]
     set figures [read_figures $output {ready_s out_ready vd_ready out_end vd_end}]
     dict for {name value} $figures {
@@ -972,6 +1067,17 @@ proc model::main {} {
     }
     dict with figures {}
     set model_gain [wake::plateau_gain $out_ready $vd_ready $out_end $vd_end]
+
+    # Fit WAKE_S on the model's settled path and run the model again with it
+    set wake_s [fit_wake [meas::read_table [file join $dir model_wake.txt]] $timing [dict get $reads wake_s] $step_s]
+    puts [format "model: WAKE_S fitted to %.4g s" $wake_s]
+    dict set params WAKE_S $wake_s
+    write_params $dir $params $wake $tones $corner $code
+    file delete -force [file join $dir model_wake.txt]
+    set output [verilate $dir model_tb [linsert $sources 0 [file join $root $testbench]]]
+    set model_reads [wake_reads [meas::read_table [file join $dir model_wake.txt]] $timing]
+    puts [format "model: wake %.4g s for the model, %.4g s for the transistors, both from CLAMP falling" \
+        [dict get $model_reads wake_s] [dict get $reads wake_s]]
 
     # Run the model over the tones
     set output [verilate $dir model_tone_tb [list [file join $root $tone_testbench] [file join $root model wigsa_model.sv]]]
@@ -999,6 +1105,7 @@ proc model::main {} {
     meas::figure gain_diff_pct [gain_diff $model_gain [dict get $reads gain]]
     meas::figure phase_diff_deg [phase_diff $measured $responses]
     meas::figure chop_diff_pct [gain_diff $model_chop $transistor_chop]
+    meas::figure wake_diff_us [wake_diff [dict get $model_reads wake_s] [dict get $reads wake_s]]
     meas::figure gain_code $code
     meas::figure model_gain $model_gain
     meas::figure transistor_gain [dict get $reads gain]
@@ -1017,6 +1124,8 @@ proc model::main {} {
     meas::figure one_pole_phase_diff_deg $one_pole_gap
     meas::figure noise_nv_rthz [expr {1e9 * $noise}]
     meas::figure wake_us [expr {1e6 * [dict get $reads wake_s]}]
+    meas::figure model_wake_us [expr {1e6 * [dict get $model_reads wake_s]}]
+    meas::figure transistor_wake_us [expr {1e6 * [dict get $reads wake_s]}]
 }
 
 # Write a text file

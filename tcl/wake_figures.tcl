@@ -3,14 +3,25 @@
 source [file join [file dirname [info script]] meas.tcl]
 
 namespace eval wake {
-    variable nominal_gain 20.0
+    variable nominal_gains {0 20.0 1 50.0 2 100.0 3 20.0}
     variable settle_share 0.005
     variable t_average 1e-6
     variable t_clamp_from 0.5e-6
-    variable timing_names {t_clock t_release t_move t_stop}
+    variable timing_names {t_clock t_release t_move t_stop gain_code}
+}
+
+# Look up the nominal gain of a gain code
+# Code 11 selects the taps of code 00.
+proc wake::nominal_gain {code} {
+    variable nominal_gains
+    if {![string is double -strict $code] || $code != round($code) || ![dict exists $nominal_gains [expr {round($code)}]]} {
+        error "gain code '$code' is not 0, 1, 2 or 3"
+    }
+    return [dict get $nominal_gains [expr {round($code)}]]
 }
 
 # Read the bench timing that the deck echoes into its log
+# The gain code comes along with the times and must be a code, the times must be positive.
 proc wake::read_timing {path {names {}}} {
     variable timing_names
     if {$names eq ""} {
@@ -18,7 +29,11 @@ proc wake::read_timing {path {names {}}} {
     }
     set timing [meas::read_echoes $path timing $names]
     dict for {name value} $timing {
-        if {$value <= 0} {
+        if {$name eq "gain_code"} {
+            if {[catch {wake::nominal_gain $value} message]} {
+                error "$path: timing $message"
+            }
+        } elseif {$value <= 0} {
             error "$path: timing $name is '$value', not a positive number"
         }
     }
@@ -125,9 +140,12 @@ proc wake::excursion {ts out ref final start stop} {
 
 # Compute every wake figure from a table and the bench timing
 proc wake::figures {table timing} {
-    variable nominal_gain
     variable t_average
     variable t_clamp_from
+    if {![dict exists $timing gain_code]} {
+        error "the bench timing holds no gain_code"
+    }
+    set nominal_gain [wake::nominal_gain [dict get $timing gain_code]]
     dict with timing {}
 
     set reads [wake::reads $table $timing]
@@ -149,17 +167,12 @@ proc wake::figures {table timing} {
     set ref_current [meas::mean_over $ts $iref [expr {$t_clamp - $t_average}] $t_clamp]
     set ref_peak [wake::max_gap $ts $iref [lrepeat [llength $ts] 0.0] $t_release $t_clamp]
 
-    # Measure the release excursion on the first plateau
-    set final [meas::value_at $ts $out $t_move]
-    set excursion [wake::excursion $ts $out $ref $final $t_clamp $t_move]
-
     return [dict create \
         settle_us [expr {1e6 * $settle}] \
         gain_error_pct [expr {100.0 * ($gain / $nominal_gain - 1.0)}] \
         power_mw [expr {1e3 * $awake}] \
         pd_current_ua [expr {1e6 * abs($asleep)}] \
         clamp_dev_mv [expr {1e3 * [wake::max_gap $ts $out $ref $t_clamp_from $t_clamp]}] \
-        release_excursion_mv [expr {1e3 * $excursion}] \
         ref_current_ua [expr {1e6 * abs($ref_current)}] \
         ref_peak_ua [expr {1e6 * $ref_peak}] \
         ready_us [expr {1e6 * ($t_ready - $t_release)}] \

@@ -579,9 +579,9 @@ test chop-script-empty {a chop measurement without run_figures fails} -body {
     list $code [string match "*defines no chop::run_figures" $message]
 } -result {1 1}
 
-puts "model: transistor wake run"
+puts "model: wake runs"
 
-set reads [model::transistor_reads [wake_table] $timing]
+set reads [model::wake_reads [wake_table] $timing]
 
 test reads-gain {the plateau reads give 20.2} -body {
     format %.4f [dict get $reads gain]
@@ -592,12 +592,129 @@ test reads-wake {the wake time is 0.4 us * ln(200), counted from the clamp relea
 } -result [format %.4f [expr {0.4 * log(200.0)}]]
 
 test reads-late-ready {READY after the first plateau fails} -body {
-    model::transistor_reads [wake_table 15e-6] $timing
+    model::wake_reads [wake_table 15e-6] $timing
 } -returnCodes error -match glob -result {*after the first plateau*}
 
 test reads-short-run {a run that ends early fails} -body {
-    model::transistor_reads [wake_table] [dict replace $timing t_stop 30e-6]
+    model::wake_reads [wake_table] [dict replace $timing t_stop 30e-6]
 } -returnCodes error -match glob -result {*before*}
+
+# Timing of the case tables: PD release at 1 us, first plateau to 5 us, run to 6 us
+# CLAMP falls at 2 us and OUT steps from REF to 2.65 V.
+set table_timing [dict create t_clock 100e-9 t_release 1e-6 t_move 5e-6 t_stop 6e-6]
+
+proc table_wake {name} {
+    global cases table_timing
+    dict get [model::wake_reads [meas::read_table [file join $cases $name]] $table_timing] wake_s
+}
+
+test wake-code {a wake run at the bench's code passes, 2.0 reading as 2} -body {
+    list [model::check_wake_code [dict create t_move 18e-6 gain_code 2.0] 2] [model::check_wake_code [dict create gain_code 0] 0]
+} -result {{} {}}
+
+test wake-code-other {a wake run at another code fails} -body {
+    model::check_wake_code [dict create gain_code 0] 2
+} -returnCodes error -result {the wake run echoes gain code '0', not 2}
+
+test wake-code-garbled {a gain code that is no number fails} -body {
+    model::check_wake_code [dict create gain_code two] 2
+} -returnCodes error -result {the wake run echoes gain code 'two', not 2}
+
+test wake-code-missing {a wake run that echoes no code fails} -body {
+    model::check_wake_code [dict create t_move 18e-6] 1
+} -returnCodes error -result {the wake run echoes no gain code}
+
+test table-wake {OUT enters 2.65 V +- 5 mV at 3.4167 us and 2.9167 us, 1.4167 and 0.9167 us after CLAMP falls} -body {
+    list [format %.4f [expr {1e6 * [table_wake model_wake_table.txt]}]] \
+        [format %.4f [expr {1e6 * [table_wake model_wake_table_fast.txt]}]]
+} -result {1.4167 0.9167}
+
+test table-gain {the case table reads a gain of 20.02 at READY} -body {
+    format %.4f [dict get [model::wake_reads [meas::read_table [file join $cases model_wake_table.txt]] $table_timing] gain]
+} -result 20.0200
+
+test wake-diff-orders {a model that wakes 0.5 us later reads +0.5 us, and -0.5 us the other way round} -body {
+    set slow [table_wake model_wake_table.txt]
+    set fast [table_wake model_wake_table_fast.txt]
+    list [format %.4f [model::wake_diff $slow $fast]] [format %.4f [model::wake_diff $fast $slow]]
+} -result {0.5000 -0.5000}
+
+test wake-diff-garbled {a wake time that is no number fails} -body {
+    model::wake_diff 2.1e-6 -nan
+} -returnCodes error -match glob -result {*transistor_wake is not a finite number*}
+
+test table-garbled {a table with a garbled OUT sample fails} -body {
+    table_wake model_wake_table_garbled.txt
+} -returnCodes error -match glob -result {*'2.6.46' is not a number}
+
+test table-missing {a testbench that wrote no table fails} -body {
+    table_wake no_such_model_wake.txt
+} -returnCodes error -match glob -result {no data file *no_such_model_wake.txt}
+
+test table-no-clamp {a table without CLAMP fails} -body {
+    model::wake_reads [dict remove [meas::read_table [file join $cases model_wake_table.txt]] clamp] $table_timing
+} -returnCodes error -match glob -result {no column clamp *}
+
+# A model table on the case timing, sampled every 10 ns: OUT held at REF until
+# CLAMP falls at 2 us, then the settled path plus a 1 V gap that shrinks to 1/200
+# in 1.2 us. With a 5 mV band OUT settles exactly WAKE_S after the clamp opens.
+proc fit_table {path_of} {
+    set table [dict create time {} vout {} vref {} vdiff {} ready {} clamp {} dvdd {} vsettled {}]
+    for {set i 0} {$i <= 600} {incr i} {
+        set t [expr {$i * 1e-8}]
+        set path [expr {$t > 5.01e-6 ? 0.65 : [{*}$path_of $t]}]
+        if {$t < 2.0e-6} {
+            set out 1.65
+        } elseif {$t > 5.01e-6} {
+            set out 0.65
+        } else {
+            set out [expr {$path - pow(200.0, -($t - 2.0e-6) / 1.2e-6)}]
+        }
+        dict lappend table time $t
+        dict lappend table vout $out
+        dict lappend table vref 1.65
+        dict lappend table vdiff [expr {$t > 5.01e-6 ? -0.05 : 0.05}]
+        dict lappend table ready [expr {$t >= 4.02e-6 ? 1.2 : 0.0}]
+        dict lappend table clamp [expr {$t > 1.0e-6 && $t < 2.0e-6 ? 1.2 : 0.0}]
+        dict lappend table dvdd 1.2
+        dict lappend table vsettled $path
+    }
+    return $table
+}
+
+proc flat_path {t} {
+    return 2.65
+}
+
+proc slow_path {t} {
+    return [expr {$t < 2.0e-6 ? 2.55 : 2.65 - 0.1 * exp(-($t - 2.0e-6) / 1e-6)}]
+}
+
+test wake-fit-known {a flat settled path and a 1 V gap fit WAKE_S to the target, 1.2 us and 0.6 us} -body {
+    set table [fit_table flat_path]
+    list [format %.3f [expr {1e6 * [model::fit_wake $table $table_timing 1.2e-6 1e-8]}]] \
+        [format %.3f [expr {1e6 * [model::fit_wake $table $table_timing 0.6e-6 1e-8]}]]
+} -result {1.200 0.600}
+
+test wake-fit-slow-path {a settled path slower than the target gives the one-step WAKE_S} -body {
+    model::fit_wake [fit_table slow_path] $table_timing 1.0e-6 1e-8
+} -result 1e-8
+
+test wake-fit-no-path {a table without the settled path fails} -body {
+    model::fit_wake [dict remove [fit_table flat_path] vsettled] $table_timing 1.2e-6 1e-8
+} -returnCodes error -match glob -result {no column vsettled *}
+
+test wake-fit-no-target {a transistor wake time that is not positive fails} -body {
+    model::fit_wake [fit_table flat_path] $table_timing 0.0 1e-8
+} -returnCodes error -result {the transistors' wake time 0.0 is not positive}
+
+test table-leaves-band {OUT out of the band again at 4 us enters it for good at 4.0125 us} -body {
+    set table [meas::read_table [file join $cases model_wake_table.txt]]
+    dict set table vout [lmap t [dict get $table time] value [dict get $table vout] {
+        expr {$t == 4.0e-6 ? 2.64 : $value}
+    }]
+    format %.4f [expr {1e6 * [dict get [model::wake_reads $table $table_timing] wake_s]}]
+} -result 2.0125
 
 puts "model: testbench output and parameters"
 
@@ -681,6 +798,7 @@ if {!$build_code} {
             settled_dev pole_share swapped_dev reclamped_dev off_unclamped_dev noise_mean noise_sigma twin_gap
             other_correlation direct_dev crossed_dev redirect_dev chopped_reading}]
         regexp -line {^code_dev = (.*)$} $run_output -> code_devs
+        regexp -line {^wake_code_share = (.*)$} $run_output -> wake_shares
     }
 }
 
@@ -724,6 +842,10 @@ test model-codes {codes 00, 01, 10 and 11 give gains 20, 50, 100 and 20 at -50 m
     lmap value $code_devs {format %.4f $value}
 } -result {-0.9980 -2.4980 -4.9980 -0.9980}
 
+test model-wake-codes {1 us after release codes 00, 01, 10 and 11 keep 200^(-1 us / WAKE_S) of the error, WAKE_S 1, 2, 4 and 1 us} -body {
+    lmap value $wake_shares {format %.4f $value}
+} -result [list 0.0050 [format %.4f [expr {200.0 ** -0.5}]] [format %.4f [expr {200.0 ** -0.25}]] 0.0050]
+
 # The offsets add 2 * (10 * 1 mV + 4 mV) = 28 mV at OUT in both phases.
 test model-chop-sign {at +50 mV OUT - REF is 1.028 direct and -1.028 + 2 * 0.028 crossed} -body {
     list [format %.6f [dict get $check direct_dev]] [format %.6f [dict get $check crossed_dev]] \
@@ -737,9 +859,9 @@ test model-chop-reading {half the difference of the two phases is 20 * 50 mV, fr
 puts "model: Verilator runs of the bench testbenches"
 
 # Known parameters: stage 1 gain 25 at code 01, poles at 1 MHz and 3 MHz, a delay of
-# 3.5 steps, no noise
+# 3.5 steps, a wake of 20.5 steps, no noise
 set known_params [dict create STAGE1_GAIN 25 DIFF_GAIN 2 OFFSET_V 0 DIFF_OFFSET_V 0 POLE_HZ 1e6 SECOND_POLE_HZ 3e6 DELAY_S 35e-9 \
-    NOISE_V_RTHZ 0 WAKE_S 2e-7 STEP_S 1e-8 SEED 1]
+    NOISE_V_RTHZ 0 WAKE_S 2.05e-7 STEP_S 1e-8 SEED 1]
 set known_wake [dict create t_clock 1e-7 t_release 4e-6 t_move 1.8e-5 t_stop 2.4e-5 t_edge 2e-8 \
     vcm1 0.8 vd1 0.018 vcm2 1.4 vd2 -0.018 ref 1.65]
 set known_tones {1e5 5e5 1e6 2e6}
@@ -759,13 +881,28 @@ test tone-run {the frequency run gives the model's gain and lag as the fit compu
     set gaps
 } -result {1 1 1 1}
 
+set known_timing [dict filter $known_wake key t_clock t_release t_move t_stop]
+
 test wake-run {the wake testbench reads gain 50 at code 01 through the sequencer} -body {
+    file delete -force [file join $known_dir model_wake.txt]
     set output [model::verilate $known_dir model_tb [list [file join $root bench model_tb.sv] \
         [file join $root rtl wigsa_seq.sv] [file join $root model wigsa_model.sv]]]
     set figures [model::read_figures $output {ready_s out_ready vd_ready out_end vd_end}]
     dict with figures {}
     format %.4f [wake::plateau_gain $out_ready $vd_ready $out_end $vd_end]
 } -result 50.0000
+
+# The first edge after CLAMP falls comes 5 ns later and the 21st brings the error
+# under 0.5%, so OUT enters the band 205 ns after CLAMP falls.
+test wake-run-table {the testbench's table gives a wake time of 0.205 us and a gain of 50} -body {
+    set model_reads [model::wake_reads [meas::read_table [file join $known_dir model_wake.txt]] $known_timing]
+    list [format %.3f [expr {1e6 * [dict get $model_reads wake_s]}]] [format %.3f [dict get $model_reads gain]]
+} -result {0.205 50.000}
+
+test wake-run-clamp {the table's CLAMP falls on the sequencer edge 3.25 us after PD} -body {
+    set model_reads [model::wake_reads [meas::read_table [file join $known_dir model_wake.txt]] $known_timing]
+    format %.4f [expr {1e6 * ([dict get $model_reads t_clamp] - [dict get $known_wake t_release])}]
+} -result 3.2500
 
 # Known parameters with offsets of 0.3 mV and -2 mV, which the readings must cancel
 set chop_dir [file join $scratch chop]

@@ -7,7 +7,7 @@ configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl wake_figures.tcl]
 
-set timing [dict create t_clock 100e-9 t_release 4e-6 t_move 14e-6 t_stop 20e-6]
+set timing [dict create t_clock 100e-9 t_release 4e-6 t_move 14e-6 t_stop 20e-6 gain_code 0]
 set columns {time vout vref vdiff ready clamp vdda dvdd ivdda idvdd iref}
 
 # Build one sample of a wake run with a gain of 20.2, a 0.4 us settling
@@ -84,9 +84,13 @@ proc shape_out {table start stop from offset} {
     return $table
 }
 
-# Read the release excursion in millivolts
+# Read the excursion from the clamp release at 7.25 us to the end of the first
+# plateau, in millivolts
 proc excursion_of {table} {
-    format "%.2f" [dict get [wake::figures $table $::timing] release_excursion_mv]
+    set ts [dict get $table time]
+    set out [dict get $table vout]
+    set final [meas::value_at $ts $out 14e-6]
+    format "%.2f" [expr {1e3 * [wake::excursion $ts $out [dict get $table vref] $final 7.25e-6 14e-6]}]
 }
 
 # Write the timing lines that the deck echoes
@@ -197,6 +201,42 @@ test excursion-missing {a table without its REF column fails} -body {
     wake::figures [dict remove [wake_table 1.5e-6] vref] $timing
 } -returnCodes error -match glob -result {no column vref*}
 
+test excursion-known-negative {OUT thrown 0.3 V above REF ahead of a plateau 0.9 V below it reads 280 mV} -body {
+    set ts {0 1 2 3 4 5}
+    set out {1.65 1.94 1.20 0.73 0.75 0.75}
+    set ref {1.65 1.66 1.65 1.65 1.65 1.65}
+    list [format "%.1f" [expr {1e3 * [wake::excursion $ts $out $ref 0.75 0 5]}]] \
+        [format "%.1f" [expr {1e3 * [wake::excursion $ts $out $ref 0.75 2 5]}]] \
+        [format "%.1f" [expr {1e3 * [wake::excursion $ts $out $ref 0.75 4 5]}]]
+} -result {280.0 20.0 0.0}
+
+test excursion-known-positive {ahead of a plateau 0.9 V above REF the throw lies inside the span and a 50 mV overshoot counts} -body {
+    set ts {0 1 2 3 4 5}
+    set out {1.65 1.94 2.60 2.55 2.55 2.55}
+    set ref {1.65 1.66 1.65 1.65 1.65 1.65}
+    format "%.1f" [expr {1e3 * [wake::excursion $ts $out $ref 2.55 0 5]}]
+} -result {50.0}
+
+test excursion-empty {a window without samples fails} -body {
+    wake::excursion {0 1 2} {1.65 1.65 1.65} {1.65 1.65 1.65} 0.75 1.2 1.8
+} -returnCodes error -result {no samples between 1.2 and 1.8}
+
+test gain-codes {the nominal gain follows the code, code 11 taking the taps of code 00} -body {
+    lmap code {0 1 2 3} {
+        format "%.3f" [dict get [wake::figures [wake_table 1.5e-6] [dict replace $timing gain_code $code]] gain_error_pct]
+    }
+} -result {1.000 -59.600 -79.800 1.000}
+
+test gain-code-missing {timing without a gain code fails} -body {
+    wake::figures [wake_table 1.5e-6] [dict remove $timing gain_code]
+} -returnCodes error -result {the bench timing holds no gain_code}
+
+test gain-code-bad {a code outside 0 to 3, or not whole, fails} -body {
+    lmap code {4 -1 1.5 x} {
+        catch {wake::nominal_gain $code}
+    }
+} -result {1 1 1 1}
+
 test ready-cycles {READY at 8.25 us after release is 82.5 cycles of 100 ns} -body {
     format "%.1f" [dict get $known ready_cycles]
 } -result {82.5}
@@ -227,6 +267,42 @@ test timing-negative {a timing value that is not positive fails} -setup {
 } -cleanup {
     file delete -force $dir
 } -returnCodes error -match glob -result {*t_move is '-14e-6', not a positive number}
+
+test timing-gain-code {a gain code of 0 is read, not refused as a time} -setup {
+    set dir [file join [temporaryDirectory] wake_timing_code]
+    write_log $dir $timing
+} -body {
+    dict get [wake::read_timing [file join $dir run.log]] gain_code
+} -cleanup {
+    file delete -force $dir
+} -result 0
+
+test timing-gain-code-missing {a log without the gain code fails} -setup {
+    set dir [file join [temporaryDirectory] wake_timing_no_code]
+    write_log $dir [dict remove $timing gain_code]
+} -body {
+    wake::read_timing [file join $dir run.log]
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result {*no timing line for gain_code}
+
+test timing-gain-code-bad {a gain code of 4 fails} -setup {
+    set dir [file join [temporaryDirectory] wake_timing_bad_code]
+    write_log $dir [dict replace $timing gain_code 4]
+} -body {
+    wake::read_timing [file join $dir run.log]
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result {*timing gain code '4' is not 0, 1, 2 or 3}
+
+test timing-other-names {a caller that names its own times needs no gain code} -setup {
+    set dir [file join [temporaryDirectory] wake_timing_names]
+    write_log $dir [dict remove $timing gain_code]
+} -body {
+    dict get [wake::read_timing [file join $dir run.log] {t_clock t_release}] t_release
+} -cleanup {
+    file delete -force $dir
+} -result {4e-6}
 
 test timing-garbled {a timing value that is not a number fails} -setup {
     set dir [file join [temporaryDirectory] wake_timing_garbled]
@@ -263,7 +339,7 @@ test script-good {the script prints every figure from a good folder} -setup {
     list $code [regexp -all -line {^\w+ = \S+$} $output] [regexp -line {^pd_current_ua = 1\.5$} $output]
 } -cleanup {
     file delete -force $dir
-} -result {0 11 1}
+} -result {0 10 1}
 
 test script-missing {a folder with no data exits non-zero and prints no figure} -setup {
     set dir [file join [temporaryDirectory] wake_missing]

@@ -28,7 +28,7 @@ module model_check_tb;
     .STAGE1_GAIN_CODE0 (10.0), .STAGE1_GAIN_CODE1 (0.0), .STAGE1_GAIN_CODE2 (0.0),
     .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DELAY_S_CODE0 (0.0),
     .DIFF_GAIN (2.0), .OFFSET_V (1.0e-3), .DIFF_OFFSET_V (0.0),
-    .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (1)
+    .NOISE_V_RTHZ (0.0), .WAKE_S_CODE0 (1.0e-6), .STEP_S (STEP_S), .SEED (1)
   ) quiet (
     .CLK (clk), .INP (inp), .INN (inn), .REF (ref_level),
     .BIAS_EN (bias_en), .CLAMP (clamp), .GAIN_SEL (2'b00), .CHOP (1'b0), .OUT (out)
@@ -43,18 +43,38 @@ module model_check_tb;
     .POLE_HZ_CODE0 (1.0e6), .POLE_HZ_CODE1 (1.0e6), .POLE_HZ_CODE2 (1.0e6),
     .SECOND_POLE_HZ_CODE0 (3.0e6), .SECOND_POLE_HZ_CODE1 (3.0e6), .SECOND_POLE_HZ_CODE2 (3.0e6),
     .DELAY_S_CODE0 (0.0), .DELAY_S_CODE1 (0.0), .DELAY_S_CODE2 (0.0),
-    .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (1.0e-3), .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6),
+    .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (1.0e-3), .NOISE_V_RTHZ (0.0), .WAKE_S_CODE0 (1.0e-6),
     .STEP_S (STEP_S), .SEED (1)
   ) coded (
     .CLK (clk), .INP (inp), .INN (inn), .REF (ref_level),
     .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (code), .CHOP (1'b0), .OUT (coded_out)
   );
 
+  // Gains 20, 50 and 100 with wake times of 1, 2 and 4 us by code, no offset or noise
+  logic [1:0] wake_code;
+  logic       wake_clamp;
+  real        wake_inp;
+  real        wake_inn;
+  real        woken_out;
+
+  wigsa_model #(
+    .STAGE1_GAIN_CODE0 (10.0), .STAGE1_GAIN_CODE1 (25.0), .STAGE1_GAIN_CODE2 (50.0),
+    .POLE_HZ_CODE0 (1.0e6), .POLE_HZ_CODE1 (1.0e6), .POLE_HZ_CODE2 (1.0e6),
+    .SECOND_POLE_HZ_CODE0 (1.0e15), .SECOND_POLE_HZ_CODE1 (1.0e15), .SECOND_POLE_HZ_CODE2 (1.0e15),
+    .DELAY_S_CODE0 (0.0), .DELAY_S_CODE1 (0.0), .DELAY_S_CODE2 (0.0),
+    .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (0.0), .NOISE_V_RTHZ (0.0),
+    .WAKE_S_CODE0 (1.0e-6), .WAKE_S_CODE1 (2.0e-6), .WAKE_S_CODE2 (4.0e-6),
+    .STEP_S (STEP_S), .SEED (1)
+  ) woken (
+    .CLK (clk), .INP (wake_inp), .INN (wake_inn), .REF (ref_level),
+    .BIAS_EN (1'b1), .CLAMP (wake_clamp), .GAIN_SEL (wake_code), .CHOP (1'b0), .OUT (woken_out)
+  );
+
   // Same amplifier with 20 nV/rtHz, twice with one seed and once with another
   wigsa_model #(
     .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DELAY_S_CODE0 (0.0),
     .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (0.0),
-    .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
+    .NOISE_V_RTHZ (20.0e-9), .WAKE_S_CODE0 (1.0e-6), .STEP_S (STEP_S), .SEED (7)
   ) noisy (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
     .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .CHOP (1'b0), .OUT (noisy_out)
@@ -63,7 +83,7 @@ module model_check_tb;
   wigsa_model #(
     .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DELAY_S_CODE0 (0.0),
     .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (0.0),
-    .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (7)
+    .NOISE_V_RTHZ (20.0e-9), .WAKE_S_CODE0 (1.0e-6), .STEP_S (STEP_S), .SEED (7)
   ) twin (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
     .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .CHOP (1'b0), .OUT (twin_out)
@@ -72,7 +92,7 @@ module model_check_tb;
   wigsa_model #(
     .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DELAY_S_CODE0 (0.0),
     .DIFF_GAIN (2.0), .OFFSET_V (0.0), .DIFF_OFFSET_V (0.0),
-    .NOISE_V_RTHZ (20.0e-9), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (8)
+    .NOISE_V_RTHZ (20.0e-9), .WAKE_S_CODE0 (1.0e-6), .STEP_S (STEP_S), .SEED (8)
   ) other (
     .CLK (clk), .INP (quiet_inp), .INN (quiet_inp), .REF (ref_level),
     .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .CHOP (1'b0), .OUT (other_out)
@@ -86,7 +106,7 @@ module model_check_tb;
   wigsa_model #(
     .STAGE1_GAIN_CODE0 (10.0), .POLE_HZ_CODE0 (1.0e6), .SECOND_POLE_HZ_CODE0 (1.0e15), .DELAY_S_CODE0 (0.0),
     .DIFF_GAIN (2.0), .OFFSET_V (1.0e-3), .DIFF_OFFSET_V (4.0e-3),
-    .NOISE_V_RTHZ (0.0), .WAKE_S (1.0e-6), .STEP_S (STEP_S), .SEED (1)
+    .NOISE_V_RTHZ (0.0), .WAKE_S_CODE0 (1.0e-6), .STEP_S (STEP_S), .SEED (1)
   ) chopped (
     .CLK (clk), .INP (chop_inp), .INN (chop_inn), .REF (ref_level),
     .BIAS_EN (1'b1), .CLAMP (1'b0), .GAIN_SEL (2'b00), .CHOP (chop), .OUT (chopped_out)
@@ -181,6 +201,27 @@ module model_check_tb;
       code_dev[i] = coded_out - REF_V;
     end
     $display("code_dev = %.9e %.9e %.9e %.9e", code_dev[0], code_dev[1], code_dev[2], code_dev[3]);
+  end
+
+  // Wake at codes 00, 01, 10 and 11 and read the error left 1 us after release
+  // Each code is clamped for 4 us, 25 time constants of its pole, and released
+  // between edges, so 100 edges come in the 1 us.
+  real wake_share [4];
+  real wake_final;
+
+  initial begin
+    wake_inp = 1.105;
+    wake_inn = 1.095;
+    for (int i = 0; i < 4; i++) begin
+      wake_code = 2'(i);
+      wake_clamp = 1'b1;
+      #4000;
+      wake_clamp = 1'b0;
+      wake_final = REF_V + 2.0 * ((i == 1) ? 25.0 : (i == 2) ? 50.0 : 10.0) * 0.01;
+      #1000;
+      wake_share[i] = (woken_out - wake_final) / (REF_V - wake_final);
+    end
+    $display("wake_code_share = %.9e %.9e %.9e %.9e", wake_share[0], wake_share[1], wake_share[2], wake_share[3]);
   end
 
   // Collect the noise statistics after a 2 us start

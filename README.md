@@ -275,9 +275,16 @@ clamp_hold is the largest distance of OUT from the REF pin while CLAMP is high, 
 bench. shifter_rails is the largest distance of a level-shifter latch or output from its rail in every
 sequencer state, read by the bias bench at 3.0 and 3.6 V. The dvdd_absent rows ramp VDDA with DVDD at
 0 V and then wake the macro (bench power_up), and the vdda_late rows raise VDDA 20 us after DVDD with
-PD already low (bench vdda_late). release_excursion is the largest distance of OUT outside the span
-from the REF pin (sample by sample) to OUT's final value on the wake bench's first plateau, from the
-fall of CLAMP to the end of that plateau. gain_change is the largest difference between OUT at the
+PD already low (bench vdda_late). The release bench starts in OFF and drives BIAS_EN and CLAMP
+from bench sources timed like WAKE, lets OUT settle for 4 us in ON and then enters power-down, at
+-90%, 0 and +90% of full scale in every code at 0.8 and 1.4 V of common mode. release_excursion is the
+largest distance of OUT outside the span from the REF pin (sample by sample) to OUT's final value,
+from the fall of CLAMP to power-down entry. ref_pulse is the largest REF pin current through 1 kOhm
+from BIAS_EN rising to 1 us after CLAMP falls and through entry. switch_gap is the shortest time
+between the clamp, output-switch, follower-switch and bias edges in their order at release and entry
+(bias bench), and pm_follower is the phase margin of the output op-amp as the follower of REFB, in
+WAKE and while it walks OUT back to REFB on entry (stability bench). model_wake holds the model's wake
+time within 0.3 us of the transistors' at each code. gain_change is the largest difference between OUT at the
 READY edge and OUT at the end of the plateau, as a share of 2 V, after GAIN steps from 00 to 10 with
 the input at +9 mV and back to 00 with +45 mV, at a common mode of 1.1 V (bench gain_change). The
 macro wakes at -45 mV there, so the first change swings OUT by 1.8 V. Between the two changes the
@@ -300,15 +307,10 @@ and the other rising through it, on the bias bench. inputs_without_vdda is the c
 INN at 1.4 V through 100 Ohm with VDDA at 0 V and DVDD up (bench inputs_off). model_chop compares the
 model's chopped slope with the transistors' at code 10.
 
-In the CI run of commit 011fcbd the REF pin current at the end of WAKE was 12.6 uA at worst (ff_hot),
-and its peak between PD release and the fall of CLAMP 32.6 uA (ss_cold). With a 1 kOhm source on REF,
-12.6 uA moves the REF pin by 12.6 mV for the 3 us of WAKE, and OUT with it while it is clamped. After
-BIAS_EN rises the current stays above 15 uA for 108 to 144 ns at tt and ss_cold and for under 5 ns at
-ff_hot. The clamp gates open about 50 ns after CLAMP falls, and in that moment A3 drives OUT against
-the clamp, so the REF pin sees a second pulse of 37 to 82 uA (82 uA at ss_cold with VDDA at 3.6 V) that
-stays above 15 uA for 6 to 20 ns. These durations and the second pulse were read from the wake
-waveforms of the CI run of commit 4616a0b, before the chopper, and were not read again. No row holds
-them.
+The output op-amp now wakes with BIAS_EN as a follower of REFB while OUT stays clamped, the clamp
+gates ramp over about 10 ns, and the REF buffer takes the REF pin through 110 kOhm. The REF pin
+currents of the release bench in each state are in the datasheet's section on the sequence, and the
+row ref_pulse holds the largest of them.
 
 ## Using it on a fresh machine
 
@@ -426,7 +428,7 @@ sign-off tool itself: the kit's DRC deck does not flag two wide lines side by si
 own wide-line check stands in for that case. One case of the crossings run is listed as well: at slow
 and hot, OUT at READY after chopping ends in a crossed phase at code 10 is 0.58% of 2 V from its
 final value, over the 0.5% of row gain_change, which the sign-off corners meet (doc/design_notes.rst,
-Crossings). Seven planted faults are in the sign-off configurations,
+Crossings). Eight planted faults are in the sign-off configurations,
 and each run checks that they are caught. A fault reruns its row at every corner with every sample,
 one run at a time, so each is aimed at a row of a short bench. rb1_units and tap26_wiring would fail
 gain_error and gain_error_g50 as well, but those rows take 90 dc runs each.
@@ -440,6 +442,7 @@ gain_error and gain_error_g50 as well, but those rows take 90 dc runs each.
 | clamp_release | the clamp released in the same cycle as bias enable | seq_bench |
 | ready_swap | READY kept high across a chopper swap | seq_bench |
 | chop_gate | the gate of the crossed switch from INP to A2 on the direct gate line, in the layout and the schematic | chop_error |
+| follow_order | the P and M switches of the difference stage open as the clamp opens, before the output switch closes | release_excursion |
 
 ## Layout of the project
 
