@@ -96,8 +96,8 @@ let gate_leak_na = abs(1e9 * ileak)
 echo "gate_leak_na = $&gate_leak_na"
 
 * shifter delays
-meas tran delay_bias_down_n_rise trig v(bias_en) val=0.5 rise=1 targ v(bias_down_n) val=1.5 rise=1 td=2u
-meas tran delay_bias_down_fall trig v(bias_en) val=0.5 rise=1 targ v(bias_down) val=1.5 fall=1 td=2u
+meas tran delay_bias_off_n_rise trig v(bias_en) val=0.5 rise=1 targ v(xbias.bias_off_n) val=1.5 rise=1 td=2u
+meas tran delay_bias_off_fall trig v(bias_en) val=0.5 rise=1 targ v(xbias.bias_off) val=1.5 fall=1 td=2u
 meas tran delay_clamp_on_fall trig v(clamp) val=0.5 fall=1 targ v(xbias.clamp_on) val=1.5 fall=1 td=2u
 meas tran delay_clamp_on_n_rise trig v(clamp) val=0.5 fall=1 targ v(xbias.clamp_on_n) val=1.5 rise=1 td=2u
 meas tran delay_bias_down_n_fall trig v(bias_en) val=0.5 fall=1 targ v(bias_down_n) val=1.5 fall=1 td=2u
@@ -105,7 +105,7 @@ meas tran delay_bias_off_rise trig v(bias_en) val=0.5 fall=1 targ v(xbias.bias_o
 meas tran delay_clamp_on_rise trig v(clamp) val=0.5 rise=1 targ v(xbias.clamp_on) val=1.5 rise=1 td=10u
 meas tran delay_clamp_on_n_fall trig v(clamp) val=0.5 rise=1 targ v(xbias.clamp_on_n) val=1.5 fall=1 td=10u
 let shift_delay_ns = 0
-foreach delay delay_bias_down_n_rise delay_bias_down_fall delay_clamp_on_fall delay_clamp_on_n_rise delay_bias_off_rise delay_clamp_on_rise delay_clamp_on_n_fall
+foreach delay delay_bias_off_n_rise delay_bias_off_fall delay_clamp_on_fall delay_clamp_on_n_rise delay_bias_off_rise delay_clamp_on_rise delay_clamp_on_n_fall
   let shift_delay_ns = (shift_delay_ns + 1e9 * $delay + abs(shift_delay_ns - 1e9 * $delay)) / 2
 end
 echo "shift_delay_ns = $&shift_delay_ns"
@@ -224,9 +224,8 @@ foreach time 5.9u 8.9u 11.9u 13.9u 17.9u
   let errors[13] = abs(chop_lat_n_now - vsupply + high_chop)
   let errors[14] = abs(chop_x_now - high_chop)
   let errors[15] = abs(chop_d_now - vsupply + high_chop)
-  let high_follow = high_clamp * (enable_now gt 0.5)
-  let errors[16] = abs(follow_now - high_follow)
-  let errors[17] = abs(follow_n_now - vsupply + high_follow)
+  let errors[16] = abs(follow_now - high_clamp)
+  let errors[17] = abs(follow_n_now - vsupply + high_clamp)
   let errors[18] = abs(connect_now - vsupply + high_clamp)
   let errors[19] = abs(connect_n_now - high_clamp)
   let worst = vecmax(errors)

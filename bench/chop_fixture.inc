@@ -61,7 +61,7 @@ cout out 0 5p
 
 xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 chop wigsa_amp
 
-* Start the clamp delay's MIM node at its awake level, 0 V, because at reltol 1e-6
-* the operating point of some mismatch samples otherwise stalls on that node.
-.nodeset v(xamp.xbias.delay_ramp)=0
+* Start the walk and hold ramps at their awake level, 0 V, because at reltol 1e-6
+* the operating point of some mismatch samples otherwise stalls on those nodes.
+.nodeset v(xamp.xbias.walk_ramp)=0 v(xamp.xbias.hold_ramp)=0
 

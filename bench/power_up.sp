@@ -126,8 +126,8 @@ echo "dvdd_absent_ua = $&dvdd_absent_ua"
 
 * measure the shifters against their OFF rails once VDDA has settled
 * The bias, gain and chopper shifters hold lat low, the clamp shifter holds lat_n low,
-* the decoder selects code 00, the chopper's direct switches are on, and the
-* follower and output switches of the difference stage are open.
+* the decoder selects code 00, the chopper's direct switches are on, the follower
+* switches of the difference stage are closed and its output switch is open.
 let up_from = t_vdda + t_ramp + 0.5u
 let bias_lat = v(xamp.xbias.xshiftbias.lat)
 let bias_lat_n = v(vdda) - v(xamp.xbias.xshiftbias.lat_n)
@@ -137,8 +137,8 @@ let bias_down = v(vdda) - v(xamp.bias_down)
 let bias_down_n = v(xamp.bias_down_n)
 let clamp_on = v(vdda) - v(xamp.xbias.clamp_on)
 let clamp_on_n = v(xamp.xbias.clamp_on_n)
-let follow = v(xamp.follow)
-let follow_n = v(vdda) - v(xamp.follow_n)
+let follow = v(vdda) - v(xamp.follow)
+let follow_n = v(xamp.follow_n)
 let connect = v(xamp.connect)
 let connect_n = v(vdda) - v(xamp.connect_n)
 let gain1_lat = v(xamp.xbias.xshiftgain1.lat)

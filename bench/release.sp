@@ -77,6 +77,11 @@ cout out 0 5p
 
 xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 chop wigsa_amp
 
+* OFF starting point
+* Every amplifier output floats in OFF and settles only through the resistor
+* network, so the operating point is given a start at REF.
+.nodeset v(xamp.v1)=1.65 v(xamp.v2)=1.65 v(xamp.o3)=1.65 v(xamp.refb)=1.65
+
 .control
 save v(out) v(ref) i(vref) v(bias_en) v(clamp)
 

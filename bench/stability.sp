@@ -14,10 +14,9 @@ iz VSS LOAD dc 0 ac {iinj}
 .ends tian_probe
 
 * The macro of wigsa_amp with a probe in place of each strap. The weights s1 to s5
-* set which probes inject, and with which sign. clamped holds CLAMP high (WAKE), and
-* walk holds the follower's switches closed with the clamp open, as while A3 walks
-* OUT back to REFB on entry.
-.subckt opened_amp VDDA VSS DVDD params: vinj=0 iinj=0 s1=0 s2=0 s3=0 s4=0 s5=0 clamped=0 walk=0
+* set which probes inject, and with which sign. walk holds the follower's switches
+* closed with the clamp open, as while A3 walks OUT back to REFB on entry.
+.subckt opened_amp VDDA VSS DVDD params: vinj=0 iinj=0 s1=0 s2=0 s3=0 s4=0 s5=0 walk=0
 
 * sense inputs at Vcm 1.1 V, 100 Ohm source each
 vinp inp_src VSS 1.1
@@ -36,7 +35,7 @@ ribias ibias_supply IBIAS 10Meg
 
 * sequencer levels held awake at the gain code
 rbias_en DVDD BIAS_EN 1k
-vclamp CLAMP VSS {clamped * dvdd}
+rclamp CLAMP VSS 1k
 vgain_sel1 GAIN_SEL1 VSS {gain_code == 2 ? dvdd : 0}
 vgain_sel0 GAIN_SEL0 VSS {gain_code == 1 ? dvdd : 0}
 rchop CHOP VSS 1k
@@ -95,8 +94,6 @@ xdiff_v vdda 0 dvdd opened_amp vinj=1 s3=1
 xdiff_i vdda 0 dvdd opened_amp iinj=1 s3=1
 xref_v vdda 0 dvdd opened_amp vinj=1 s4=1
 xref_i vdda 0 dvdd opened_amp iinj=1 s4=1
-xfollow_v vdda 0 dvdd opened_amp vinj=1 s5=1 clamped=1
-xfollow_i vdda 0 dvdd opened_amp iinj=1 s5=1 clamped=1
 xwalk_v vdda 0 dvdd opened_amp vinj=1 s5=1 walk=1
 xwalk_i vdda 0 dvdd opened_amp iinj=1 s5=1 walk=1
 
@@ -115,11 +112,10 @@ let t_dm1 = tian(-v(xdm_v.o1)/v(xdm_v.v1), current_ratio(i(v.xdm_i.xp1.vz), 1))
 let t_dm2 = tian(-v(xdm_v.o2)/v(xdm_v.v2), current_ratio(i(v.xdm_i.xp2.vz), -1))
 let t_diff = tian(-v(xdiff_v.out)/v(xdiff_v.rtop), current_ratio(i(v.xdiff_i.xp3.vz), 1))
 let t_ref = tian(-v(xref_v.o4)/v(xref_v.refb), current_ratio(i(v.xref_i.xp4.vz), 1))
-let t_follow = tian(-v(xfollow_v.o3)/v(xfollow_v.o3s), current_ratio(i(v.xfollow_i.xp5.vz), 1))
 let t_walk = tian(-v(xwalk_v.o3)/v(xwalk_v.o3s), current_ratio(i(v.xwalk_i.xp5.vz), 1))
 
 * read each phase margin at the unity crossing
-foreach loop t_cm1 t_cm2 t_dm1 t_dm2 t_diff t_ref t_follow t_walk
+foreach loop t_cm1 t_cm2 t_dm1 t_dm2 t_diff t_ref t_walk
   let mag_$loop = db($loop)
   let phase_$loop = 180 + 180/pi*cph($loop)
   meas ac pm_$loop find phase_$loop when mag_$loop=0
@@ -134,12 +130,10 @@ let pm_each[3] = pm_t_dm2
 let pm_buffer = vecmin(pm_each)
 let pm_diff = pm_t_diff
 let pm_ref = pm_t_ref
-let pm_follower = (pm_t_follow + pm_t_walk - abs(pm_t_follow - pm_t_walk)) / 2
+let pm_follower = pm_t_walk
 echo "pm_buffer_deg = $&pm_buffer"
 echo "pm_diff_deg = $&pm_diff"
 echo "pm_ref_deg = $&pm_ref"
-echo "pm_follow_wake_deg = $&pm_t_follow"
-echo "pm_follow_walk_deg = $&pm_t_walk"
 echo "pm_follower_deg = $&pm_follower"
 .endc
 

@@ -382,13 +382,16 @@ SETTLE_CYCLES of wigsa_seq. The SETTLE count covers the slowest change of code, 
 is high. The times from PD release to clamp release and to READY, the settling time and the REF pin
 currents at each corner are in the second table above.
 
-When PD rises, A3 first walks OUT back to REFB for about 0.3 us. Then the clamp closes, the first
-stage powers down, and A3 and the REF buffer follow about 0.3 us later. The order comes from analog
-delays in the macro, so it also holds when RST_N or a loss of DVDD forces OFF. OUT therefore reaches
-REF before the clamp closes, and you can expect OFF about 0.7 us after PD rises.
+When PD rises, A3 first walks OUT back to REFB for about 0.3 us. Then the clamp closes and A1 and A2
+power down, while A3 and the REF buffer stay up until V1 and V2 have fallen back toward REF and then
+fade out with the bias over about 0.5 us. The order comes from analog delays in the macro, so it also
+holds when RST_N or a loss of DVDD forces OFF. OUT therefore reaches REF before the clamp closes, and
+the macro draws its power-down current about 1 us after PD rises.
 
-The REF pin carries these currents through 1 kOhm from 1.65 V (release bench, every code, input at
--90%, 0 and +90% of full scale, common mode 0.8 and 1.4 V):
+The REF pin carries these currents through 1 kOhm from 1.65 V. The largest figures come from
+``signoff sim`` runs of the release bench on the schematic at tt, ss_cold and ff_hot, codes 00 and 10,
+input at -90% and +90% of full scale, common mode 0.8 V. The sign-off run covers every code, zero
+input and 1.4 V as well, and its largest figure is the row ref_pulse of the electrical table.
 
 .. list-table::
    :header-rows: 1
@@ -399,16 +402,16 @@ The REF pin carries these currents through 1 kOhm from 1.65 V (release bench, ev
      - Largest figure
    * - OFF
      - nothing once settled, every amplifier is off and OUT sits on the pin through the clamp
-     - below 1 nA
+     - not measured
    * - WAKE
-     - the amplifiers' wake through R2 and the REF buffer's input, for some 0.2 us after BIAS_EN rises
-     - ref_wake_ua in the release table
+     - the amplifiers' wake, through R2 and the REF buffer's input, for some 0.5 us after BIAS_EN rises
+     - 14.9 uA (tt, code 10, -90%)
    * - release
      - the clamp gates' charge as they ramp over about 10 ns
-     - ref_release_ua in the release table
+     - 4.6 uA (tt, code 00, -90%)
    * - entry
-     - the fall of M as the first stage powers down, through R2
-     - ref_entry_ua in the release table
+     - the fall of V1 and V2 and the fade of A3, through R2
+     - 13.0 uA (ss_cold, code 10, +90%)
 
 Once the macro is awake, REF drives only gates. With a source impedance Rs your REF pin moves by Rs
 times the REF pin current, and OUT moves with it while CLAMP is high. The benches drive REF through

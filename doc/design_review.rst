@@ -307,7 +307,8 @@ the drawn difference stage, which is not drawn yet, and are left out of this tab
        in power-down. A3 wakes with BIAS_EN as a follower of REFB, with OUT still clamped, so its wake
        never reaches OUT.
      - release bench at -90%, 0 and +90% in every code at 0.8 and 1.4 V (rows release_excursion and
-       ref_pulse, every corner); planted fault follow_order
+       ref_pulse, every corner); planted faults opamp_wake (caught by ref_pulse, because the follower
+       keeps A3's wake away from OUT) and follow_order
      - yes
    * - 27
      - The wake bench's first plateau pointed the push toward the final value, ref_peak_ua stopped at
@@ -323,8 +324,9 @@ the drawn difference stage, which is not drawn yet, and are left out of this tab
      - Entering power-down closed the clamp on OUT at up to 2.55 V, about 4.6 pC into the REF pin.
      - serious
      - On entry the P and M switches close at once and A3 walks OUT to REFB for about 0.3 us (an rhigh
-       and MIM delay). Then the output switch opens, the clamp closes, A1 and A2 go down, and A3 and
-       A4 follow about 0.3 us later, after the P and M switches have opened again.
+       and MIM delay). Then the output switch opens, the clamp closes and A1 and A2 go down. A3 and A4
+       stay up while V1 and V2 fall back, then fade out with the bias, and are switched off about
+       0.5 us after A1 and A2.
      - ref_pulse through entry from +-90% and 0 (release bench, every corner); switch_gap in the bias
        bench
      - yes
@@ -350,7 +352,8 @@ the drawn difference stage, which is not drawn yet, and are left out of this tab
      - minor
      - wigsa_diffamp has O3, O3S (where the switches meet O3), OUT after the output switch and RTOP,
        the top of R2. The stability bench probes pm_diff between OUT and RTOP and the follower between
-       O3 and O3S, in WAKE and in the walk of entry.
+       O3 and O3S in the walk of entry, with 5 pF on OUT. The follower of WAKE, with OUT clamped and
+       the output switch open, is not probed, because that copy stalled the bench's operating point.
      - rows pm_diff and pm_follower, every corner
      - yes
    * - 34

@@ -108,18 +108,28 @@ xsink3 IB3 IBIAS VSS VSS sg13_hv_nmos w=8u l=8u ng=1 $ unit of xdiode
 xsink4 IB4 IBIAS VSS VSS sg13_hv_nmos w=8u l=8u ng=1 $ unit of xdiode
 
 * Ground the mirror gate in power-down, because IBIAS floats once the reference
-* current is removed and would otherwise leave the sinks half on.
-xgateoff IBIAS HOLD_DOWN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ L of 1 um for low leakage, speed is not needed
+* current is removed and would otherwise leave the sinks half on. Its gate is the
+* hold ramp, so it takes the reference current over gradually and A3 and A4 fade
+* out with their loops closed before their power-down switches act.
+xgateoff IBIAS hold_ramp VSS VSS sg13_hv_nmos w=1u l=3u ng=1 $ takes the 10 uA about halfway up the ramp, well before HOLD_DOWN
 
 * walk delay
 * On entry the follower walks OUT to REFB before the clamp closes. The ramp charges
 * through a poly resistor, so the walk needs no reference current and ends in OFF
 * whatever IBIAS does. Its capacitor hangs from VDDA, so the ramp rises with VDDA at
-* power-up and the macro starts clamped and biased down.
+* power-up and the macro starts clamped and biased down. A small PMOS latches the
+* finished ramp high, because a node held only by the resistor stalls the operating
+* point while gmin is stepped.
 xwalk_on walk_top clamp_on_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ switch only, L 1 um against leakage
 xwalk_r walk_top walk_ramp VSS rhigh w=1u l=200u $ about 270 kOhm, with xwalk_c about 0.3 us to half VDDA at tt
 xwalk_reset walk_ramp clamp_on_n VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ empties the ramp in about 10 ns on release
 xwalk_c VDDA walk_ramp cap_cmim w=32u l=32u $ about 1.5 pF
+xwalk_latch walk_ramp walk_n VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 $ holds a finished ramp high, weaker than xwalk_reset
+
+* Skip the walk while A3 is down, since there is nothing to walk, so that CLAMP
+* rising in OFF closes the clamp at once.
+xwalk_skip_1 walk_skip clamp_on_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ on while CLAMP is high, L 1 um against leakage
+xwalk_skip_2 walk_ramp HOLD_DOWN_N walk_skip VDDA sg13_hv_pmos w=2u l=1u ng=1 $ on while A3 is down
 xwalk_inv_p walk_n walk_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ slow input edge, L 1 um against leakage
 xwalk_inv_n walk_n walk_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xwalk_inv_p
 xwalk_buf_p walk walk_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ restores the edge
@@ -169,19 +179,14 @@ xconnect_n CONNECT CONNECT_N VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ pairs with
 
 * P and M switch gates
 * One driver closes both switches as soon as CLAMP rises and opens them only once
-* the output switch has closed, so A3 is never out of a loop. They also open while
-* A3 is powered down, so that M and P fall back to REF through R1 to R4 rather than
-* follow A3's and A4's outputs as those let go.
+* the output switch has closed, so A3 is never out of a loop. They stay closed in
+* OFF, so that O3 rests at M.
 xfollow_nor_p1 follow_nor_mid clamp_on VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ series pair of a NOR, L 1 um against leakage
-xfollow_nor_p2 follow_release late2 follow_nor_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second of the series pair
-xfollow_nor_n1 follow_release clamp_on VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
-xfollow_nor_n2 follow_release late2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
-xfollow_hold_p1 follow_hold_mid follow_release VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xfollow_nor_p1
-xfollow_hold_p2 follow_closed hold_start follow_hold_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ same as xfollow_nor_p2
-xfollow_hold_n1 follow_closed follow_release VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xfollow_nor_n1
-xfollow_hold_n2 follow_closed hold_start VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ same as xfollow_nor_n2
-xfollow_open_p follow_open follow_closed VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ complement of follow_closed for the NMOS gates
-xfollow_open_n follow_open follow_closed VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xfollow_open_p
+xfollow_nor_p2 follow_open late2 follow_nor_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second of the series pair
+xfollow_nor_n1 follow_open clamp_on VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xfollow_nor_n2 follow_open late2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xfollow_closed_p follow_closed follow_open VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ complement of follow_open for the PMOS gates
+xfollow_closed_n follow_closed follow_open VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xfollow_closed_p
 
 * Ramp both gates over some tens of ns, because closing P onto REFB in one edge
 * shorts Clr and kicks REFB.
@@ -192,7 +197,7 @@ xfollow_n_p FOLLOW_N follow_closed VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 $ same 
 xfollow_n_n FOLLOW_N follow_closed VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ same as xfollow_n
 xfollow_n_c FOLLOW_N VSS cap_cmim w=18u l=18u $ same as xfollow_c
 
-* first-stage power-down, held until the clamp has closed
+* first-stage power-down, once the clamp has closed
 xdown_nand_p1 bias_down_pre bias_off VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ NAND, L 1 um against leakage
 xdown_nand_p2 bias_down_pre late2 VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second input of the NAND
 xdown_nand_n1 bias_down_pre bias_off down_nand_mid VSS sg13_hv_nmos w=2u l=1u ng=1 $ series pair of the NAND
@@ -207,30 +212,20 @@ xclampn OUT clamp_gate REF VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ body effect lea
 xclampp OUT clamp_gate_p REF VDDA sg13_hv_pmos w=40u l=0.4u ng=4 $ about 200 Ohm with xclampn at 1.65 V, ss -40 C, 3.0 V
 
 * hold delay
-* A3 and A4 and the reference mirror go down about 0.3 us after A1 and A2, so that
-* they take up the currents of R1 and R3 while V1 and V2 fall back to REF, and
-* the REF pin sees none of it. Built like the walk delay.
+* A3, A4 and the reference mirror stay up after A1 and A2 go down, so that A3 and
+* A4 take up the currents of R1 and R3 while V1 and V2 fall back to REF. The ramp
+* then fades the mirror through xgateoff, and A3 and A4 are switched off only near
+* its top, when their currents are gone. Built like the walk delay.
 xhold_on hold_top BIAS_DOWN_N VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ switch only, L 1 um against leakage
 xhold_r hold_top hold_ramp VSS rhigh w=1u l=200u $ same as xwalk_r
-xhold_reset hold_ramp BIAS_DOWN_N VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ same as xwalk_reset
+xhold_reset hold_ramp bias_off_n VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ empties the ramp as soon as BIAS_EN rises
 xhold_c VDDA hold_ramp cap_cmim w=32u l=32u $ same as xwalk_c
-xhold_inv_p hold_n hold_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ slow input edge, L 1 um against leakage
-xhold_inv_n hold_n hold_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xhold_inv_p
-xhold_buf_p hold_start hold_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ opens the P and M switches
-xhold_buf_n hold_start hold_n VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xhold_buf_p
-
-* A3 and A4 go down only once the P and M switches are open, and wake at once.
-xhold_slow_p hold_late_ramp hold_start VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 $ slow inverter charges the ramp MIM
-xhold_slow_n hold_late_ramp hold_start VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ twice the PMOS length, so both edges take about as long
-xhold_slow_c hold_late_ramp VSS cap_cmim w=26u l=26u $ about 1 pF, longer than the switches' ramp
-xhold_late_p hold_late hold_late_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ restores the edge
-xhold_late_n hold_late hold_late_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xhold_late_p
-xhold_nand_p1 hold_down_pre hold_start VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ NAND, L 1 um against leakage
-xhold_nand_p2 hold_down_pre hold_late VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second input of the NAND
-xhold_nand_n1 hold_down_pre hold_start hold_nand_mid VSS sg13_hv_nmos w=2u l=1u ng=1 $ series pair of the NAND
-xhold_nand_n2 hold_nand_mid hold_late VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ second of the series pair
-xhold_p HOLD_DOWN hold_down_pre VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ power-down gates of A3 and A4 and the mirror
-xhold_n HOLD_DOWN hold_down_pre VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ pairs with xhold_p
+xhold_latch hold_ramp hold_n VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 $ same as xwalk_latch
+xhold_keep hold_ramp VSS VDDA VDDA sg13_hv_pmos w=0.3u l=25u ng=1 $ about 0.1 uA, pulls the ramp up where nothing else drives it, so OFF is the one DC state
+xhold_inv_p hold_n hold_ramp VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 $ strong, so it switches near 0.7 VDDA, after the fade
+xhold_inv_n hold_n hold_ramp VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ weak, pairs with xhold_inv_p
+xhold_p HOLD_DOWN hold_n VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ power-down gates of A3 and A4
+xhold_n HOLD_DOWN hold_n VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ pairs with xhold_p
 xhold_n_p HOLD_DOWN_N HOLD_DOWN VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ same as xhold_p
 xhold_n_n HOLD_DOWN_N HOLD_DOWN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ same as xhold_n
 

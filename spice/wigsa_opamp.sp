@@ -34,22 +34,16 @@ xload OUT load_gate VDDA VDDA sg13_hv_pmos w=240u l=1u ng=24 $ twelve bias units
 * The load's gate follows IB through about 200 kOhm, so that the load conducts only once
 * the first stage has raised the driver's gate. A load that wakes with IB throws OUT up
 * by about 0.6 V. The gate's own pull-up still turns the load off at once on entry to
-* power-down.
+* power-down. The resistor is one device, because a string of units stalled the
+* operating point of the stability bench at tt and ss_cold.
 xpu_load load_gate PD_N VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 $ same as xpu
-xrload_1 IB rload_1 VSS rppd w=0.5u l=50u $ eight 26 kOhm units, about 0.1 us with the load's gate
-xrload_2 rload_1 rload_2 VSS rppd w=0.5u l=50u $ unit of xrload
-xrload_3 rload_2 rload_3 VSS rppd w=0.5u l=50u $ unit of xrload
-xrload_4 rload_3 rload_4 VSS rppd w=0.5u l=50u $ unit of xrload
-xrload_5 rload_4 rload_5 VSS rppd w=0.5u l=50u $ unit of xrload
-xrload_6 rload_5 rload_6 VSS rppd w=0.5u l=50u $ unit of xrload
-xrload_7 rload_6 rload_7 VSS rppd w=0.5u l=50u $ unit of xrload
-xrload_8 rload_7 load_gate VSS rppd w=0.5u l=50u $ unit of xrload
+xrload IB load_gate VSS rppd w=0.5u l=400u $ about 200 kOhm, near 0.1 us with the load's gate
 
 * Miller compensation
 xcc OUT comp cap_cmim w=37u l=37u $ about 2 pF for 8 MHz unity-gain bandwidth fast and hot
 xrz comp x VSS rppd w=2u l=30u $ about 4 kOhm, zero near 35 MHz against the mirror pole
 
 * second-stage power-down pull-down
-xpd x PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ small switch, L 1 um against leakage
+xpd x PD VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ lowers the driver gate over tens of ns so that Cc does not throw OUT down, strong enough for the OFF operating point
 
 .ends wigsa_opamp

@@ -282,8 +282,8 @@ largest distance of OUT outside the span from the REF pin (sample by sample) to 
 from the fall of CLAMP to power-down entry. ref_pulse is the largest REF pin current through 1 kOhm
 from BIAS_EN rising to 1 us after CLAMP falls and through entry. switch_gap is the shortest time
 between the clamp, output-switch, follower-switch and bias edges in their order at release and entry
-(bias bench), and pm_follower is the phase margin of the output op-amp as the follower of REFB, in
-WAKE and while it walks OUT back to REFB on entry (stability bench). model_wake holds the model's wake
+(bias bench), and pm_follower is the phase margin of the output op-amp as the follower of REFB while
+it walks OUT back to REFB on entry, with 5 pF on OUT through the output switch (stability bench). model_wake holds the model's wake
 time within 0.3 us of the transistors' at each code. gain_change is the largest difference between OUT at the
 READY edge and OUT at the end of the plateau, as a share of 2 V, after GAIN steps from 00 to 10 with
 the input at +9 mV and back to 00 with +45 mV, at a common mode of 1.1 V (bench gain_change). The
@@ -428,7 +428,7 @@ sign-off tool itself: the kit's DRC deck does not flag two wide lines side by si
 own wide-line check stands in for that case. One case of the crossings run is listed as well: at slow
 and hot, OUT at READY after chopping ends in a crossed phase at code 10 is 0.58% of 2 V from its
 final value, over the 0.5% of row gain_change, which the sign-off corners meet (doc/design_notes.rst,
-Crossings). Eight planted faults are in the sign-off configurations,
+Crossings). Nine planted faults are in the sign-off configurations,
 and each run checks that they are caught. A fault reruns its row at every corner with every sample,
 one run at a time, so each is aimed at a row of a short bench. rb1_units and tap26_wiring would fail
 gain_error and gain_error_g50 as well, but those rows take 90 dc runs each.
@@ -443,6 +443,7 @@ gain_error and gain_error_g50 as well, but those rows take 90 dc runs each.
 | ready_swap | READY kept high across a chopper swap | seq_bench |
 | chop_gate | the gate of the crossed switch from INP to A2 on the direct gate line, in the layout and the schematic | chop_error |
 | follow_order | the P and M switches of the difference stage open as the clamp opens, before the output switch closes | release_excursion |
+| opamp_wake | wigsa_opamp wakes as first designed, its load's gate on IB, its tail floating and its driver gate pulled down hard | ref_pulse |
 
 ## Layout of the project
 
