@@ -86,7 +86,8 @@ domain and drives its BIAS_EN, CLAMP, GAIN_SEL and CHOP inputs.
      - input
      - logic
      - DVDD
-     - from wigsa_seq, high holds OUT at REF and the output op-amp off
+     - from wigsa_seq, high holds OUT at REF while the output op-amp follows REFB; BIAS_EN low
+       closes the clamp too
    * - CHOP
      - wigsa_amp
      - input
@@ -385,8 +386,9 @@ currents at each corner are in the second table above.
 When PD rises, A3 first walks OUT back to REFB for about 0.3 us. Then the clamp closes and A1 and A2
 power down, while A3 and the REF buffer stay up until V1 and V2 have fallen back toward REF and then
 fade out with the bias over about 0.5 us. The order comes from analog delays in the macro, so it also
-holds when RST_N or a loss of DVDD forces OFF. OUT therefore reaches REF before the clamp closes, and
-the macro draws its power-down current about 1 us after PD rises.
+holds when RST_N or a loss of DVDD forces OFF. The clamp closes whenever BIAS_EN is low, whatever
+CLAMP reads, so OUT never floats with every amplifier down. OUT therefore reaches REF before the
+clamp closes, and the macro draws its power-down current about 1 us after PD rises.
 
 The REF pin carries these currents through 1 kOhm from 1.65 V. The largest figures come from
 ``signoff sim`` runs of the release bench on the schematic at tt, ss_cold and ff_hot, codes 00 and 10,

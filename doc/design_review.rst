@@ -307,7 +307,7 @@ the drawn difference stage, which is not drawn yet, and are left out of this tab
        in power-down. A3 wakes with BIAS_EN as a follower of REFB, with OUT still clamped, so its wake
        never reaches OUT.
      - release bench at -90%, 0 and +90% in every code at 0.8 and 1.4 V (rows release_excursion and
-       ref_pulse, every corner); planted faults opamp_wake (caught by ref_pulse, because the follower
+       ref_pulse, every corner); planted faults opamp_wake (caught by ref_pulse_ss_cold, because the follower
        keeps A3's wake away from OUT) and follow_order
      - yes
    * - 27
@@ -337,7 +337,7 @@ the drawn difference stage, which is not drawn yet, and are left out of this tab
        output switch, the P and M switches on a later copy), so RST_N and the DVDD detector follow it
        too. The P and M switches share one pair of gate nets. The 50 ns clamp inverters are gone.
      - row switch_gap (bias bench at both supply ends, every corner); row release_excursion; planted
-       fault follow_order
+       fault follow_order (caught by release_excursion_tt)
      - yes
    * - 30
      - A4's wake put 27 to 33 uA into the REF pin when BIAS_EN rose.

@@ -13,6 +13,16 @@ xshiftgain1 VDDA VSS DVDD GAIN_SEL1 gain1 gain1_n dvdd_down VSS wigsa_lvlshift
 xshiftgain0 VDDA VSS DVDD GAIN_SEL0 gain0 gain0_n dvdd_down VSS wigsa_lvlshift
 xshiftchop VDDA VSS DVDD CHOP crossed crossed_n dvdd_down VSS wigsa_lvlshift
 
+* clamp request, CLAMP or power-down
+* The clamp closes whenever BIAS_EN is low, whatever CLAMP reads, so that OUT and the
+* resistor network never float with every amplifier down.
+xreq_p1 clamp_req clamp_on_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ NAND, L 1 um against leakage
+xreq_p2 clamp_req bias_off_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second input of the NAND
+xreq_n1 clamp_req clamp_on_n req_mid VSS sg13_hv_nmos w=2u l=1u ng=1 $ series pair of the NAND
+xreq_n2 req_mid bias_off_n VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ second of the series pair
+xreq_inv_p clamp_req_n clamp_req VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 $ drives the walk switches
+xreq_inv_n clamp_req_n clamp_req VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ pairs with xreq_inv_p
+
 * gain decoder on VDDA
 * TAP26 is code 01, TAP25 code 10, and TAP_EQUAL (taps 22 and 27) codes 00 and 11.
 * Every device sits off between VDDA and VSS in one state, so all are L 1 um.
@@ -120,15 +130,15 @@ xgateoff IBIAS hold_ramp VSS VSS sg13_hv_nmos w=1u l=3u ng=1 $ takes the 10 uA a
 * power-up and the macro starts clamped and biased down. A small PMOS latches the
 * finished ramp high, because a node held only by the resistor stalls the operating
 * point while gmin is stepped.
-xwalk_on walk_top clamp_on_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ switch only, L 1 um against leakage
+xwalk_on walk_top clamp_req_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ switch only, L 1 um against leakage
 xwalk_r walk_top walk_ramp VSS rhigh w=1u l=200u $ about 270 kOhm, with xwalk_c about 0.3 us to half VDDA at tt
-xwalk_reset walk_ramp clamp_on_n VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ empties the ramp in about 10 ns on release
+xwalk_reset walk_ramp clamp_req_n VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ empties the ramp in about 10 ns on release
 xwalk_c VDDA walk_ramp cap_cmim w=32u l=32u $ about 1.5 pF
 xwalk_latch walk_ramp walk_n VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 $ holds a finished ramp high, weaker than xwalk_reset
 
 * Skip the walk while A3 is down, since there is nothing to walk, so that CLAMP
 * rising in OFF closes the clamp at once.
-xwalk_skip_1 walk_skip clamp_on_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ on while CLAMP is high, L 1 um against leakage
+xwalk_skip_1 walk_skip clamp_req_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ on while CLAMP is high, L 1 um against leakage
 xwalk_skip_2 walk_ramp HOLD_DOWN_N walk_skip VDDA sg13_hv_pmos w=2u l=1u ng=1 $ on while A3 is down
 xwalk_inv_p walk_n walk_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ slow input edge, L 1 um against leakage
 xwalk_inv_n walk_n walk_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xwalk_inv_p
@@ -181,9 +191,9 @@ xconnect_n CONNECT CONNECT_N VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ pairs with
 * One driver closes both switches as soon as CLAMP rises and opens them only once
 * the output switch has closed, so A3 is never out of a loop. They stay closed in
 * OFF, so that O3 rests at M.
-xfollow_nor_p1 follow_nor_mid clamp_on VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ series pair of a NOR, L 1 um against leakage
+xfollow_nor_p1 follow_nor_mid clamp_req VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ series pair of a NOR, L 1 um against leakage
 xfollow_nor_p2 follow_open late2 follow_nor_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second of the series pair
-xfollow_nor_n1 follow_open clamp_on VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
+xfollow_nor_n1 follow_open clamp_req VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
 xfollow_nor_n2 follow_open late2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
 xfollow_closed_p follow_closed follow_open VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ complement of follow_open for the PMOS gates
 xfollow_closed_n follow_closed follow_open VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xfollow_closed_p
@@ -221,7 +231,6 @@ xhold_r hold_top hold_ramp VSS rhigh w=1u l=200u $ same as xwalk_r
 xhold_reset hold_ramp bias_off_n VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ empties the ramp as soon as BIAS_EN rises
 xhold_c VDDA hold_ramp cap_cmim w=32u l=32u $ same as xwalk_c
 xhold_latch hold_ramp hold_n VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 $ same as xwalk_latch
-xhold_keep hold_ramp VSS VDDA VDDA sg13_hv_pmos w=0.3u l=25u ng=1 $ about 0.1 uA, pulls the ramp up where nothing else drives it, so OFF is the one DC state
 xhold_inv_p hold_n hold_ramp VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 $ strong, so it switches near 0.7 VDDA, after the fade
 xhold_inv_n hold_n hold_ramp VSS VSS sg13_hv_nmos w=1u l=4u ng=1 $ weak, pairs with xhold_inv_p
 xhold_p HOLD_DOWN hold_n VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ power-down gates of A3 and A4

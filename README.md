@@ -442,8 +442,8 @@ gain_error and gain_error_g50 as well, but those rows take 90 dc runs each.
 | clamp_release | the clamp released in the same cycle as bias enable | seq_bench |
 | ready_swap | READY kept high across a chopper swap | seq_bench |
 | chop_gate | the gate of the crossed switch from INP to A2 on the direct gate line, in the layout and the schematic | chop_error |
-| follow_order | the P and M switches of the difference stage open as the clamp opens, before the output switch closes | release_excursion |
-| opamp_wake | wigsa_opamp wakes as first designed, its load's gate on IB, its tail floating and its driver gate pulled down hard | ref_pulse |
+| follow_order | the P and M switches of the difference stage open as the clamp opens, before the output switch closes | release_excursion_tt |
+| opamp_wake | wigsa_opamp wakes as first designed, its load's gate on IB, its tail floating and its driver gate pulled down hard | ref_pulse_ss_cold |
 
 ## Layout of the project
 
