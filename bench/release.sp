@@ -9,17 +9,20 @@
 .include spice/wigsa_amp.sp
 
 * timing
-* BIAS_EN rises, CLAMP falls WAKE cycles later, and power-down entry drops BIAS_EN
-* and raises CLAMP on the same edge, as the sequencer does. OUT gets 4 us in ON
-* because code 10 needs up to 2.5 us after the release. The control block echoes
-* the times into run.log, where tcl/release.tcl reads them.
+* The supplies ramp up in OFF and the macro rests there for 4 us, which brings the
+* REF pin current to about 1 uA. BIAS_EN then rises, CLAMP falls WAKE cycles later,
+* and power-down entry drops BIAS_EN and raises CLAMP on the same edge, as the
+* sequencer does. OUT gets 4 us in ON because code 10 needs up to 2.5 us after the
+* release. The control block echoes the times into run.log, where tcl/release.tcl
+* reads them.
 .include build/seq_timing.inc
 .param t_clock=100n
-.param t_wake=0.5u
+.param t_ramp=0.5u
+.param t_wake={t_ramp + 4u}
 .param t_release={t_wake + wake_cycles * t_clock}
 .param t_on=4u
 .param t_entry={t_release + t_on}
-.param t_stop={t_entry + 2u}
+.param t_stop={t_entry + 1.5u}
 .param t_edge=2n
 .csparam t_clock={t_clock}
 .csparam t_wake={t_wake}
@@ -39,9 +42,11 @@
 .csparam share={share}
 .csparam vd={vd}
 
-* supplies
-vvdda vdda 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* Ramp both supplies from zero, because in OFF every amplifier is down, many of
+* their nodes are held only by leakage, and the DC operating point of OFF failed
+* gmin, source and transient stepping in some cases.
+vvdda vdda 0 pwl(0 0 {t_ramp} {vdd})
+vdvdd dvdd 0 pwl(0 0 {t_ramp} {dvdd})
 
 * reference current from its own supply, present from the start
 vibias ibias_supply 0 {vdd}
@@ -76,11 +81,6 @@ rref ref_src ref 1k
 cout out 0 5p
 
 xamp vdda 0 dvdd inp inn ref out ibias bias_en clamp vdda_ok gain_sel1 gain_sel0 chop wigsa_amp
-
-* OFF starting point
-* Every amplifier output floats in OFF and settles only through the resistor
-* network, so the operating point is given a start at REF.
-.nodeset v(xamp.v1)=1.65 v(xamp.v2)=1.65 v(xamp.o3)=1.65 v(xamp.refb)=1.65
 
 .control
 save v(out) v(ref) i(vref) v(bias_en) v(clamp)

@@ -44,6 +44,6 @@ xcc OUT comp cap_cmim w=37u l=37u $ about 2 pF for 8 MHz unity-gain bandwidth fa
 xrz comp x VSS rppd w=2u l=30u $ about 4 kOhm, zero near 35 MHz against the mirror pole
 
 * second-stage power-down pull-down
-xpd x PD VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ lowers the driver gate over some ns so that Cc does not throw OUT down, L 2 um since 4 um stalled the operating point of two dc samples
+xpd x PD VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ lowers the driver gate over some ns, so that Cc does not throw OUT down
 
 .ends wigsa_opamp

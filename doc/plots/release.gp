@@ -7,7 +7,8 @@ set terminal pngcairo size 640,480 font "sans,9"
 set output output
 set multiplot layout 3,1
 set grid
-set xrange [0:*]
+# from 0.5 us before BIAS_EN rises, after the supply ramp
+set xrange [4:*]
 set key top right
 
 # Draw OUT and the REF pin

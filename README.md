@@ -276,11 +276,13 @@ bench. shifter_rails is the largest distance of a level-shifter latch or output 
 sequencer state, read by the bias bench at 3.0 and 3.6 V. The dvdd_absent rows ramp VDDA with DVDD at
 0 V and then wake the macro (bench power_up), and the vdda_late rows raise VDDA 20 us after DVDD with
 PD already low (bench vdda_late). The release bench starts in OFF and drives BIAS_EN and CLAMP
-from bench sources timed like WAKE, lets OUT settle for 4 us in ON and then enters power-down, at
+from bench sources timed like WAKE, reaching OFF by 10 us of transient from zero, lets OUT settle for 4 us in ON and then enters power-down, at
 -90%, 0 and +90% of full scale in every code at 0.8 and 1.4 V of common mode. release_excursion is the
 largest distance of OUT outside the span from the REF pin (sample by sample) to OUT's final value,
 from the fall of CLAMP to power-down entry. ref_pulse is the largest REF pin current through 1 kOhm
-from BIAS_EN rising to 1 us after CLAMP falls and through entry. switch_gap is the shortest time
+from BIAS_EN rising to 1 us after CLAMP falls and through entry. release_excursion_tt and
+ref_pulse_ss_cold repeat those two rows in one case (code 00, +90%, 0.8 V) at tt and at ss_cold, the
+case that the planted faults of the switch order and of the op-amp wake rerun. switch_gap is the shortest time
 between the clamp, output-switch, follower-switch and bias edges in their order at release and entry
 (bias bench), and pm_follower is the phase margin of the output op-amp as the follower of REFB while
 it walks OUT back to REFB on entry, with 5 pF on OUT through the output switch (stability bench). model_wake holds the model's wake
