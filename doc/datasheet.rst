@@ -390,10 +390,10 @@ holds when RST_N or a loss of DVDD forces OFF. The clamp closes whenever BIAS_EN
 CLAMP reads, so OUT never floats with every amplifier down. OUT therefore reaches REF before the
 clamp closes, and the macro draws its power-down current about 1 us after PD rises.
 
-The REF pin carries these currents through 1 kOhm from 1.65 V. The largest figures come from
-``signoff sim`` runs of the release bench on the schematic at tt, ss_cold and ff_hot, codes 00 and 10,
-input at -90% and +90% of full scale, common mode 0.8 V. The sign-off run covers every code, zero
-input and 1.4 V as well, and its largest figure is the row ref_pulse of the electrical table.
+The REF pin carries these currents through 1 kOhm from 1.65 V. The largest figures come from the
+release bench of the sign-off run of |run|, on the schematic with the first stage extracted, over its
+54 runs: -90%, 0 and +90% of full scale in every code at 0.8 and 1.4 V of common mode, at tt, ss_cold
+and ff_hot. The bench ramps the supplies into OFF and rests there 4 us before BIAS_EN rises.
 
 .. list-table::
    :header-rows: 1
@@ -403,17 +403,18 @@ input and 1.4 V as well, and its largest figure is the row ref_pulse of the elec
      - What flows
      - Largest figure
    * - OFF
-     - nothing once settled, every amplifier is off and OUT sits on the pin through the clamp
-     - not measured
+     - the resistor network settling after the supply ramp; every amplifier is off and OUT sits on
+       the pin through the clamp
+     - 1.03 uA after 4 us of rest, still falling (ss_cold, code 00, +90%, 0.8 V)
    * - WAKE
      - the amplifiers' wake, through R2 and the REF buffer's input, for some 0.5 us after BIAS_EN rises
-     - 14.9 uA (tt, code 10, -90%)
+     - 13.7 uA (tt, code 01, -90%, 1.4 V)
    * - release
      - the clamp gates' charge as they ramp over about 10 ns
-     - 4.6 uA (tt, code 00, -90%)
+     - 3.2 uA (tt, code 10, -90%, 0.8 V)
    * - entry
      - the fall of V1 and V2 and the fade of A3, through R2
-     - 13.0 uA (ss_cold, code 10, +90%)
+     - 15.0 uA (ss_cold, code 10, +90%, 0.8 V)
 
 Once the macro is awake, REF drives only gates. With a source impedance Rs your REF pin moves by Rs
 times the REF pin current, and OUT moves with it while CLAMP is high. The benches drive REF through
@@ -422,7 +423,8 @@ times the REF pin current, and OUT moves with it while CLAMP is high. The benche
 .. figure:: wigsa_release.png
 
    OUT, the REF pin and the current into it from OFF through WAKE, release, ON and entry at code 00,
-   -90% of full scale and 0.8 V of common mode (release bench, tt, the sign-off run).
+   -90% of full scale and 0.8 V of common mode (release bench of the sign-off run of |run|, tt,
+   extracted first stage), from 0.5 us before BIAS_EN rises.
 
 VDDA and DVDD can come up or go down in either order. While DVDD is absent, a detector on VDDA holds
 the macro off. While VDDA is absent, VDDA_OK reads low and the sequence starts only once VDDA is up.

@@ -3,7 +3,7 @@
 data = dir."/release.txt"
 call "doc/plots/require.gp" data
 
-set terminal pngcairo size 640,480 font "sans,9"
+set terminal pngcairo size 640,480 font "sans,9" noenhanced
 set output output
 set multiplot layout 3,1
 set grid
