@@ -138,7 +138,7 @@ xwalk_latch walk_ramp walk_n VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 $ holds a fin
 
 * Skip the walk while A3 is down, since there is nothing to walk, so that CLAMP
 * rising in OFF closes the clamp at once.
-xwalk_skip_1 walk_skip clamp_req_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ on while CLAMP is high, L 1 um against leakage
+xwalk_skip_1 walk_skip clamp_req_n VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ on while the clamp is asked for, L 1 um against leakage
 xwalk_skip_2 walk_ramp HOLD_DOWN_N walk_skip VDDA sg13_hv_pmos w=2u l=1u ng=1 $ on while A3 is down
 xwalk_inv_p walk_n walk_ramp VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ slow input edge, L 1 um against leakage
 xwalk_inv_n walk_n walk_ramp VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xwalk_inv_p
@@ -188,9 +188,9 @@ xconnect_p CONNECT CONNECT_N VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 $ drives t
 xconnect_n CONNECT CONNECT_N VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ pairs with xconnect_p
 
 * P and M switch gates
-* One driver closes both switches as soon as CLAMP rises and opens them only once
-* the output switch has closed, so A3 is never out of a loop. They stay closed in
-* OFF, so that O3 rests at M.
+* One driver closes both switches as soon as the clamp is asked for and opens them
+* only once the output switch has closed, so A3 is never out of a loop. They stay
+* closed in OFF, so that O3 rests at M.
 xfollow_nor_p1 follow_nor_mid clamp_req VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 $ series pair of a NOR, L 1 um against leakage
 xfollow_nor_p2 follow_open late2 follow_nor_mid VDDA sg13_hv_pmos w=2u l=1u ng=1 $ second of the series pair
 xfollow_nor_n1 follow_open clamp_req VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ NOR pull-down
