@@ -6,6 +6,7 @@ WIGSA loop stability
 .include spice/wigsa_stage1.sp
 .include spice/wigsa_diffamp.sp
 .include spice/wigsa_bias.sp
+.include spice/wigsa_refbuf.sp
 
 * Tian probe, voltage source towards the load side, current into it
 .subckt tian_probe AMP LOAD VSS params: vinj=0 iinj=0
@@ -44,7 +45,7 @@ rchop CHOP VSS 1k
 xstage1 VDDA VSS INP INN O1 O2 V1 V2 IB1 IB2 BIAS_DOWN BIAS_DOWN_N
 + TAP_EQUAL TAP_DIFFER TAP25 TAP26 TAP_EQUAL CHOP_D CHOP_X wigsa_stage1
 xdiff VDDA VSS V1 V2 REFB O3 O3S OUT RTOP IB3 HOLD_DOWN HOLD_DOWN_N FOLLOW_D FOLLOW_N_D CONNECT CONNECT_N wigsa_diffamp
-xref VDDA VSS REF REFB O4 IB4 HOLD_DOWN HOLD_DOWN_N wigsa_opamp
+xref VDDA VSS REF O4 REFB IB4 HOLD_DOWN HOLD_DOWN_N wigsa_refbuf
 xbias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 CHOP REF OUT IB1 IB2 IB3 IB4
 + BIAS_DOWN BIAS_DOWN_N HOLD_DOWN HOLD_DOWN_N FOLLOW FOLLOW_N CONNECT CONNECT_N VDDA_OK TAP_EQUAL TAP_DIFFER TAP25 TAP26 CHOP_D CHOP_X wigsa_bias
 

@@ -6,6 +6,7 @@ WIGSA first-stage common-mode step
 .include spice/wigsa_input_opamp.sp
 .include spice/wigsa_stage1.sp
 .include spice/wigsa_diffamp.sp
+.include spice/wigsa_refbuf.sp
 
 * supplies
 vdda vdda 0 {vdd}
@@ -37,7 +38,7 @@ rchop chop 0 1k
 xstage1 vdda 0 inp inn v1 v2 v1 v2 ib1 ib2 bias_down bias_down_n tap_equal tap_differ tap25 tap26 tap_equal chop_d chop_x wigsa_stage1
 
 xdiff vdda 0 v1 v2 refb o3 o3 out out ib3 hold_down hold_down_n follow follow_n connect connect_n wigsa_diffamp
-xref vdda 0 ref refb refb ib4 hold_down hold_down_n wigsa_opamp
+xref vdda 0 ref refb refb ib4 hold_down hold_down_n wigsa_refbuf
 xbias vdda 0 dvdd ibias bias_en clamp gain_sel1 gain_sel0 chop ref out ib1 ib2 ib3 ib4 bias_down bias_down_n hold_down hold_down_n follow follow_n connect connect_n vdda_ok
 + tap_equal tap_differ tap25 tap26 chop_d chop_x wigsa_bias
 

@@ -6,6 +6,7 @@
 .include spice/wigsa_stage1.sp
 .include spice/wigsa_diffamp.sp
 .include spice/wigsa_bias.sp
+.include spice/wigsa_refbuf.sp
 .include spice/wigsa_amp.sp
 
 * timing

@@ -10,11 +10,7 @@ xstage1 VDDA VSS INP INN V1 V2 V1 V2 IB1 IB2 BIAS_DOWN BIAS_DOWN_N
 xdiff VDDA VSS V1 V2 REFB O3 O3 OUT OUT IB3 HOLD_DOWN HOLD_DOWN_N FOLLOW FOLLOW_N CONNECT CONNECT_N wigsa_diffamp
 
 * REF buffer
-* Feed A4 from the REF pin through a resistor, because its input pair passes the
-* steps of its tail node into its gates when it wakes and powers down. The pole
-* with the pair's gates lies near 3 MHz, outside A4's loop.
-xref VDDA VSS ref_a4 REFB REFB IB4 HOLD_DOWN HOLD_DOWN_N wigsa_opamp
-xref_filter REF ref_a4 VSS rhigh w=1u l=80u $ about 110 kOhm, holds the kicks under 5 uA, 50 nV/rtHz at 125 C
+xref VDDA VSS REF REFB REFB IB4 HOLD_DOWN HOLD_DOWN_N wigsa_refbuf
 
 * bias, power-down, clamp gates, gain decoder, chopper drive and supply detectors
 xbias VDDA VSS DVDD IBIAS BIAS_EN CLAMP GAIN_SEL1 GAIN_SEL0 CHOP REF OUT IB1 IB2 IB3 IB4

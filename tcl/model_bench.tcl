@@ -11,7 +11,7 @@ namespace eval model {
     variable chop_deck bench/chop.sp
     variable chop_script tcl/chop.tcl
     variable fixture bench/awake_fixture.inc
-    variable higher_cells {wigsa_diffamp wigsa_bias wigsa_amp}
+    variable higher_cells {wigsa_diffamp wigsa_bias wigsa_refbuf wigsa_amp}
     variable needed_cells {wigsa_opamp wigsa_stage1}
     variable wake_names {t_clock t_release t_move t_stop t_edge vcm1 vd1 vcm2 vd2}
     variable wake_fit_steps 40

@@ -158,7 +158,7 @@ test derive-includes {listed cells go, the header and netlist come first, the re
     regexp -all -inline -line {^\.include .*$} $derived
 } -result [list ".include /run/header.spice" ".include /run/cells.spice" \
     ".include [file join $root spice wigsa_diffamp.sp]" ".include [file join $root spice wigsa_bias.sp]" \
-    ".include [file join $root spice wigsa_amp.sp]"]
+    ".include [file join $root spice wigsa_refbuf.sp]" ".include [file join $root spice wigsa_amp.sp]"]
 
 test derive-cosim {d_cosim runs the compiled copy} -body {
     regexp -inline {sim_args=\S+} $derived
@@ -196,7 +196,7 @@ test derive-chop {a fixture that includes the timing is typed in, its include ma
     list [lrange [regexp -all -inline -line {^\.include .*$} $chop_derived] 2 end] \
         [lrange [split $chop_derived \n] $at+1 $at+3] [regexp -all -inline -line {^\.param gain_code=.*$} $chop_derived]
 } -result [list [list ".include [file join $root spice wigsa_diffamp.sp]" ".include [file join $root spice wigsa_bias.sp]" \
-    ".include [file join $root spice wigsa_amp.sp]" ".include [file join $root tests cases model_timing.inc]"] \
+    ".include [file join $root spice wigsa_refbuf.sp]" ".include [file join $root spice wigsa_amp.sp]" ".include [file join $root tests cases model_timing.inc]"] \
     [list "* Chop fixture for the model bench tests" ".include [file join $root tests cases model_timing.inc]" \
         "vchop chop_src 0 pwl(0 0 {t_swap} 0 {t_swap + 2n} 1.2)"] \
     {{.param gain_code=1}}]

@@ -5,6 +5,7 @@
 .include spice/wigsa_stage1.sp
 .include spice/wigsa_diffamp.sp
 .include spice/wigsa_bias.sp
+.include spice/wigsa_refbuf.sp
 .include spice/wigsa_amp.sp
 
 .param t_clock=100n
