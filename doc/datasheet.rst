@@ -13,7 +13,8 @@ resistors Rb1 and Rb2 are one string of 50 rppd units, and switches join each bu
 to the taps of the selected code. A difference stage with gain 2 and
 four matched rppd resistors removes the common mode. Its resistor mismatch, referred to the input, is
 divided by the first-stage gain, which is how the macro reaches 70 dB of DC CMRR with on-chip
-resistors. A unity-gain buffer drives the internal reference REFB from the REF pin. A chopper of four
+resistors. A unity-gain buffer drives the internal reference REFB from the REF pin, which it takes
+through 110 kOhm with 2 pF to VSS. A chopper of four
 NMOS switches ahead of the buffers can cross the inputs, so that chopped readings remove every offset.
 A sequencer in the 1.2 V logic domain (wigsa_seq) wakes the amplifier up, swaps the chopper's phase
 and tells you when OUT is valid.

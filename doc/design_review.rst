@@ -307,7 +307,7 @@ the drawn difference stage, which is not drawn yet, and are left out of this tab
        in power-down. A3 wakes with BIAS_EN as a follower of REFB, with OUT still clamped, so its wake
        never reaches OUT.
      - release bench at -90%, 0 and +90% in every code at 0.8 and 1.4 V (rows release_excursion and
-       ref_pulse, every corner); planted faults opamp_wake (caught by ref_pulse_ss_cold, because the follower
+       ref_pulse, every corner); planted faults opamp_wake (caught by ref_wake_ss_cold, because the follower
        keeps A3's wake away from OUT) and follow_order
      - yes
    * - 27
@@ -342,9 +342,9 @@ the drawn difference stage, which is not drawn yet, and are left out of this tab
    * - 30
      - A4's wake put 27 to 33 uA into the REF pin when BIAS_EN rose.
      - serious
-     - Besides the op-amp's own repair, A4 takes REF through a 110 kOhm rhigh resistor, which limits
-       what its input pair passes back into the pin.
-     - row ref_pulse from BIAS_EN rising
+     - Besides the op-amp's own repair, A4 takes REF through a 110 kOhm rhigh resistor with 2 pF to
+       VSS at its input, which limits what its input pair passes back into the pin.
+     - rows ref_pulse and ref_wake from BIAS_EN rising
      - yes
    * - 31
      - The follower is a loop of its own, and a strap of O3 to OUT in wigsa_amp would have hidden the
@@ -362,4 +362,26 @@ the drawn difference stage, which is not drawn yet, and are left out of this tab
      - WAKE_S is set for each code. The model bench fits it on the model's own settled path, so that
        the model enters the 0.5% band when the transistors do.
      - row model_wake at codes 00, 01 and 10, every corner; tests model.test (the fit)
+     - yes
+
+Findings in the signed-off circuit
+----------------------------------
+
+These come from reading the signed-off circuit and its benches, not from a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 16 12
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Runs now
+   * - 35
+     - A4's 110 kOhm input resistor left it 30 to 37 degrees. The bench's copy of A4 lacked it.
+     - serious
+     - 2 pF from A4's input to VSS. A4 and its filter form wigsa_refbuf, which the bench opens.
+     - rows pm_ref, ref_wake
      - yes

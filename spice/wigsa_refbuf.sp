@@ -7,9 +7,16 @@
 * unity-gain buffer
 xa4 VDDA VSS ref_a4 FB OUT IB PD PD_N wigsa_opamp
 
-* input resistor
+* input filter
 * A4 takes the REF pin through a resistor, because its input pair passes the steps of
-* its tail node into its gates when it wakes and powers down.
+* its tail node into its gates when it wakes and powers down. The resistor alone leaves
+* ref_a4 free to follow the tail through the pair's gate capacitance, a path inside
+* A4's loop that cost over 40 degrees of margin, so xcf holds the node. The filter's
+* pole sits near 0.6 MHz, a decade below A4's crossing.
 xfilter REF ref_a4 VSS rhigh w=1u l=80u $ about 110 kOhm, holds the kicks under 5 uA, 50 nV/rtHz at 125 C
+xcf ref_a4 VSS cap_cmim w=37u l=37u $ about 2 pF, twice the gate capacitance of one input device
+
+* wire load, estimate
+cwire_ref_a4 ref_a4 VSS 30f
 
 .ends wigsa_refbuf

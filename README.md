@@ -23,7 +23,7 @@ INP --|chopper -- IN1 -- + A1 --------------+-- V1 |-- R3 ---|-- P --+-- R4 -- R
       |   X             - N2 --+-- Cl2 to V2 |      |         |        R1                   |
 INN --|chopper -- IN2 -- + A2 --------------+-- V2 |---------|--------+                    |
       +-------------------------------------------+         +------------------------------+
-REF ---+ A4 (unity) --- REFB
+REF --- 110 kOhm, 2 pF to VSS ---+ A4 (unity) --- REFB
 IBIAS --- wigsa_bias: mirrors IB1..IB4, power-down, clamp gates, level shifters, gain decoder, chopper drive
 CLK, RST_N, PD, GAIN, CHOP_EN --- wigsa_seq (1.2 V) --- BIAS_EN, CLAMP, GAIN_SEL, PHASE (to CHOP), READY
 ```
@@ -127,14 +127,13 @@ gain. The estimate at each code and corner is in the results below.
 
 ### The REF pin
 
-Once the macro is awake, REF drives only gates. While CLAMP is high (the WAKE state, 3 us), OUT is tied
-to the REF pin and A3 is off, so the REF pin carries the difference-stage string current
-(REF - V2)/(R1 + R2). That is about 12 uA at typical rppd when V2 sits at the bottom of its range (Vcm
-0.8 V, +50 mV), and more where rppd is low. When BIAS_EN rises, REF also sees a short pulse of a few
-tens of microamps for about 0.1 us while A4 takes REFB over from the REF switch, and when the clamp
-opens, about 50 ns after CLAMP falls, a pulse of up to about 80 uA for some 20 ns while A3 takes OUT
-over from the clamp. Your reference must hold its value with these currents through its source
-impedance. The worst figures of the sign-off run are in the results below and in the text after them.
+Once the macro is awake, REF drives only gates. The REF buffer A4 takes the pin through 110 kOhm of
+rhigh with 2 pF from its input to VSS, which keeps the steps of its input pair's tail out of the pin
+and out of its own loop. While CLAMP is high (the WAKE state, 3 us), OUT is tied to the REF pin and A3
+follows REFB, so the pin carries the wake currents of the amplifiers through R2 and the buffer's
+input. Power-down entry and the clamp's own gates add short pulses. Your reference must hold its value
+with these currents through its source impedance. The largest figures of the sign-off run in each
+state are in the text after the results below.
 
 REF must never rise more than a diode drop above VDDA, or must be limited to well under 1 mA,
 because the PMOS junctions of the REF switches conduct into VDDA (about 0.8 mA through 1 kOhm at VDDA =
@@ -286,9 +285,10 @@ from bench sources timed like WAKE, reaching OFF by 10 us of transient from zero
 -90%, 0 and +90% of full scale in every code at 0.8 and 1.4 V of common mode. release_excursion is the
 largest distance of OUT outside the span from the REF pin (sample by sample) to OUT's final value,
 from the fall of CLAMP to power-down entry. ref_pulse is the largest REF pin current through 1 kOhm
-from BIAS_EN rising to 1 us after CLAMP falls and through entry. release_excursion_tt and
-ref_pulse_ss_cold repeat those two rows in one case (code 00, +90%, 0.8 V) at tt and at ss_cold, the
-case that the planted faults of the switch order and of the op-amp wake rerun. switch_gap is the shortest time
+from BIAS_EN rising to 1 us after CLAMP falls and through entry, and ref_wake the same current from
+BIAS_EN rising to CLAMP falling, the part that the op-amps' own wake sets. release_excursion_tt,
+ref_pulse_ss_cold and ref_wake_ss_cold repeat those rows in one case (code 00, +90%, 0.8 V) at tt and
+at ss_cold, the case that the planted faults of the switch order and of the op-amp wake rerun. switch_gap is the shortest time
 between the clamp, output-switch, follower-switch and bias edges in their order at release and entry
 (bias bench), and pm_follower is the phase margin of the output op-amp as the follower of REFB while
 it walks OUT back to REFB on entry, with 5 pF on OUT through the output switch (stability bench). model_wake holds the model's wake
@@ -316,7 +316,8 @@ INN at 1.4 V through 100 Ohm with VDDA at 0 V and DVDD up (bench inputs_off). mo
 model's chopped slope with the transistors' at code 10.
 
 The output op-amp now wakes with BIAS_EN as a follower of REFB while OUT stays clamped, the clamp
-gates ramp over about 10 ns, and the REF buffer takes the REF pin through 110 kOhm. The REF pin
+gates ramp over about 10 ns, and the REF buffer takes the REF pin through 110 kOhm with 2 pF at its
+input. The REF pin
 currents of the release bench in each state, the largest over its 54 runs in the CI run of commit
 b47e85a (schematic, extracted first stage), are below; the row ref_pulse holds the largest of them.
 
@@ -458,7 +459,7 @@ gain_error and gain_error_g50 as well, but those rows take 90 dc runs each.
 | ready_swap | READY kept high across a chopper swap | seq_bench |
 | chop_gate | the gate of the crossed switch from INP to A2 on the direct gate line, in the layout and the schematic | chop_error |
 | follow_order | the P and M switches of the difference stage open as the clamp opens, before the output switch closes | release_excursion_tt |
-| opamp_wake | wigsa_opamp wakes as first designed, its load's gate on IB, its tail floating and its driver gate pulled down hard | ref_pulse_ss_cold |
+| opamp_wake | wigsa_opamp wakes as first designed, its load's gate on IB, its tail floating and its driver gate pulled down hard | ref_wake_ss_cold |
 
 ## Layout of the project
 
