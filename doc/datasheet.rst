@@ -428,7 +428,9 @@ times the REF pin current, and OUT moves with it while CLAMP is high. The benche
    extracted first stage), from 0.5 us before BIAS_EN rises.
 
 VDDA and DVDD can come up or go down in either order. While DVDD is absent, a detector on VDDA holds
-the macro off. While VDDA is absent, VDDA_OK reads low and the sequence starts only once VDDA is up.
+the macro off. While VDDA is absent and DVDD is steady, VDDA_OK reads low and the sequence starts
+only once VDDA is up. A fast DVDD ramp with VDDA absent can pulse VDDA_OK high, so hold RST_N low until
+DVDD has settled.
 
 .. figure:: wigsa_wake.png
    :alt: OUT, REF, CLAMP and READY against time during wake-up

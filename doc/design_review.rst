@@ -385,3 +385,9 @@ These come from reading the signed-off circuit and its benches, not from a revie
      - 2 pF from A4's input to VSS. A4 and its filter form wigsa_refbuf, which the bench opens.
      - rows pm_ref, ref_wake
      - yes
+   * - 36
+     - A fast DVDD ramp with VDDA absent can pulse VDDA_OK high, so the sequencer may leave OFF.
+     - minor
+     - None in the circuit. The README and datasheet tell you to hold RST_N low until DVDD settles.
+     - no bench
+     - no

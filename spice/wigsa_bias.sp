@@ -97,7 +97,9 @@ xdvdd_bufn dvdd_down dvdd_up VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ pairs with xd
 
 * VDDA detector, flag on DVDD
 * The sense PMOS conducts once VDDA exceeds DVDD by its threshold, so VDDA_OK rises
-* near 1.8 V. With VDDA absent, the load holds the sense node at VSS and VDDA_OK reads low.
+* near 1.8 V. With VDDA absent and DVDD steady, the load holds the sense node at VSS and
+* VDDA_OK reads low. A fast DVDD ramp couples the sense node up before the load conducts,
+* so VDDA_OK can pulse high then, and RST_N must be held low until DVDD has settled.
 xvdda_sense vdda_sense DVDD VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 $ L 1 um, a few mV of threshold mismatch
 xvdda_load_1 vdda_sense DVDD vdda_load_1 VSS sg13_hv_nmos w=0.3u l=25u ng=1 $ four in series, 80 nA at ff 125 C
 xvdda_load_2 vdda_load_1 DVDD vdda_load_2 VSS sg13_hv_nmos w=0.3u l=25u ng=1 $ second of the load stack

@@ -143,8 +143,10 @@ because the PMOS junctions of the REF switches conduct into VDDA (about 0.8 mA t
 
 VDDA and DVDD can come up or go down in either order. While DVDD is absent, a detector on VDDA forces
 both level shifters into the OFF state: every amplifier is off and OUT and REFB sit on REF. While VDDA
-is absent, VDDA_OK reads low and acts on the sequencer as PD, so the wake-up sequence starts only once
-VDDA is up and starts again after a brown-out. On the 1 us VDDA ramp of the vdda_late bench, VDDA_OK
+is absent and DVDD is steady, VDDA_OK reads low and acts on the sequencer as PD, so the wake-up
+sequence starts only once VDDA is up and starts again after a brown-out. A fast DVDD ramp with VDDA
+absent can pulse VDDA_OK high, because the ramp couples the detector's sense node up before DVDD has
+turned its load on, so hold RST_N low until DVDD has settled. On the 1 us VDDA ramp of the vdda_late bench, VDDA_OK
 rises at 2.00 to 2.03 V of VDDA at every corner and supply end (CI run of commit 2670662, extracted
 first stage). Scratch runs of the detectors alone on the schematic put the threshold at 1.80 to 1.84 V
 on a slow ramp, and at up to 2.27 V on a 1 us ramp at ss, -40 C with DVDD at 1.32 V. Because the WAKE
