@@ -666,9 +666,9 @@ for corner in corners(sys.argv[2]):
 }
 
 # Word the values of one row at one corner, least to greatest
-proc tables::values_text {values} {
+proc tables::values_text {values {empty "not run"}} {
     if {[llength $values] == 0} {
-        return "not run"
+        return $empty
     }
     set sorted [lsort -real $values]
     if {[llength $sorted] == 1} {
@@ -684,6 +684,9 @@ proc tables::corner_values {rows records corners} {
     foreach row $rows {
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set cells [list [dict get $row name] $unit]
+
+        # Name a row that the run could not measure apart from one it left out
+        set empty [expr {[dict get $row measured] ? "not run" : "no value"}]
         foreach name $names {
             set values {}
             foreach record $records {
@@ -691,7 +694,7 @@ proc tables::corner_values {rows records corners} {
                     lappend values [dict get $record value]
                 }
             }
-            lappend cells [tables::values_text $values]
+            lappend cells [tables::values_text $values $empty]
         }
         lappend table $cells
     }
@@ -751,7 +754,9 @@ proc tables::crossings_page {run corners records} {
     lappend lines "Figures at each corner" "----------------------" ""
     lappend lines [tables::wrap "Each cell gives the row's figure at one corner, or its least and\
         greatest where the row runs more than once there (at both supply ends or over mismatch\
-        samples)."] ""
+        samples). \"not run\" marks a corner that the row leaves out. Where any run of a row gave no\
+        value, the report keeps no figure of that row at any corner, so each of its cells reads\
+        \"no value\" and its status above names the runs that failed."] ""
     lappend lines {*}[tables::rst_table "Figures at each corner" \
         [tables::corner_values [dict get $run rows] $records $corners]]
     return "[join $lines \n]\n"

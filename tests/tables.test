@@ -269,6 +269,12 @@ test tables-crossings-page {the crossings page gives the corners, the judged row
         [string match "*(crossings)*" $text]
 } -result {0 1 1 1 1 1 1 0}
 
+test tables-crossings-unmeasured {a row that the run could not measure reads no value at every corner} -body {
+    lassign [crossings_page] code output text
+    list $code [string match "*   \* - gain_change\n     -\n     - no value\n     - no value\n     - no value\n     - no value\n*" $text] \
+        [string match "*     - not measured: 1 of 4 runs gave no value: at ss_hot*" $text]
+} -result {0 1 1}
+
 test tables-crossings-order {least and greatest come out the same in either order} -body {
     list [tables::values_text {3.5 1.25 2}] [tables::values_text {1.25 3.5 2}] [tables::values_text {}]
 } -result {{1.25 to 3.5 (3 runs)} {1.25 to 3.5 (3 runs)} {not run}}
