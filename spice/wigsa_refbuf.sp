@@ -13,7 +13,7 @@ xa4 VDDA VSS ref_a4 FB OUT IB PD PD_N wigsa_opamp
 * ref_a4 free to follow the tail through the pair's gate capacitance, a path inside
 * A4's loop that cost over 40 degrees of margin, so xcf holds the node. The filter's
 * pole sits near 0.6 MHz, a decade below A4's crossing.
-xfilter REF ref_a4 VSS rhigh w=1u l=80u $ about 110 kOhm, holds the kicks under 5 uA, 50 nV/rtHz at 125 C
+xfilter REF ref_a4 VSS rhigh w=1u l=80u $ about 110 kOhm, 50 nV/rtHz at 125 C
 
 * The MIM's top plate goes to VSS, because the model's 55 mOhm in series with that plate
 * made a near-singular pair with ref_a4, and the operating point failed at three crossings.

@@ -23,7 +23,7 @@ INP --|chopper -- IN1 -- + A1 --------------+-- V1 |-- R3 ---|-- P --+-- R4 -- R
       |   X             - N2 --+-- Cl2 to V2 |      |         |        R1                   |
 INN --|chopper -- IN2 -- + A2 --------------+-- V2 |---------|--------+                    |
       +-------------------------------------------+         +------------------------------+
-REF --- 110 kOhm, 2 pF to VSS ---+ A4 (unity) --- REFB
+REF --- wigsa_refbuf: 110 kOhm with 2 pF to VSS, then A4 (unity) --- REFB
 IBIAS --- wigsa_bias: mirrors IB1..IB4, power-down, clamp gates, level shifters, gain decoder, chopper drive
 CLK, RST_N, PD, GAIN, CHOP_EN --- wigsa_seq (1.2 V) --- BIAS_EN, CLAMP, GAIN_SEL, PHASE (to CHOP), READY
 ```
