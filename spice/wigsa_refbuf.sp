@@ -14,10 +14,7 @@ xa4 VDDA VSS ref_a4 FB OUT IB PD PD_N wigsa_opamp
 * A4's loop that cost over 40 degrees of margin, so xcf holds the node. The filter's
 * pole sits near 0.6 MHz, a decade below A4's crossing.
 xfilter REF ref_a4 VSS rhigh w=1u l=80u $ about 110 kOhm, 50 nV/rtHz at 125 C
-
-* The MIM's top plate goes to VSS, because the model's 55 mOhm in series with that plate
-* made a near-singular pair with ref_a4, and the operating point failed at three crossings.
-xcf VSS ref_a4 cap_cmim w=37u l=37u $ about 2 pF, twice the gate capacitance of one input device
+xcf ref_a4 VSS cap_cmim w=37u l=37u $ about 2 pF, twice the gate capacitance of one input device
 
 * wire load, estimate
 cwire_ref_a4 ref_a4 VSS 30f
