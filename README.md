@@ -448,10 +448,10 @@ specification, every gain-code row and every chopped row is built. One row stays
 sign-off tool itself: the kit's DRC deck does not flag two wide lines side by side, so the project's
 own wide-line check stands in for that case. One case of the crossings run is listed as well: at slow
 and hot, OUT at READY after chopping ends in a crossed phase at code 10 is 0.58% of 2 V from its
-final value, over the 0.5% of row gain_change, which the sign-off corners meet (doc/design_notes.rst,
-Crossings). The same run lost three decks at ff_cold and ff_slow_passives to a failed operating
-point, which is listed too (doc/design_notes.rst, REF buffer loop). Nine planted faults are in the sign-off configurations,
-and each run checks that they are caught. A fault reruns its row at every corner with every sample,
+final value, over the 0.5% of row gain_change, which the sign-off corners meet (WIGSA design notes,
+Crossings). The same run lost the model bench's wake deck at ff_cold, code 10, to a failed operating
+point, which is listed too (WIGSA design notes, REF buffer loop). Nine planted faults are in the
+sign-off configurations, and each run checks that they are caught. A fault reruns its row at every corner with every sample,
 one run at a time, so each is aimed at a row of a short bench. rb1_units and tap26_wiring would fail
 gain_error and gain_error_g50 as well, but those rows take 90 dc runs each.
 
