@@ -406,16 +406,16 @@ and ff_hot. The bench ramps the supplies into OFF and rests there 4 us before BI
    * - OFF
      - the resistor network settling after the supply ramp; every amplifier is off and OUT sits on
        the pin through the clamp
-     - 0.99 uA after 4 us of rest, still falling (ss_cold, code 00, +90%, 0.8 V)
+     - 1.00 uA after 4 us of rest, still falling (ss_cold, code 00, +90%, 0.8 V)
    * - WAKE
      - the amplifiers' wake, through R2 and the REF buffer's input, for some 0.5 us after BIAS_EN rises
-     - 10.3 uA (ss_cold, code 10, -90%, 1.4 V)
+     - 10.4 uA (ss_cold, code 10, -90%, 1.4 V)
    * - release
      - the clamp gates' charge as they ramp over about 10 ns
-     - 2.7 uA (ss_cold, code 10, -90%, 0.8 V)
+     - 3.0 uA (tt, code 01, -90%, 1.4 V)
    * - entry
      - the fall of V1 and V2 and the fade of A3, through R2
-     - 13.7 uA (ss_cold, code 00, +90%, 0.8 V)
+     - 13.7 uA (ss_cold, code 10, +90%, 0.8 V)
 
 Once the macro is awake, REF drives only gates. With a source impedance Rs your REF pin moves by Rs
 times the REF pin current, and OUT moves with it while CLAMP is high. The benches drive REF through
