@@ -13,7 +13,7 @@ xa4 VDDA VSS ref_a4 FB OUT IB PD PD_N wigsa_opamp
 * ref_a4 free to follow the tail through the pair's gate capacitance, a path inside
 * A4's loop that cost over 40 degrees of margin, so xcf holds the node. The filter's
 * pole sits near 0.6 MHz, a decade below A4's crossing. xcf is a gate capacitor,
-* whose model adds no series node at ref_a4 as the MIM's does.
+* which puts no series node on ref_a4.
 xfilter REF ref_a4 VSS rhigh w=1u l=80u $ about 110 kOhm, 50 nV/rtHz at 125 C
 xcf VSS ref_a4 VSS VSS sg13_hv_nmos w=24u l=20u ng=2 $ about 2 pF in inversion at 1.65 V, 480 um2
 
